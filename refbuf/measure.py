@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# measure.py -- figures of the reference buffer from simulated data
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from .wrdata import MeasureError
+
+SAMPLE_DELAY = 1e-6       # sample after READY
+OFFSET_WINDOW = 100e-9    # offset averaged before the sample
+SUPPLY_FLOOR = 1.62       # lowest specified supply
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain from Tian's two injections at one break point.
+
+    Run 1 drives the series voltage source, run 2 the shunt current source;
+    v is the node on the load side of the probe and i the current of the
+    voltage source as ngspice reports it.
+    """
+    arrays = [np.asarray(x, dtype=complex) for x in (v1, i1, v2, i2)]
+    if len({x.shape for x in arrays}) != 1 or arrays[0].size < 2:
+        raise MeasureError("the four probe vectors must have one common length of two or more")
+    v1, i1, v2, i2 = arrays
+    return -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def loop_figures(frequency, gain):
+    """(DC gain in dB, unity-gain frequency in Hz, phase margin in degrees)."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain must be vectors of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the frequencies must rise from above zero")
+
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    if gain[0].real <= 0:
+        raise MeasureError("the loop gain is not negative feedback at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below one")
+
+    # Log interpolation between the points around the crossing
+    k = below[0]
+    ratio = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    log_f = np.log(frequency[k - 1]) + ratio * (np.log(frequency[k]) - np.log(frequency[k - 1]))
+    phase = np.unwrap(np.angle(gain))
+    phase_at = phase[k - 1] + ratio * (phase[k] - phase[k - 1])
+
+    a0_db = 20 * np.log10(magnitude[0])
+    pm_deg = 180.0 + np.degrees(phase_at)
+    return float(a0_db), float(np.exp(log_f)), float(pm_deg)
+
+
+def ugb_ratio(ugb_hz, gm1, cc):
+    """Measured unity-gain frequency over gm1 / (2 pi Cc)."""
+    if gm1 <= 0 or cc <= 0:
+        raise MeasureError("gm1 and Cc must be positive")
+    return ugb_hz / (gm1 / (2 * np.pi * cc))
+
+
+# ---------------------------------------------------------------------------
+# Trim DAC
+# ---------------------------------------------------------------------------
+def trim_figures(codes, offsets, middle=32):
+    """(range from the middle code on the smaller side, full span over 63,
+    worst single-step error), all in the unit of the offsets.
+
+    A higher code must lower the offset; a reversed DAC gives negative
+    figures, which fail their rows.
+    """
+    codes = np.asarray(codes, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if codes.shape != offsets.shape or sorted(codes.tolist()) != list(range(64)):
+        raise MeasureError("the trim sweep must hold each code 0 to 63 exactly once")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("an offset of the trim sweep is not finite")
+    offset = offsets[np.argsort(codes)]
+
+    range_low = offset[0] - offset[middle]
+    range_high = offset[middle] - offset[63]
+    lsb = (offset[0] - offset[63]) / 63
+    steps = offset[:-1] - offset[1:]
+    return float(min(range_low, range_high)), float(lsb), float(np.max(np.abs(steps - lsb)))
+
+
+# ---------------------------------------------------------------------------
+# Calibration path
+# ---------------------------------------------------------------------------
+def decide_threshold(residuals, start_rails, cmp_volts, supply):
+    """Smallest residual magnitude at and above which every trial is
+    decided correctly. A positive residual must give CMP high."""
+    residuals = np.asarray(residuals, dtype=float)
+    cmp_volts = np.asarray(cmp_volts, dtype=float)
+    start_rails = np.asarray(start_rails, dtype=float)
+    supply = np.broadcast_to(np.asarray(supply, dtype=float), residuals.shape)
+    if not (residuals.shape == cmp_volts.shape == start_rails.shape) or residuals.size == 0:
+        raise MeasureError("residuals, start rails and CMP levels must have one length")
+    if not set(np.unique(start_rails)) <= {-1.0, 1.0}:
+        raise MeasureError("a start rail must be +1 or -1")
+    if not (np.all(np.isfinite(residuals)) and np.all(np.isfinite(cmp_volts)) and np.all(supply > 0)):
+        raise MeasureError("a calibration trial holds a value that is not finite")
+
+    judged = residuals != 0
+    size = np.abs(residuals[judged])
+    right = (cmp_volts[judged] > supply[judged] / 2) == (residuals[judged] > 0)
+    if size.size == 0:
+        raise MeasureError("no trial has a non-zero residual")
+    wrong = size[~right]
+    above = size[right & (size > (wrong.max() if wrong.size else 0))]
+    if above.size == 0:
+        raise MeasureError("the largest residual was decided wrongly")
+    return float(above.min())
+
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+def _check_waveform(time, *signals):
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(signal, dtype=float) for signal in signals]
+    if time.size < 2 or any(array.shape != time.shape for array in arrays):
+        raise MeasureError("the waveform vectors must have one length of two or more")
+    if not all(np.all(np.isfinite(array)) for array in (time, *arrays)):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time vector runs backwards")
+    return time, arrays
+
+
+def rising_edges(time, signal, level):
+    """Times at which the signal crosses the level going up."""
+    time, (signal,) = _check_waveform(time, signal)
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of a sampled signal over [start, stop]."""
+    time, (signal,) = _check_waveform(time, signal)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def wake_figures(time, en, ready, vout, vin, idd, supply):
+    """Figures of one wake: enable to ready (s), output error at ready (%),
+    offset (V) and active supply current (A, positive)."""
+    time, (en, ready, vout, vin, idd) = _check_waveform(time, en, ready, vout, vin, idd)
+    enables = rising_edges(time, en, supply / 2)
+    if enables.size == 0:
+        raise MeasureError("EN never rises")
+    readies = rising_edges(time, ready, supply / 2)
+    readies = readies[readies > enables[0]]
+    if readies.size == 0:
+        raise MeasureError("READY never rises after EN")
+    t_ready = readies[0]
+    t_sample = t_ready + SAMPLE_DELAY
+
+    final = window_mean(time, vout, t_sample - OFFSET_WINDOW, t_sample)
+    if abs(final) <= 0:
+        raise MeasureError("the output is zero at the sample")
+    error = abs(np.interp(t_ready, time, vout) - final) / abs(final)
+    offset = abs(window_mean(time, vout - vin, t_sample - OFFSET_WINDOW, t_sample))
+    current = -window_mean(time, idd, t_ready, t_sample)
+    return t_ready - enables[0], 100 * error, offset, current
+
+
+def startup_figures(time, vdda, ready, vout, vin, supply):
+    """(count of READY rising before VDDA is in range, worst offset in V
+    1 us after each READY)."""
+    time, (vdda, ready, vout, vin) = _check_waveform(time, vdda, ready, vout, vin)
+    target = min(SUPPLY_FLOOR, supply) - 0.5e-3
+    reached = np.nonzero(vdda >= target)[0]
+    if reached.size == 0:
+        raise MeasureError("VDDA never reaches its range")
+    t_reached = time[reached[0]]
+
+    # READY counts as high above half of the supply it is made from
+    level = np.where(vdda > 0.6, ready - vdda / 2, -1.0)
+    readies = rising_edges(time, level, 0.0)
+    if readies.size == 0:
+        raise MeasureError("READY never rises")
+    early = int(np.sum(readies < t_reached))
+    offsets = [abs(window_mean(time, vout - vin, t + SAMPLE_DELAY - OFFSET_WINDOW, t + SAMPLE_DELAY))
+               for t in readies]
+    return early, max(offsets)

@@ -1,0 +1,164 @@
+// ---------------------------------------------------------------------------
+// refbuf_ctrl.sv -- wake sequencer and offset search
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module refbuf_ctrl (
+    input  logic       CLK,
+    input  logic       EN,
+    input  logic       OK,
+    input  logic       CMP,
+    output logic       CAL,
+    output logic       RST,
+    output logic       STROBE,
+    output logic [5:0] D,
+    output logic       HALF,
+    output logic       READY
+);
+
+    // -----------------------------------------------------------------------
+    // Timing
+    // -----------------------------------------------------------------------
+    // OK can rise at two thirds of the final supply, so the power-up hold
+    // is long enough for a 100 us ramp to finish before calibration.
+    localparam int SETTLE_CYCLES  = 5;
+    localparam int RECOVER_CYCLES = 8;
+    localparam int HOLD_CYCLES    = 300;
+    localparam int COLD_CYCLES    = 16;
+
+    localparam logic [5:0] MID_CODE = 6'b100000;
+
+    typedef enum logic [2:0] {
+        SETTLE,
+        HOLD,
+        ENTRY,
+        SEARCH,
+        RECOVER,
+        DONE
+    } state_t;
+
+    logic                      awake;
+    logic [1:0]                sync;
+    logic [COLD_CYCLES-1:0]    cold_fill;
+    logic                      cold;
+    state_t                    state;
+    logic [8:0]                count;
+    logic [5:0]                mask;
+    logic [1:0]                phase;
+
+    assign awake = EN & OK;
+    assign cold  = &cold_fill;
+
+    // -----------------------------------------------------------------------
+    // Reset release
+    // -----------------------------------------------------------------------
+    always_ff @(posedge CLK or negedge awake) begin
+        if (!awake) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+    end
+
+    // -----------------------------------------------------------------------
+    // Power-up detection
+    // -----------------------------------------------------------------------
+    // Fills while EN is high and OK is low. A wake brings OK up within a few
+    // cycles, so only a supply ramp with EN high fills it.
+    always_ff @(posedge CLK or negedge EN) begin
+        if (!EN)     cold_fill <= '0;
+        else if (!OK) cold_fill <= {cold_fill[COLD_CYCLES-2:0], 1'b1};
+    end
+
+    // -----------------------------------------------------------------------
+    // Sequencer and search
+    // -----------------------------------------------------------------------
+    always_ff @(posedge CLK or negedge awake) begin
+        if (!awake) begin
+            state  <= SETTLE;
+            count  <= '0;
+            mask   <= MID_CODE;
+            phase  <= '0;
+            CAL    <= 1'b0;
+            RST    <= 1'b0;
+            STROBE <= 1'b0;
+            D      <= MID_CODE;
+            HALF   <= 1'b0;
+            READY  <= 1'b0;
+        end else if (sync[1]) begin
+            case (state)
+                SETTLE: begin
+                    count <= count + 9'd1;
+                    if (count == SETTLE_CYCLES - 1) begin
+                        count <= '0;
+                        // An unknown detector in simulation takes the wake path.
+                        if (cold) begin
+                            state <= HOLD;
+                        end else begin
+                            state <= ENTRY;
+                            CAL   <= 1'b1;
+                            HALF  <= 1'b1;
+                            D     <= MID_CODE;
+                        end
+                    end
+                end
+
+                HOLD: begin
+                    count <= count + 9'd1;
+                    if (count == HOLD_CYCLES - 1) begin
+                        count <= '0;
+                        state <= ENTRY;
+                        CAL   <= 1'b1;
+                        HALF  <= 1'b1;
+                        D     <= MID_CODE;
+                    end
+                end
+
+                ENTRY: begin
+                    state <= SEARCH;
+                    mask  <= MID_CODE;
+                    phase <= 2'd0;
+                    RST   <= 1'b1;
+                end
+
+                SEARCH: begin
+                    case (phase)
+                        2'd0: begin
+                            RST   <= 1'b0;
+                            phase <= 2'd1;
+                        end
+                        2'd1: begin
+                            STROBE <= 1'b1;
+                            phase  <= 2'd2;
+                        end
+                        default: begin
+                            STROBE <= 1'b0;
+                            phase  <= 2'd0;
+                            if (CMP) D <= D | (mask >> 1);
+                            else     D <= (D & ~mask) | (mask >> 1);
+                            mask   <= mask >> 1;
+                            if (mask[0]) begin
+                                state <= RECOVER;
+                                count <= '0;
+                                CAL   <= 1'b0;
+                                HALF  <= 1'b0;
+                            end else begin
+                                RST <= 1'b1;
+                            end
+                        end
+                    endcase
+                end
+
+                RECOVER: begin
+                    count <= count + 9'd1;
+                    if (count == RECOVER_CYCLES - 1) begin
+                        state <= DONE;
+                        READY <= 1'b1;
+                    end
+                end
+
+                default: begin
+                    state <= DONE;
+                end
+            endcase
+        end
+    end
+
+endmodule
