@@ -1,0 +1,200 @@
+refbuf calibration path, decision against the residual offset
+* ---------------------------------------------------------------------------
+* calpath.sp -- latch decisions after a trial from the opposite rail
+* ---------------------------------------------------------------------------
+* The residual is made by the trim code and by the bench offset vxoff in
+* series with INP. It is measured in closed loop (CAL low) at the same code,
+* HALF and offset, so it is the offset that the search would see.
+.param cload=6e-12 track=1 vin=0.3
+.param calmode=1 pre_code=63 test_code=32 xoff=0
+.param tp=300n
+
+* Two trials on the 10 MHz clock, tp apart: code and RST for a cycle, a
+* cycle of amplification, STROBE for the third. The first trial leaves VO at
+* the rail opposite to where the second should end. The closed-loop
+* operating point (calmode 0) takes the test code.
+.param c0={calmode*pre_code + (1-calmode)*test_code}
+.param a0={floor(c0/1)-2*floor(c0/2)}   a1={floor(c0/2)-2*floor(c0/4)}
+.param a2={floor(c0/4)-2*floor(c0/8)}   a3={floor(c0/8)-2*floor(c0/16)}
+.param a4={floor(c0/16)-2*floor(c0/32)} a5={floor(c0/32)-2*floor(c0/64)}
+.param b0={floor(test_code/1)-2*floor(test_code/2)}   b1={floor(test_code/2)-2*floor(test_code/4)}
+.param b2={floor(test_code/4)-2*floor(test_code/8)}   b3={floor(test_code/8)-2*floor(test_code/16)}
+.param b4={floor(test_code/16)-2*floor(test_code/32)} b5={floor(test_code/32)-2*floor(test_code/64)}
+
+* ---------------------------------------------------------------------------
+* Supplies and controls
+* ---------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+ven  en_in  0 {vddd}
+vcal cal_in 0 {calmode*vddd}
+vhf  hf_in  0 {vddd}
+vrst rst_in 0 pwl(0 {calmode*vddd} 100n {calmode*vddd} 101n 0 {tp} 0 {tp+1n} {calmode*vddd}
++                 {tp+100n} {calmode*vddd} {tp+101n} 0)
+vstb stb_in 0 pwl(0 0 200n 0 201n {calmode*vddd} {tp} {calmode*vddd} {tp+1n} 0
++                 {tp+200n} 0 {tp+201n} {calmode*vddd} {2*tp} {calmode*vddd} {2*tp+1n} 0)
+xbon  en_in  0 0 vddd vddd on     sky130_fd_sc_hd__buf_2
+xion  on     0 0 vddd vddd on_b   sky130_fd_sc_hd__inv_1
+xbcal cal_in 0 0 vddd vddd cal    sky130_fd_sc_hd__buf_2
+xical cal    0 0 vddd vddd cal_b  sky130_fd_sc_hd__inv_1
+xbrst rst_in 0 0 vddd vddd rst    sky130_fd_sc_hd__buf_2
+xirst rst    0 0 vddd vddd rst_b  sky130_fd_sc_hd__inv_1
+xbhf  hf_in  0 0 vddd vddd half   sky130_fd_sc_hd__buf_2
+xihf  hf_in  0 0 vddd vddd half_b sky130_fd_sc_hd__inv_1
+xbstb stb_in 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
+
+* code bits, first trial then test trial
+vd0 d0_in 0 pwl(0 {a0*vddd} {tp} {a0*vddd} {tp+1n} {b0*vddd})
+vd1 d1_in 0 pwl(0 {a1*vddd} {tp} {a1*vddd} {tp+1n} {b1*vddd})
+vd2 d2_in 0 pwl(0 {a2*vddd} {tp} {a2*vddd} {tp+1n} {b2*vddd})
+vd3 d3_in 0 pwl(0 {a3*vddd} {tp} {a3*vddd} {tp+1n} {b3*vddd})
+vd4 d4_in 0 pwl(0 {a4*vddd} {tp} {a4*vddd} {tp+1n} {b4*vddd})
+vd5 d5_in 0 pwl(0 {a5*vddd} {tp} {a5*vddd} {tp+1n} {b5*vddd})
+xbd0 d0_in 0 0 vddd vddd d0   sky130_fd_sc_hd__buf_2
+xid0 d0_in 0 0 vddd vddd d0_b sky130_fd_sc_hd__inv_1
+xbd1 d1_in 0 0 vddd vddd d1   sky130_fd_sc_hd__buf_2
+xid1 d1_in 0 0 vddd vddd d1_b sky130_fd_sc_hd__inv_1
+xbd2 d2_in 0 0 vddd vddd d2   sky130_fd_sc_hd__buf_2
+xid2 d2_in 0 0 vddd vddd d2_b sky130_fd_sc_hd__inv_1
+xbd3 d3_in 0 0 vddd vddd d3   sky130_fd_sc_hd__buf_2
+xid3 d3_in 0 0 vddd vddd d3_b sky130_fd_sc_hd__inv_1
+xbd4 d4_in 0 0 vddd vddd d4   sky130_fd_sc_hd__buf_2
+xid4 d4_in 0 0 vddd vddd d4_b sky130_fd_sc_hd__inv_1
+xbd5 d5_in 0 0 vddd vddd d5   sky130_fd_sc_hd__buf_2
+xid5 d5_in 0 0 vddd vddd d5_b sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Input and load
+* ---------------------------------------------------------------------------
+vsrc  vin_src 0 {vin}
+rsrc  vin_src vin 10k
+vxoff inp vin {xoff}
+
+.include benches/load.spice
+vtrk  track_g  0 {track*vdd}
+vtrkb track_gb 0 {(1-track)*vdd}
+xload vout vdda 0 track_g track_gb refbuf_load
+
+* ---------------------------------------------------------------------------
+* Buffer, latch on VO as in the calibration configuration
+* ---------------------------------------------------------------------------
+xbias  vdda 0 on on_b pb ok refbuf_bias
+xota   vdda 0 inp inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_ota
+xcal   vdda 0 vin vout inn cal cal_b refbuf_cal
+xtrim  vdda 0 pb on on_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
++      half half_b trima trimb refbuf_trim
+xlatch vdda 0 vo vin strobe cmp refbuf_latch
+xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2
+
+* ---------------------------------------------------------------------------
+* Trials
+* ---------------------------------------------------------------------------
+.control
+shell rm -f calpath.txt
+save v(vo) v(vin) v(vout) v(cmp) v(vdda)
+
+* highest code that still leaves a positive residual, HALF high
+alterparam calmode = 0
+alterparam xoff = 0
+set top = 0
+set bit = 32
+repeat 6
+  let trial = $top + $bit
+  set trial = "$&trial"
+  alterparam test_code = $trial
+  reset
+  op
+  let res = v(vout) - v(vin)
+  if res > 0
+    set top = $trial
+    set top_res = "$&res"
+  end
+  let half_bit = $bit / 2
+  set bit = "$&half_bit"
+  destroy all
+end
+if $top = 0
+  alterparam test_code = 0
+  reset
+  op
+  let res = v(vout) - v(vin)
+  set top_res = "$&res"
+  destroy all
+end
+
+* The step is held to 0.2 ns. A longer one can carry the latch through its
+* whole decision and leave it in the wrong state.
+
+* residuals from +16 steps to -1 step, then -16 to -2 (the mirror's -1 and
+* +1 are already in the first list)
+foreach step -15 -7 -3 -1 0 1 16 8 4 2
+  let code = $top + $step
+  if code < 0
+    let code = 0
+  end
+  if code > 63
+    let code = 63
+  end
+  set code = "$&code"
+  set xoff = 0
+  alterparam calmode = 0
+  alterparam test_code = $code
+  alterparam xoff = $xoff
+  reset
+  op
+  let res = v(vout) - v(vin)
+  set res = "$&res"
+  set pre = 0
+  if res > 0
+    set pre = 63
+  end
+  destroy all
+  alterparam pre_code = $pre
+  alterparam calmode = 1
+  reset
+  tran 0.2n 600n 0 0.2n
+  meas tran vo_start find v(vo) at=299n
+  meas tran cmp_end find v(cmp) at=599n
+  meas tran vdda_end find v(vdda) at=599n
+  set rail = -1
+  if vo_start > vdda_end/2
+    set rail = 1
+  end
+  echo "$res $rail $&cmp_end $&vdda_end" >> calpath.txt
+  destroy all
+end
+
+* small residuals from the bench offset
+foreach target 2e-5 -2e-5 5e-5 -5e-5 1e-4 -1e-4 1.5e-4 -1.5e-4 2e-4 -2e-4 3e-4 -3e-4
+  set code = $top
+  let xoff = $target - $top_res
+  set xoff = "$&xoff"
+  alterparam calmode = 0
+  alterparam test_code = $code
+  alterparam xoff = $xoff
+  reset
+  op
+  let res = v(vout) - v(vin)
+  set res = "$&res"
+  set pre = 0
+  if res > 0
+    set pre = 63
+  end
+  destroy all
+  alterparam pre_code = $pre
+  alterparam calmode = 1
+  reset
+  tran 0.2n 600n 0 0.2n
+  meas tran vo_start find v(vo) at=299n
+  meas tran cmp_end find v(cmp) at=599n
+  meas tran vdda_end find v(vdda) at=599n
+  set rail = -1
+  if vo_start > vdda_end/2
+    set rail = 1
+  end
+  echo "$res $rail $&cmp_end $&vdda_end" >> calpath.txt
+  destroy all
+end
+.endc
+.end
