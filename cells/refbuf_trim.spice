@@ -93,6 +93,7 @@ xoffdg     dac_g     ON        VDDA      VDDA  sky130_fd_pr__pfet_01v8     w=2  
 * and TRIMB sit near 0.5 V, and of minimum size to keep charge and
 * capacitance off v1.
 
+* begin of rows typed out by trim_units.py
 * bit 0, 1 unit
 xu0_0      bit0      dac_g     VDDA      VDDA  sky130_fd_pr__pfet_01v8     w=1     l=13    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsa0       bit0      D0_B      TRIMA     VSSA  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -179,6 +180,7 @@ xu5_30     bit5      dac_g     VDDA      VDDA  sky130_fd_pr__pfet_01v8     w=1  
 xu5_31     bit5      dac_g     VDDA      VDDA  sky130_fd_pr__pfet_01v8     w=1     l=13    ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsa5       bit5      D5_B      TRIMA     VSSA  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xsb5       bit5      D5        TRIMB     VSSA  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+* end of rows typed out by trim_units.py
 
 * half step, two units in series for half a unit; HALF steers it into TRIMA,
 * which raises the offset by half a step
