@@ -21,10 +21,12 @@ xm2b  TRIMA INN   tail  VDDA sky130_fd_pr__pfet_01v8_lvt w=14   l=2    ad=4.06  
 xm2c  TRIMA INN   tail  VDDA sky130_fd_pr__pfet_01v8_lvt w=14   l=2    ad=4.06  as=4.06  pd=28.58  ps=28.58
 xm2d  TRIMA INN   tail  VDDA sky130_fd_pr__pfet_01v8_lvt w=14   l=2    ad=4.06  as=4.06  pd=28.58  ps=28.58
 
-* mirror, 48 um2 for matching and noise; one core unit here gave 3.5 mV of
-* pre-trim spread
-xm3   TRIMA TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=16   l=3    ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm4   TRIMB TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=16   l=3    ad=4.64  as=4.64  pd=32.58  ps=32.58
+* mirror, one bias core unit each, so the diode sits at the VGS that M5
+* needs and sw_rst starts every trial at the output stage's balance point.
+* A 48 um2 mirror at L = 3 halved the pre-trim spread, but its VGS moved 2 to
+* 25 mV from that of M5 over the corners and biased the search.
+xm3   TRIMA TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm4   TRIMB TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---------------------------------------------------------------------------
 * Output stage
@@ -81,17 +83,10 @@ xccp  nrc   CAL   VO    VDDA sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 ad=5.8   
 * ---------------------------------------------------------------------------
 * Switches
 * ---------------------------------------------------------------------------
-* sw_rst, minimum size to keep its charge off v1. It resets v1 to a replica
-* of the output stage rather than to the mirror diode, because the mirror's
-* VGS differs from that of M5 by 2 to 25 mV over the corners and a trial
-* would start that far from the balance point.
-xrsn  TRIMB RST   rep   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
-xrsp  TRIMB RST_B rep   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12  as=0.12  pd=1.42   ps=1.42
-
-* replica, half an M5 unit fed by half a bias unit. W = 4.2 instead of 4
-* centres the reset level on the balance point over VIN 0.3 to 0.75 V.
-xrpn  rep   rep   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=4.2  l=1    ad=1.218 as=1.218 pd=8.98   ps=8.98
-xrpp  rep   PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* sw_rst, 2 um so that v1 settles to the diode level within the 100 ns reset
+* at ss_cold; the minimum size left 5 mV and pinned VO at a rail.
+xrsn  TRIMB RST   TRIMA VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrsp  TRIMB RST_B TRIMA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * sw_out, 75 Ohm at VIN 0.75 V and ss_cold
 xoun  VO    CAL_B VOUT  VSSA sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -109,5 +104,4 @@ cwtl  tail  VSSA 5f
 * VO runs to the latch and both output switches
 cwvo  VO    VSSA 20f
 cwnc  ncc   VSSA 5f
-cwrp  rep   VSSA 5f
 .ends refbuf_ota
