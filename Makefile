@@ -2,13 +2,15 @@
 # Makefile -- builds and runs of the reference buffer
 # ---------------------------------------------------------------------------
 IVERILOG ?= iverilog
+PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/refbuf.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/refbuf_ctrl.sv
 RTL_IMAGE   := build/rtl/refbuf_ctrl.vvp
 
-.PHONY: rtl wake
+.PHONY: rtl wake test pytest signoff
 
 # Sequencer image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -20,3 +22,16 @@ $(RTL_IMAGE): $(RTL_SOURCES)
 # Whole-circuit wake at the typical corner
 wake: rtl
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# Tests, open items and the sign-off of every configuration
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest
+
+signoff: rtl
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+	@for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || exit 1; \
+	done

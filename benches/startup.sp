@@ -96,31 +96,36 @@ xtrim_ref vdda_ref 0 pb_ref on_ref off_ref
 .control
 set wr_vecnames
 set wr_singlescale
-save vdda en ready vout vin xdut.xbias.rb_hi xdut.xbias.rb_lo xdut.xtrim.rctat_hi xdut.xtrim.rctat_lo xbias_ref.rb_hi xbias_ref.rb_lo xtrim_ref.rctat_hi xtrim_ref.rctat_lo
+save vdda en ready vout vin xdut.strobe xdut.xbias.rb_hi xdut.xbias.rb_lo xdut.xtrim.rctat_hi xdut.xtrim.rctat_lo xbias_ref.rb_hi xbias_ref.rb_lo xtrim_ref.rctat_hi xtrim_ref.rctat_lo
 tran 20n $&tstop
 wrdata startup.txt v(vdda) v(en) v(ready) v(vout) v(vin)
 
-* Lowest bias and DAC reference where READY rises, against the copy
+* Lowest bias and DAC reference at the first STROBE of each search and
+* where READY rises, against the copy
 let ib_ratio = (v(xdut.xbias.rb_hi) - v(xdut.xbias.rb_lo)) / (v(xbias_ref.rb_hi) - v(xbias_ref.rb_lo))
 let iref_ratio = (v(xdut.xtrim.rctat_hi) - v(xdut.xtrim.rctat_lo)) / (v(xtrim_ref.rctat_hi) - v(xtrim_ref.rctat_lo))
 let ib_low = 1e30
 let ib_high = 0
 let event = 1
 while event le 4
+  let first_strobe = 6 * event - 5
+  meas tran tstrobe when v(xdut.strobe)=$&ready_level rise=$&first_strobe
   meas tran tready when v(ready)=$&ready_level rise=$&event
-  meas tran ib find ib_ratio at=$&tready
-  meas tran iref find iref_ratio at=$&tready
-  if ib lt ib_low
-    let ib_low = ib
-  end
-  if iref lt ib_low
-    let ib_low = iref
-  end
-  if ib gt ib_high
-    let ib_high = ib
-  end
-  if iref gt ib_high
-    let ib_high = iref
+  foreach point $&tstrobe $&tready
+    meas tran ib find ib_ratio at=$point
+    meas tran iref find iref_ratio at=$point
+    if ib lt ib_low
+      let ib_low = ib
+    end
+    if iref lt ib_low
+      let ib_low = iref
+    end
+    if ib gt ib_high
+      let ib_high = ib
+    end
+    if iref gt ib_high
+      let ib_high = iref
+    end
   end
   let event = event + 1
 end

@@ -32,40 +32,40 @@ xm4   TRIMB TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  
 * Output stage
 * ---------------------------------------------------------------------------
 * M5, sixteen bias core units at the core density, so gm5 follows 1/RB
-xm5a  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5b  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5c  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5d  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5e  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5f  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5g  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5h  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5i  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5j  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5k  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5l  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5m  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5n  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5o  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm5p  VO    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5a  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5b  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5c  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5d  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5e  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5f  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5g  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5h  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5i  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5j  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5k  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5l  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5m  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5n  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5o  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5p  v2    TRIMB VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * M6, sixteen bias units for 16 I_B
-xm6a  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6b  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6c  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6d  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6e  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6f  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6g  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6h  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6i  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6j  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6k  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6l  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6m  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6n  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6o  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xm6p  VO    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6a  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6b  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6c  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6d  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6e  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6f  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6g  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6h  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6i  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6j  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6k  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6l  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6m  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6n  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6o  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6p  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ---------------------------------------------------------------------------
 * Compensation
@@ -77,8 +77,8 @@ xcc   ncc   TRIMB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Rc and RB are the same res_high_po, so gm5 Rc stays within 7% over the corners.
 xrc   ncc   nrc   VSSA sky130_fd_pr__res_high_po w=1 l=16
 * sw_cc, open during calibration, 80 Ohm at VIN 0.75 V and ss_cold
-xccn  nrc   CAL_B VO    VSSA sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 ad=17.4  as=17.4  pd=120.58 ps=120.58
-xccp  nrc   CAL   VO    VDDA sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xccn  nrc   CAL_B v2    VSSA sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 ad=17.4  as=17.4  pd=120.58 ps=120.58
+xccp  nrc   CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * ---------------------------------------------------------------------------
 * Switches
@@ -89,8 +89,28 @@ xrsn  TRIMB RST   TRIMA VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  
 xrsp  TRIMB RST_B TRIMA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * sw_out, 75 Ohm at VIN 0.75 V and ss_cold
-xoun  VO    CAL_B VOUT  VSSA sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xoup  VO    CAL   VOUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 ad=11.6  as=11.6  pd=80.58  ps=80.58
+xoun  v2    CAL_B VOUT  VSSA sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xoup  v2    CAL   VOUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* ---------------------------------------------------------------------------
+* Latch tap
+* ---------------------------------------------------------------------------
+* The output stage drives v2; VO is the latch's input. During calibration VO
+* follows v2 through Cs, and RST holds VO at INN, which is VIN then, so the
+* latch decides on how far v2 moves after the reset and not on where the
+* reset leaves it. With VO wired to v2 (the first cut) the reset left v2
+* 0.14 V from VIN at the second stage's low gain, and decide_mv was 0.68 mV.
+* Cs, 0.39 pF, about 30 times the tap's own capacitance, so VO sees 0.97 of
+* the step on v2; its kT/C of 0.1 mV rms is divided by the gain to v2.
+xcs   VO    v2    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* VO to INN while RST is high, minimum size: about 3 kOhm on 0.39 pF settles
+* within the 100 ns reset, and a small switch puts little charge on VO
+xsin  VO    RST   INN   VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xsip  VO    RST_B INN   VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+* VO to v2 while CAL is low, minimum size: it only gives the tap a DC level
+* in normal operation and shorts Cs out of the loop
+xstn  VO    CAL_B v2    VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstp  VO    CAL   v2    VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VOUT to VSSA in sleep, minimum size
 xpdo  VOUT  ON_B  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
@@ -101,7 +121,8 @@ xpdo  VOUT  ON_B  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  
 cwv1  TRIMB VSSA 5f
 cwma  TRIMA VSSA 5f
 cwtl  tail  VSSA 5f
-* VO runs to the latch and both output switches
-cwvo  VO    VSSA 20f
+* v2 runs to both output switches and the sampling capacitor
+cwv2  v2    VSSA 20f
+cwvo  VO    VSSA 5f
 cwnc  ncc   VSSA 5f
 .ends refbuf_ota

@@ -147,3 +147,100 @@ buffered clock at ss_cold. The logic was clocked twice and kept a code with
 With the first refbuf_ota, VO went to about 1.7 V during RST and had not
 fallen past VIN by STROBE, so the kept codes gave 5.2 and 4.2 mV of offset at
 tt. The later amplifier cells cleared this.
+
+5. Bias and amplifier
+=====================
+
+5.1 LVT PMOS length in the switches
+-----------------------------------
+
+As in 1.1, the PMOS halves of the transmission gates were first drawn at
+L = 0.15 um and found no model. They are pfet_01v8_lvt at L = 0.35 um.
+
+5.2 Input pair out of saturation at ff_hot
+------------------------------------------
+
+With regular-threshold core, mirror and M5 devices, the mirror's diode
+voltage left the pair too little VSD at VIN 0.3 V and ff_hot. The core,
+mirror and M5 are now nfet_01v8_lvt units of W/L = 8/1, and RB is 6.6 kOhm.
+
+5.3 M5 near triode
+------------------
+
+Smaller M5 units sat near triode at VIN 0.3 V. M5 is now 16 core units of
+8/1, and the pair is at L = 2 um.
+
+5.4 OK rose too early
+---------------------
+
+The first OK detector rose at a VDDA of 0.92 V, where the amplifier cannot
+work. The new detector raises OK at 1.31 V (ff_hot), 1.41 V (tt) and
+1.52 V (ss_cold) of VDDA (block run).
+
+5.5 Slow start at ss_cold
+-------------------------
+
+The beta multiplier started slowly at ss_cold. A 50 uA pull-down on PB,
+released once the core carries current, now starts it.
+
+5.6 Nulling resistor from the plain formula
+-------------------------------------------
+
+Rc = (1/gm5)(1 + CL/Cc) gave 1.9 kOhm and 55 degrees at ff_hot, because the
+gates of M5 put 0.64 pF on v1. Rc is now 5.6 kOhm, set from the loop
+bench.
+
+5.7 Weak switches
+-----------------
+
+sw_out and sw_cc were too resistive at VIN 0.75 V and ss_cold. Their NMOS
+halves are now LVT devices of 64 and 60 um.
+
+5.8 Larger mirror and replica reset
+-----------------------------------
+
+A 16/3 mirror halved the pre-trim spread, but its VGS moved 2 to 25 mV from
+that of M5 over the corners and biased the search (2.6 mV of wake offset),
+and a reset to a replica of the output stage left v1 6 to 8 mV off. The
+mirror is now one core unit a side, and sw_rst shorts v1 to the mirror's
+diode node.
+
+5.9 Minimum reset switch
+------------------------
+
+A minimum-size sw_rst left v1 5 mV from the diode level after the 100 ns
+reset and pinned VO at a rail. It is now W = 2 um.
+
+6. Calibration path decision
+============================
+
+The project row decide (decide_mv at most 0.15 mV, half the smallest allowed
+step) and attempts to meet it. Each figure comes from the calpath bench on
+the schematic with `signoff sim signoff/refbuf.toml calpath`.
+
+6.1 Attempt 1: latch on the amplifier output
+--------------------------------------------
+
+With the latch on the output of the second stage, decide_mv was 0.68 mV at
+VIN 0.3 V and 0.53 mV at VIN 0.75 V at tt. Cause: the second stage has only
+about 34 dB of gain (M5 at L = 1 um, M6 at L = 0.5 um), so with v1 reset to
+the mirror's diode level the output sat 0.14 V from VIN at the end of RST
+(0.44 V against 0.30 V). The first stage integrates on about 0.75 pF of v1
+for about 100 ns, a gain of about 18, which is too little to move v1 the
+2.5 mV that the output needs to reach VIN.
+
+6.2 Attempt 2: latch on a tap reset to VIN
+------------------------------------------
+
+The output stage now drives an internal node v2, and the latch's input VO
+follows v2 through a 0.39 pF capacitor. RST holds VO at INN (VIN during
+calibration), so the latch decides on the direction in which v2 moves after
+the reset. What remains is the drift of v1 at the reset level, which is the
+closed-loop error at the full DC gain. decide_mv is now 0.020 mV at tt
+(both inputs, the smallest residual that the bench steps), 0.004 and
+0.020 mV at ss_cold, and 0.038 and 0.100 mV at ff_hot (VIN 0.3 and 0.75 V).
+The wake's offset at tt fell from 1.01 mV to 0.33 mV at most over four
+mismatch samples. The tap swings past the rails by capacitive coupling (-0.12 V to
+VDDA + 0.09 V in the calpath runs) once v2 runs to a rail. That forward
+biases the switch junctions by at most 0.12 V, far below the level at which
+they conduct, and by then the latch input is far from its threshold.

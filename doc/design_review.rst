@@ -1,0 +1,164 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst -- review findings and the tests that cover them
+.. ---------------------------------------------------------------------------
+
+=====================
+refbuf design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was read against the requirements, and each fault below was shown
+with a concrete case before any circuit was drawn. The table gives the
+failing case, its severity, the fix taken and the test or run that covers
+it, with whether that test exists in the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 20 7
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - A SAR trial at ss_cold or ff_hot with VIN 0.3 V and 6.3 pF on the
+       output cannot cross VIN before STROBE when the previous trial left
+       the output at a rail, so the previous decision wins.
+     - serious
+     - sw_out keeps the load off the amplifier while CAL is high. sw_rst
+       shorts v1 to the mirror diode node in the first cycle of every bit,
+       and the latch reads VO, a tap that follows the output stage through
+       0.39 pF and is held at VIN during RST, so the decision does not
+       depend on the level that the reset leaves or on the previous rail.
+     - calpath prints decide_mv at both ends of the input range, held at
+       0.15 mV by the project row decide.
+     - yes
+   * - R2
+     - A sign-only SAR leaves up to a full step, so a 0.42 mV residual stays
+       at a 0.43 mV step.
+     - serious
+     - A half-step cell is steered one way during the search and the other
+       way afterwards, so the kept code rounds.
+     - Model cases at (k + 0.05) and (k + 0.95) steps, and the logic bench
+       against round(offset/step).
+     - no
+   * - R3
+     - At ff_hot and VIN 0.3 V the input pair has almost no drain-source
+       voltage and the first-stage gain collapses.
+     - serious
+     - The pair's n-well is on VDDA, and the tail is sized for 0.12 V of
+       saturation voltage at VIN 0.75 V and ss_cold.
+     - loop prints a0_db at both ends of the input range (project row
+       loop_gain, 60 dB), and trim runs at both ends.
+     - yes
+   * - R4
+     - A probe at VOUT inside the amplifier measured no loop, and one at the
+       M5 drain cut the Miller loop.
+     - serious
+     - refbuf_ota has an INN port, sw_fb and sw_cal are the own cell
+       refbuf_cal, and the loop bench puts Tian's probe between VOUT and
+       refbuf_cal.
+     - loop prints ugb_ratio, ugb_mhz over gm1/(2 pi Cc) from the operating
+       point, held within 10% at tt by the project row ugb_hand. The
+       planted fault that removes Rc is not built yet.
+     - partly
+   * - R5
+     - A supply ramp with EN high runs the calibration on a dead amplifier
+       and keeps a code of 000000 or 111111.
+     - serious
+     - refbuf_bias gives OK once its current is established and VDDA is
+       above about 1.45 V, and the sequencer is reset while EN or OK is low.
+     - startup runs the whole circuit with EN high through the ramp at 1 us
+       and 100 us and prints ready_early (project row 0) and offset_mv
+       (project row 1.5 mV). The Icarus reset case is not built yet.
+     - partly
+   * - R6
+     - Sleep forces the DAC's VGS/R loop into its zero-current state, and
+       without a start-up the trim range falls to 3 to 4.5 mV at ss_cold.
+     - serious
+     - The DAC reference has its own start-up.
+     - startup prints ib_pct as the lower of the beta-multiplier and
+       DAC-reference currents. The planted fault is not built yet.
+     - partly
+   * - R7
+     - At ss_cold and 6 pF the bandwidth margin is 2 to 17%, not 20%, and
+       Rc from 1/RB is wrong because gm times RB is about 0.73.
+     - serious
+     - Cc is 1.25 pF, Rc comes from the simulated gm5, and the budget
+       starts from ss_cold.
+     - The ugb row at ss_cold, and loop prints ib_ua and gmrb at every
+       corner (stretch rows core_current and core_gm_rb).
+     - yes
+   * - R8
+     - The model took nominal DAC steps, so a 6% unit spread passed.
+     - serious
+     - Units of at least 13 um2 as pfet_01v8, and each model draw takes one
+       seed's measured steps.
+     - trim prints step_err_mv, held over 30 samples by the stretch row
+       trim_step_error. The model and its planted fault are not built yet.
+     - partly
+   * - R9
+     - A regular-threshold PMOS latch pair has 0.87 V of VSG against a
+       1.19 V threshold at ss_cold, 1.62 V and VIN 0.75 V.
+     - moderate
+     - The latch input pair is pfet_01v8_lvt.
+     - A latch block run at ss_cold, 1.62 V, INN 0.75 V, and the ss_cold
+       wake at VIN 0.75 V.
+     - yes
+   * - R10
+     - Mirror flicker at 100 kHz was left out, and a mirror large enough to
+       cure it costs phase margin at ff_hot.
+     - moderate
+     - The noise budget adds flicker and DAC shot noise, and the mirror is
+       sized from flicker, its pole and its VGS together.
+     - noise prints the pair, mirror, DAC and resistor contributions; the pm
+       row at ff_hot and 6 pF.
+     - yes
+
+2. Findings of the second reading
+=================================
+
+A second reading of the plan raised the cases below. Each is entered with
+what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 36 22
+
+   * - Case
+     - Failing case
+     - Action
+     - Test or run
+   * - S1
+     - At ss_cold with VIN 0.75 V, a 100 us ramp with EN high starts the
+       search at 1.46 to 1.49 V of VDDA, where the tail has no headroom,
+       and READY keeps the bad code.
+     - The sequencer holds off the calibration after a power-up. A shift
+       register fills while EN is high and OK is low, which a wake never
+       does for long, and when it is full the sequence waits before the
+       search.
+     - startup rows ready_early and startup_offset at VIN 0.3 and 0.75 V.
+   * - S2
+     - The trim search can start while the DAC reference is still charging
+       its gate line, so the kept code is scaled by a low step.
+     - The DAC reference is sized to settle within 0.5 us of ON.
+     - startup prints ib_pct. A wake row with a forced pre-trim offset is
+       not built yet.
+   * - S3
+     - The model's offset leaves out each die's error between calibration
+       and closed loop, because calpath runs without mismatch.
+     - The model bench is not built yet. Its description says that calpath
+       runs on the trim deck's mismatch seeds and each die's decision error
+       is drawn from its own closed-loop zero.
+     - pending with the model bench.
+   * - S4
+     - The 99.7% offset figure is evaluated only at VIN 0.3 V, the easy end
+       of the input range.
+     - The model bench is not built yet. Its description says that it runs
+       its decks at VIN 0.3 and 0.75 V, draws 1000 dies at each, and prints
+       the worse figure.
+     - pending with the model bench.
