@@ -3,6 +3,12 @@ refbuf wake from sleep, whole circuit with the sequencer
 * wake.sp -- enable to ready, offset and active current
 * ---------------------------------------------------------------------------
 .param cload=6e-12 track=1 vin=0.3
+* iforce forces a pre-trim offset as the mirror's own mismatch would: half
+* of it is drawn out of v1 and half fed into the mirror's diode node, the
+* two nodes that the trim DAC steers, so the first stage's total current
+* and the reset level stay as they are. 1.07 uA over gm1 of 134 uS is about
+* 8 mV at tt. It is zero unless a row sets it.
+.param iforce=0
 
 .include ../cells/refbuf_top.spice
 .include load.spice
@@ -33,6 +39,10 @@ xdut vdda 0 vddd 0 en clk vin vout trim0 trim1 trim2 trim3 trim4 trim5 ready
 vtrack   track_g  0 {track*vdd}
 vtrack_b track_gb 0 {(1-track)*vdd}
 xload vout vdda 0 track_g track_gb refbuf_load
+
+* Forced pre-trim offset into v1 of the amplifier
+iforce_b xdut.trimb 0 {iforce/2}
+iforce_a 0 xdut.trima {iforce/2}
 
 * Pin loads of the digital outputs
 cready ready 0 10f

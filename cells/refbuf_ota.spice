@@ -103,14 +103,17 @@ xoup  v2    CAL   VOUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 ad=11.6  
 * Cs, 0.39 pF, about 30 times the tap's own capacitance, so VO sees 0.97 of
 * the step on v2; its kT/C of 0.1 mV rms is divided by the gain to v2.
 xcs   VO    v2    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* VO to INN while RST is high, minimum size: about 3 kOhm on 0.39 pF settles
-* within the 100 ns reset, and a small switch puts little charge on VO
-xsin  VO    RST   INN   VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-xsip  VO    RST_B INN   VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-* VO to v2 while CAL is low, minimum size: it only gives the tap a DC level
-* in normal operation and shorts Cs out of the loop
-xstn  VO    CAL_B v2    VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstp  VO    CAL   v2    VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VO to INN while RST is high, LVT devices: at ss_cold, 1.62 V and VIN 0.75 V
+* a regular minimum switch had 0.87 V of VGS against its threshold and left
+* VO 156 mV from VIN at the end of RST. W = 2 um gives about 1 kOhm there,
+* 0.4 ns on Cs, and its charge moves VO by about 3 mV, which is divided by
+* the gain from the input to v2 over the trial.
+xsin  VO    RST   INN   VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsip  VO    RST_B INN   VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+* VO to v2 while CAL is low, minimum LVT size: it only gives the tap a DC
+* level in normal operation and shorts Cs out of the loop
+xstn  VO    CAL_B v2    VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstp  VO    CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VOUT to VSSA in sleep, minimum size
 xpdo  VOUT  ON_B  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58

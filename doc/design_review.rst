@@ -141,13 +141,23 @@ what was done about it.
        register fills while EN is high and OK is low, which a wake never
        does for long, and when it is full the sequence waits before the
        search.
-     - startup rows ready_early and startup_offset at VIN 0.3 and 0.75 V.
+     - startup rows ready_early and startup_offset at VIN 0.3 and 0.75 V,
+       both supply ramps and every corner; offset_mv is read after each
+       READY of the run, the first being after the ramp itself.
    * - S2
      - The trim search can start while the DAC reference is still charging
        its gate line, so the kept code is scaled by a low step.
-     - The DAC reference is sized to settle within 0.5 us of ON.
-     - startup prints ib_pct. A wake row with a forced pre-trim offset is
-       not built yet.
+     - A boost pulls the DAC's gate line until a replica carries about a
+       third of its current, so the unit currents are within 0.62% of their
+       final values 0.5 us after ON at seven corners (block run). OK was
+       not made to wait for the DAC reference.
+     - startup prints ib_pct, the lower of the bias and DAC-reference
+       currents, read at the first STROBE of each search and at each READY.
+       The project row offset_forced runs the wake with 1.07 uA drawn
+       from or fed into v1 (about 8 mV of pre-trim offset at tt) at both
+       ends of the input range and every corner, held at 1.5 mV. It found
+       a tap reset switch that did not conduct at ss_cold and VIN 0.75 V,
+       now fixed (refbuf design failures, 6.3).
    * - S3
      - The model's offset leaves out each die's error between calibration
        and closed loop, because calpath runs without mismatch.

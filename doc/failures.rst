@@ -244,3 +244,82 @@ mismatch samples. The tap swings past the rails by capacitive coupling (-0.12 V 
 VDDA + 0.09 V in the calpath runs) once v2 runs to a rail. That forward
 biases the switch junctions by at most 0.12 V, far below the level at which
 they conduct, and by then the latch input is far from its threshold.
+
+6.3 Tap reset switch at ss_cold
+-------------------------------
+
+The project row offset_forced gave 0.77 mV at ss_cold, VIN 0.75 V and
+-1.07 uA of force (about 10 mV of pre-trim offset there), against 0.10 mV
+without the force: the search kept code 5 where the closed-loop zero lies
+between codes 3 and 4. The DAC's gate line was within 0.1 mV of its final
+VSG at every STROBE, so the DAC reference was not the cause. A transient of
+the last trial showed VO 146 to 156 mV from VIN through the whole of RST:
+the first tap reset switch was a regular-threshold pair of minimum size,
+and at 1.62 V with VIN 0.75 V its NMOS had 0.87 V of VGS and its PMOS 0.75 V
+of VSG, so neither conducted well and VO kept following v2. Why the
+calpath bench, whose first trial starts from a rail, did not show it was
+not traced. The switch is now an LVT pair of W = 2 um, and the same run
+gives 0.006 mV. A first form of the force, drawn from v1 alone, also lowered
+the reset level and gave 0.86 mV; the force now takes half from v1 and feeds
+half into the mirror's diode node, as the mirror's own mismatch would.
+With the new switch, decide_mv is 0.020 mV at tt (both inputs), 0.004 and
+0.020 mV at ss_cold and 0.038 and 0.050 mV at ff_hot (VIN 0.3 and 0.75 V),
+and the forced wake rows are at most 0.25 mV at all three corners (lead
+runs with `signoff sim`, schematic).
+
+7. Figures outside their budgets
+================================
+
+These misses stand in the design as it is; each is listed with its cause.
+Figures from block runs were made outside the sign-off configuration.
+
+7.1 Pre-trim spread
+-------------------
+
+The mismatch bench gives a pre-trim offset sigma of 3.49 mV over 30 samples
+at tt (range -6.9 to 8.1 mV) against the architecture's 2 mV budget. The pair
+is four units a side (112 um2 a side). A 16/3 mirror halved the spread (5.8),
+so much of it comes from the one-unit mirror, kept because its VGS matches
+that of M5. The trim range of 11.0 mV still covers three sigma (10.5 mV)
+on both sides; the model bench, not built yet, will judge what the spread
+costs in offset_p997_mv. The row offset_pretrim is a stretch row.
+
+7.2 Noise at ff_hot
+-------------------
+
+The input noise at 100 kHz is 29.5 nV/rtHz at tt, of which the mirror gives
+24.9, and 33.2 nV/rtHz at ff_hot, above the stretch row's 30. A larger
+mirror would lower it but moves its VGS away from that of M5 (5.8).
+
+7.3 DAC current
+---------------
+
+The trim DAC with its reference drew about 15 uA in a block run against a
+12 uA budget; how that splits between the reference, its boost and the units
+was not measured. The active current of 224 uA at tt is well within the
+500 uA row.
+
+7.4 DAC reference after ON
+--------------------------
+
+After the boost releases, the unit current still drifts by about 0.35 mV of
+trim-referred offset over about 1 us (block run). The search starts about
+1.3 us after EN, so the early bits see most of the final current. The
+startup bench reads ib_pct at the first STROBE of each search, and the
+project row offset_forced runs the wake with about 8 mV of forced pre-trim
+offset, where a late drift would show in the kept code. That row found the fault
+in 6.3.
+
+7.5 Sampling switch at ss_cold
+------------------------------
+
+The architecture's sampling switch in the bench load is about 6 kOhm at
+ss_cold and VIN 0.75 V. It is part of the locked load, not of refbuf, so the
+wake rows carry it as it is.
+
+7.6 One short calibration
+-------------------------
+
+In one mismatch sample of the wake run by a helper on an earlier amplifier,
+the calibration ended early with a wrong code. The run was not reproduced
+with the same seed and cells, and the cause is not known.
