@@ -1,6 +1,8 @@
 * ---------------------------------------------------------------------------
 * refbuf_ota.spice -- two-stage Miller amplifier with its switches
 * ---------------------------------------------------------------------------
+* The output stage drives the internal node v2, which sw_out connects to
+* VOUT. The port VO is the latch's input, a tap on v2 (see Latch tap).
 .subckt refbuf_ota VDDA VSSA INP INN VO VOUT PB CAL CAL_B RST RST_B ON ON_B TRIMA TRIMB
 
 * ---------------------------------------------------------------------------
@@ -73,7 +75,7 @@ xm6p  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  
 * Cc, 1.27 pF for 16 MHz at tt, bottom plate on v1
 xcc   ncc   TRIMB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Rc, 5.6 kOhm or 14.6/gm5. This is three times (1 + CL/Cc)/gm5, because the
-* 0.64 pF of M5 gate on v1 and the switch load on VO move the output pole down.
+* 0.64 pF of M5 gate on v1 and the switch load on v2 move the output pole down.
 * Rc and RB are the same res_high_po, so gm5 Rc stays within 7% over the corners.
 xrc   ncc   nrc   VSSA sky130_fd_pr__res_high_po w=1 l=16
 * sw_cc, open during calibration, 80 Ohm at VIN 0.75 V and ss_cold
@@ -126,6 +128,7 @@ cwma  TRIMA VSSA 5f
 cwtl  tail  VSSA 5f
 * v2 runs to both output switches and the sampling capacitor
 cwv2  v2    VSSA 20f
+* VO is a short run from Cs to the latch
 cwvo  VO    VSSA 5f
 cwnc  ncc   VSSA 5f
 .ends refbuf_ota
