@@ -42,7 +42,7 @@ decision", says why).
 ## 2. Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-32b85e9 on 2026-12-25, which ran `signoff run signoff/refbuf.toml` at the
+a9ab1e4 on 2026-12-25, which ran `signoff run signoff/refbuf.toml` at the
 corners tt, ss_cold and ff_hot. Every figure is from the schematic netlists;
 no block is drawn or extracted yet. The verdict of that run was SIGNOFF OPEN:
 every failing item is on signoff/pending. Rows marked "not measured" are not
