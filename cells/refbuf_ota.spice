@@ -23,12 +23,17 @@ xm2b  TRIMA INN   tail  VDDA sky130_fd_pr__pfet_01v8_lvt w=14   l=2    ad=4.06  
 xm2c  TRIMA INN   tail  VDDA sky130_fd_pr__pfet_01v8_lvt w=14   l=2    ad=4.06  as=4.06  pd=28.58  ps=28.58
 xm2d  TRIMA INN   tail  VDDA sky130_fd_pr__pfet_01v8_lvt w=14   l=2    ad=4.06  as=4.06  pd=28.58  ps=28.58
 
-* mirror, one bias core unit each, so the diode sits at the VGS that M5
-* needs and sw_rst starts every trial at the output stage's balance point.
-* A 48 um2 mirror at L = 3 halved the pre-trim spread, but its VGS moved 2 to
-* 25 mV from that of M5 over the corners and biased the search.
-xm3   TRIMA TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
-xm4   TRIMB TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+* mirror, four core units a side, two in series by two in parallel, so the
+* density and W/L stay those of the core and M5 while the area is four times
+* one unit. One unit a side gave 3.3 mV of the 3.5 mV pre-trim sigma.
+xm3a  TRIMA TRIMA m3a   VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm3b  m3a   TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm3c  TRIMA TRIMA m3c   VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm3d  m3c   TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm4a  TRIMB TRIMA m4a   VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm4b  m4a   TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm4c  TRIMB TRIMA m4c   VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm4d  m4c   TRIMA VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---------------------------------------------------------------------------
 * Output stage
@@ -76,8 +81,9 @@ xm6p  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  
 xcc   ncc   TRIMB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Rc, 5.6 kOhm or 14.6/gm5. This is three times (1 + CL/Cc)/gm5, because the
 * 0.64 pF of M5 gate on v1 and the switch load on v2 move the output pole down.
-* Rc and RB are the same res_high_po, so gm5 Rc stays within 7% over the corners.
-xrc   ncc   nrc   VSSA sky130_fd_pr__res_high_po w=1 l=16
+* Rc and RB are the same res_high_po at one drawn width, so gm5 Rc stays
+* within 7% over the corners.
+xrc   ncc   nrc   VSSA sky130_fd_pr__res_high_po w=1.41 l=23
 * sw_cc, open during calibration, 80 Ohm at VIN 0.75 V and ss_cold
 xccn  nrc   CAL_B v2    VSSA sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 ad=17.4  as=17.4  pd=120.58 ps=120.58
 xccp  nrc   CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 ad=5.8   as=5.8   pd=40.58  ps=40.58
@@ -85,10 +91,13 @@ xccp  nrc   CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 ad=5.8   
 * ---------------------------------------------------------------------------
 * Switches
 * ---------------------------------------------------------------------------
-* sw_rst, 2 um so that v1 settles to the diode level within the 100 ns reset
-* at ss_cold; the minimum size left 5 mV and pinned VO at a rail.
-xrsn  TRIMB RST   TRIMA VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-xrsp  TRIMB RST_B TRIMA VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+* sw_rst closes the output stage on itself, so each trial starts with v1 at
+* the level where M5 carries exactly M6's current. A reset to the mirror's
+* diode node left the M5/mirror and M6/tail mismatch in every decision,
+* divided only by the first stage's gain over one trial (about 18).
+* 2 um settles v1 within the 100 ns reset at ss_cold.
+xrsn  TRIMB RST   v2    VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrsp  TRIMB RST_B v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * sw_out, 75 Ohm at VIN 0.75 V and ss_cold
 xoun  v2    CAL_B VOUT  VSSA sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
