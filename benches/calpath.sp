@@ -1,18 +1,19 @@
 refbuf calibration path, decision against the residual offset
 * ---------------------------------------------------------------------------
-* calpath.sp -- latch decisions after a trial from the opposite rail
+* calpath.sp -- latch trip point after a trial from either rail
 * ---------------------------------------------------------------------------
 * The residual is made by the trim code and by the bench offset vxoff in
 * series with INP. It is measured in closed loop (CAL low) at the same code,
 * HALF and offset, so it is the offset that the search would see.
 .param cload=6e-12 track=1 vin=0.3
 .param calmode=1 pre_code=63 test_code=32 xoff=0
-.param tp=300n
+.param tp=220n
 
 * Two trials on the 10 MHz clock, tp apart: code and RST for a cycle, a
 * cycle of amplification, STROBE for the third. The first trial leaves VO at
-* the rail opposite to where the second should end. The closed-loop
-* operating point (calmode 0) takes the test code.
+* a rail. Its reset is cut to 20 ns, because the operating point already
+* holds that state. The closed-loop operating point (calmode 0) takes the
+* test code.
 .param c0={calmode*pre_code + (1-calmode)*test_code}
 .param a0={floor(c0/1)-2*floor(c0/2)}   a1={floor(c0/2)-2*floor(c0/4)}
 .param a2={floor(c0/4)-2*floor(c0/8)}   a3={floor(c0/8)-2*floor(c0/16)}
@@ -30,10 +31,10 @@ vddd vddd 0 {vddd}
 ven  en_in  0 {vddd}
 vcal cal_in 0 {calmode*vddd}
 vhf  hf_in  0 {vddd}
-vrst rst_in 0 pwl(0 {calmode*vddd} 100n {calmode*vddd} 101n 0 {tp} 0 {tp+1n} {calmode*vddd}
+vrst rst_in 0 pwl(0 {calmode*vddd} 20n {calmode*vddd} 21n 0 {tp} 0 {tp+1n} {calmode*vddd}
 +                 {tp+100n} {calmode*vddd} {tp+101n} 0)
-vstb stb_in 0 pwl(0 0 200n 0 201n {calmode*vddd} {tp} {calmode*vddd} {tp+1n} 0
-+                 {tp+200n} 0 {tp+201n} {calmode*vddd} {2*tp} {calmode*vddd} {2*tp+1n} 0)
+vstb stb_in 0 pwl(0 0 120n 0 121n {calmode*vddd} {tp} {calmode*vddd} {tp+1n} 0
++                 {tp+200n} 0 {tp+201n} {calmode*vddd})
 xbon  en_in  0 0 vddd vddd on     sky130_fd_sc_hd__buf_2
 xion  on     0 0 vddd vddd on_b   sky130_fd_sc_hd__inv_1
 xbcal cal_in 0 0 vddd vddd cal    sky130_fd_sc_hd__buf_2
@@ -90,6 +91,13 @@ xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * Trials
 * ---------------------------------------------------------------------------
+* Near the trip point VO is only millivolts from VIN, below the default
+* reltol at 0.75 V. With reltol 1e-4, trtol 1 and a 1 ns step limit, the
+* trip point is within 3 uV of that found with a fixed step of 0.1 ns or
+* less. Fixed steps of 0.2 to 0.7 ns at the default tolerances moved it by
+* up to 40 uV.
+.option reltol=1e-4 trtol=1
+
 .control
 shell rm -f calpath.txt
 save v(vo) v(vin) v(vout) v(cmp) v(vdda)
@@ -123,13 +131,9 @@ if $top = 0
   destroy all
 end
 
-* The step is held to 0.2 ns. A longer one can carry the latch through its
-* whole decision and leave it in the wrong state.
-
-* residuals from +16 steps to -1 step, then -16 to -2 (the mirror's -1 and
-* +1 are already in the first list)
-foreach step -15 -7 -3 -1 0 1 16 8 4 2
-  let code = $top + $step
+* large residuals from the opposite rail, about 16 and 4 steps either way
+foreach shift -15 -3 4 16
+  let code = $top + $shift
   if code < 0
     let code = 0
   end
@@ -137,10 +141,9 @@ foreach step -15 -7 -3 -1 0 1 16 8 4 2
     let code = 63
   end
   set code = "$&code"
-  set xoff = 0
   alterparam calmode = 0
   alterparam test_code = $code
-  alterparam xoff = $xoff
+  alterparam xoff = 0
   reset
   op
   let res = v(vout) - v(vin)
@@ -153,10 +156,10 @@ foreach step -15 -7 -3 -1 0 1 16 8 4 2
   alterparam pre_code = $pre
   alterparam calmode = 1
   reset
-  tran 0.2n 600n 0 0.2n
-  meas tran vo_start find v(vo) at=299n
-  meas tran cmp_end find v(cmp) at=599n
-  meas tran vdda_end find v(vdda) at=599n
+  tran 0.2n 520n 0 1n
+  meas tran vo_start find v(vo) at=219n
+  meas tran cmp_end find v(cmp) at=519n
+  meas tran vdda_end find v(vdda) at=519n
   set rail = -1
   if vo_start > vdda_end/2
     set rail = 1
@@ -165,36 +168,44 @@ foreach step -15 -7 -3 -1 0 1 16 8 4 2
   destroy all
 end
 
-* small residuals from the bench offset
-foreach target 2e-5 -2e-5 5e-5 -5e-5 1e-4 -1e-4 1.5e-4 -1.5e-4 2e-4 -2e-4 3e-4 -3e-4
-  set code = $top
-  let xoff = $target - $top_res
-  set xoff = "$&xoff"
-  alterparam calmode = 0
-  alterparam test_code = $code
-  alterparam xoff = $xoff
-  reset
-  op
-  let res = v(vout) - v(vin)
-  set res = "$&res"
-  set pre = 0
-  if res > 0
-    set pre = 63
+* Trip point from each rail, by bisection of the residual over +-0.4 mV in
+* eight trials to 3 uV. Code 63 leaves VO at the low rail, code 0 at the
+* high rail.
+foreach pre 63 0
+  set low = -4e-4
+  set high = 4e-4
+  repeat 8
+    let target = ($low + $high) / 2
+    let offset = target - ($top_res)
+    set target = "$&target"
+    set xoff = "$&offset"
+    alterparam calmode = 0
+    alterparam test_code = $top
+    alterparam xoff = $xoff
+    reset
+    op
+    let res = v(vout) - v(vin)
+    set res = "$&res"
+    destroy all
+    alterparam pre_code = $pre
+    alterparam calmode = 1
+    reset
+    tran 0.2n 520n 0 1n
+    meas tran vo_start find v(vo) at=219n
+    meas tran cmp_end find v(cmp) at=519n
+    meas tran vdda_end find v(vdda) at=519n
+    set rail = -1
+    if vo_start > vdda_end/2
+      set rail = 1
+    end
+    echo "$res $rail $&cmp_end $&vdda_end" >> calpath.txt
+    if cmp_end > vdda_end/2
+      set high = $target
+    else
+      set low = $target
+    end
+    destroy all
   end
-  destroy all
-  alterparam pre_code = $pre
-  alterparam calmode = 1
-  reset
-  tran 0.2n 600n 0 0.2n
-  meas tran vo_start find v(vo) at=299n
-  meas tran cmp_end find v(cmp) at=599n
-  meas tran vdda_end find v(vdda) at=599n
-  set rail = -1
-  if vo_start > vdda_end/2
-    set rail = 1
-  end
-  echo "$res $rail $&cmp_end $&vdda_end" >> calpath.txt
-  destroy all
 end
 .endc
 .end

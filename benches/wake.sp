@@ -9,6 +9,10 @@ refbuf wake from sleep, whole circuit with the sequencer
 * and the reset level stay as they are. 1.07 uA over gm1 of 134 uS is about
 * 8 mV at tt. It is zero unless a row sets it.
 .param iforce=0
+* max_step above zero limits the time step, to check the latch decisions
+* against the default step
+.param max_step=0
+.csparam max_step={max_step}
 
 .include ../cells/refbuf_top.spice
 .include load.spice
@@ -59,9 +63,13 @@ ctrim5 trim5 0 10f
 .control
 set wr_vecnames
 set wr_singlescale
-save en ready vout vin vdda#branch
-tran 10n 7u
-wrdata wake.txt v(en) v(ready) v(vout) v(vin) i(vdda)
+save en ready vout vin vdda#branch trim0 trim1 trim2 trim3 trim4 trim5
+if max_step > 0
+  tran 10n 7u 0 $&max_step
+else
+  tran 10n 7u
+end
+wrdata wake.txt v(en) v(ready) v(vout) v(vin) i(vdda) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 
 .end

@@ -13,10 +13,13 @@ xsin  strobe_b STROBE   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0
 * Tail switch, weak on purpose. A faster tail decides within one simulator
 * step, and the transient can then land in the wrong state.
 xtail tail     strobe_b VDDA VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
-* LVT pair, since a 0.75 V input leaves 0.87 V of VSG at ss_cold and 1.62 V;
-* small, to keep the kickback onto VO low
-xina  da       INP      tail VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xinb  db       INN      tail VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* LVT pair, since a 0.75 V input leaves 0.87 V of VSG at ss_cold and 1.62 V.
+* 5.6 um2 a side, eight times the first pair, because its offset divided by
+* the gain of about 230 to VO set the decision spread. The kickback onto VO
+* grows to about 0.1 V, but it comes after the decision and the next reset
+* clears it.
+xina  da       INP      tail VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xinb  db       INN      tail VDDA sky130_fd_pr__pfet_01v8_lvt w=8    l=0.7  ad=2.32  as=2.32  pd=16.58 ps=16.58
 * cross-coupled pairs, minimum length for regeneration speed
 xpa   oa       ob       da   VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xpb   ob       oa       db   VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58

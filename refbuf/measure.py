@@ -94,30 +94,42 @@ def trim_figures(codes, offsets, middle=32):
 # ---------------------------------------------------------------------------
 # Calibration path
 # ---------------------------------------------------------------------------
-def decide_threshold(residuals, start_rails, cmp_volts, supply):
-    """Smallest residual magnitude at and above which every trial is
-    decided correctly. A positive residual must give CMP high."""
+RAILS = {-1.0: "low", 1.0: "high"}
+
+
+def decision_figures(residuals, start_rails, cmp_volts, supply):
+    """(decision threshold, trip point from the low rail, trip point from the
+    high rail), in the unit of the residuals.
+
+    Taken by rail, the decisions must turn from low to high once as the
+    residual rises. A trip point is the middle of that gap, and the threshold
+    is the largest magnitude at the ends of the two gaps.
+    """
     residuals = np.asarray(residuals, dtype=float)
     cmp_volts = np.asarray(cmp_volts, dtype=float)
     start_rails = np.asarray(start_rails, dtype=float)
     supply = np.broadcast_to(np.asarray(supply, dtype=float), residuals.shape)
     if not (residuals.shape == cmp_volts.shape == start_rails.shape) or residuals.size == 0:
         raise MeasureError("residuals, start rails and CMP levels must have one length")
-    if not set(np.unique(start_rails)) <= {-1.0, 1.0}:
+    if not set(np.unique(start_rails)) <= set(RAILS):
         raise MeasureError("a start rail must be +1 or -1")
     if not (np.all(np.isfinite(residuals)) and np.all(np.isfinite(cmp_volts)) and np.all(supply > 0)):
         raise MeasureError("a calibration trial holds a value that is not finite")
 
-    judged = residuals != 0
-    size = np.abs(residuals[judged])
-    right = (cmp_volts[judged] > supply[judged] / 2) == (residuals[judged] > 0)
-    if size.size == 0:
-        raise MeasureError("no trial has a non-zero residual")
-    wrong = size[~right]
-    above = size[right & (size > (wrong.max() if wrong.size else 0))]
-    if above.size == 0:
-        raise MeasureError("the largest residual was decided wrongly")
-    return float(above.min())
+    high = cmp_volts > supply / 2
+    trips, ends = [], []
+    for rail, name in RAILS.items():
+        mine = start_rails == rail
+        below = residuals[mine & ~high]
+        above = residuals[mine & high]
+        if below.size == 0 or above.size == 0:
+            raise MeasureError(f"the trials from the {name} rail were never decided both ways")
+        if below.max() >= above.min():
+            raise MeasureError(f"from the {name} rail, {1e3 * below.max():.4g} mV was decided low "
+                               f"and {1e3 * above.min():.4g} mV high")
+        trips.append((below.max() + above.min()) / 2)
+        ends += [abs(below.max()), abs(above.min())]
+    return float(max(ends)), float(trips[0]), float(trips[1])
 
 
 # ---------------------------------------------------------------------------
@@ -176,6 +188,21 @@ def wake_figures(time, en, ready, vout, vin, idd, supply):
     offset = abs(window_mean(time, vout - vin, t_sample - OFFSET_WINDOW, t_sample))
     current = -window_mean(time, idd, t_ready, t_sample)
     return t_ready - enables[0], 100 * error, offset, current
+
+
+def kept_code(time, ready, bits, supply):
+    """Trim code on the bit lines (least significant first) when READY first
+    rises. Each bit must be within a tenth of the supply of a rail."""
+    time, (ready, *bits) = _check_waveform(time, ready, *bits)
+    if not bits:
+        raise MeasureError("no trim bit was given")
+    readies = rising_edges(time, ready, supply / 2)
+    if readies.size == 0:
+        raise MeasureError("READY never rises")
+    levels = np.array([np.interp(readies[0], time, bit) for bit in bits]) / supply
+    if np.any((levels > 0.1) & (levels < 0.9)):
+        raise MeasureError("a trim bit is between the rails when READY rises")
+    return int(np.sum((levels > 0.5) * 2 ** np.arange(len(bits))))
 
 
 def startup_figures(time, vdda, ready, vout, vin, supply):

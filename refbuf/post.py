@@ -34,19 +34,21 @@ def trim(folder, supply):
 
 def calpath(folder, supply):
     table = read_columns(folder / "calpath.txt", 4)
-    decide = measure.decide_threshold(table[:, 0], table[:, 1], table[:, 2], table[:, 3])
-    return {"decide_mv": 1e3 * decide}
+    decide, trip_low, trip_high = measure.decision_figures(table[:, 0], table[:, 1], table[:, 2], table[:, 3])
+    return {"decide_mv": 1e3 * decide, "trip_low_mv": 1e3 * trip_low, "trip_high_mv": 1e3 * trip_high}
 
 
 def wake(folder, supply):
     vectors = read_wrdata(folder / "wake.txt")
     names = ["v(en)", "v(ready)", "v(vout)", "v(vin)", "i(vdda)"]
-    if list(vectors)[1:] != names:
-        raise MeasureError(f"wake.txt must hold {', '.join(names)} in this order")
+    bits = [f"v(trim{bit})" for bit in range(6)]
+    if list(vectors)[1:] != names + bits:
+        raise MeasureError(f"wake.txt must hold {', '.join(names + bits)} in this order")
     t_ready, error, offset, current = measure.wake_figures(
         vectors["scale"], *(vectors[name] for name in names), supply)
+    code = measure.kept_code(vectors["scale"], vectors["v(ready)"], [vectors[name] for name in bits], supply)
     return {"t_ready_us": 1e6 * t_ready, "err_ready_pct": error,
-            "offset_mv": 1e3 * offset, "idd_active_ua": 1e6 * current}
+            "offset_mv": 1e3 * offset, "idd_active_ua": 1e6 * current, "trim_code": code}
 
 
 def startup(folder, supply):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from refbuf.measure import decide_threshold, trim_figures
+from refbuf.measure import decision_figures, trim_figures
 from refbuf.wrdata import MeasureError
 
 CODES = np.arange(64)
@@ -63,44 +63,97 @@ def test_missing_or_garbled_sweep_fails():
         trim_figures(CODES, offsets)
 
 
-def trials(residuals, wrong=()):
-    residuals = np.asarray(residuals)
-    high = residuals > 0
-    for index in wrong:
-        high[index] = not high[index]
-    rails = np.where(np.arange(residuals.size) % 2, 1.0, -1.0)
-    return residuals, rails, np.where(high, 1.8, 0.0), np.full(residuals.size, 1.8)
+SUPPLY = 1.8
+RESOLUTION = 0.8e-3 / 2**8
 
 
-def test_all_correct_gives_the_smallest_residual():
-    residuals = [5.76e-3, -5.76e-3, 0.36e-3, -0.36e-3, 0.05e-3, -0.02e-3]
-    assert decide_threshold(*trials(residuals)) == pytest.approx(0.02e-3)
+def search(trip, rail, span=0.4e-3, count=8):
+    """Bisection trials from one rail against a latch that trips at trip."""
+    low, high, rows = -span, span, []
+    for _ in range(count):
+        middle = (low + high) / 2
+        rows.append((middle, rail, SUPPLY if middle > trip else 0.0))
+        if middle > trip:
+            high = middle
+        else:
+            low = middle
+    return rows
 
 
-def test_a_wrong_small_decision_sets_the_threshold():
-    residuals = [5.76e-3, -0.36e-3, 0.1e-3, -0.05e-3, 0.02e-3]
-    assert decide_threshold(*trials(residuals, wrong=[3])) == pytest.approx(0.1e-3)
-    reordered = trials(residuals[::-1], wrong=[1])
-    assert decide_threshold(*reordered) == pytest.approx(0.1e-3)
+def bench(trip_low, trip_high, wrong=None):
+    """Large trials from the opposite rail and both searches, as calpath.txt."""
+    rows = [(5.76e-3, -1.0, SUPPLY), (1.44e-3, -1.0, SUPPLY), (-1.44e-3, 1.0, 0.0), (-5.76e-3, 1.0, 0.0)]
+    if wrong is not None:
+        residual, rail, volts = rows[wrong]
+        rows[wrong] = (residual, rail, SUPPLY - volts)
+    rows += search(trip_low, -1.0) + search(trip_high, 1.0)
+    table = np.array(rows)
+    return table[:, 0], table[:, 1], table[:, 2], np.full(len(rows), SUPPLY)
 
 
-def test_a_wrong_decision_of_either_sign_counts():
-    residuals = [5.76e-3, -0.36e-3, 0.36e-3, -0.2e-3, 0.2e-3, 0.02e-3]
-    assert decide_threshold(*trials(residuals, wrong=[3])) == pytest.approx(0.36e-3)
-    assert decide_threshold(*trials(residuals, wrong=[4])) == pytest.approx(0.36e-3)
+def test_trip_points_and_threshold():
+    decide, trip_low, trip_high = decision_figures(*bench(0.05e-3, -0.02e-3))
+    assert trip_low == pytest.approx(0.05e-3, abs=RESOLUTION / 2)
+    assert trip_high == pytest.approx(-0.02e-3, abs=RESOLUTION / 2)
+    assert 0.05e-3 <= decide <= 0.05e-3 + RESOLUTION
+
+
+def test_threshold_takes_the_worse_rail_either_way():
+    assert decision_figures(*bench(0.01e-3, -0.12e-3))[0] == pytest.approx(0.12e-3, abs=RESOLUTION)
+    assert decision_figures(*bench(0.12e-3, -0.01e-3))[0] == pytest.approx(0.12e-3, abs=RESOLUTION)
+    assert decision_figures(*bench(-0.09e-3, 0.03e-3))[0] == pytest.approx(0.09e-3, abs=RESOLUTION)
+
+
+def test_trip_at_zero_gives_the_resolution():
+    decide, trip_low, trip_high = decision_figures(*bench(1e-9, 1e-9))
+    assert decide <= RESOLUTION
+    assert trip_low == pytest.approx(0, abs=RESOLUTION)
+
+
+def test_order_of_lines_does_not_matter():
+    residuals, rails, volts, supply = bench(0.07e-3, -0.03e-3)
+    order = np.random.default_rng(5).permutation(residuals.size)
+    shuffled = decision_figures(residuals[order], rails[order], volts[order], supply[order])
+    assert shuffled == pytest.approx(decision_figures(residuals, rails, volts, supply))
+
+
+def test_rails_are_not_swapped():
+    residuals, rails, volts, supply = bench(0.1e-3, -0.01e-3)
+    _, trip_low, trip_high = decision_figures(residuals, -rails, volts, supply)
+    assert trip_low == pytest.approx(-0.01e-3, abs=RESOLUTION)
+    assert trip_high == pytest.approx(0.1e-3, abs=RESOLUTION)
+
+
+def test_a_wrong_large_decision_fails():
+    for index in range(4):
+        with pytest.raises(MeasureError):
+            decision_figures(*bench(0.02e-3, -0.02e-3, wrong=index))
 
 
 def test_swapped_comparator_sign_fails():
-    residuals, rails, cmp, supply = trials([5.76e-3, -5.76e-3, 0.36e-3, -0.36e-3])
+    residuals, rails, volts, supply = bench(0.02e-3, -0.02e-3)
     with pytest.raises(MeasureError):
-        decide_threshold(residuals, rails, 1.8 - cmp, supply)
+        decision_figures(residuals, rails, SUPPLY - volts, supply)
+
+
+def test_trip_outside_the_search_from_one_side_fails():
+    residuals, rails, volts, supply = bench(-0.5e-3, -0.02e-3)
+    with pytest.raises(MeasureError):
+        decision_figures(residuals, rails, volts, supply)
+
+
+def test_trip_beyond_the_search_falls_back_to_the_large_trials():
+    assert decision_figures(*bench(0.5e-3, -0.02e-3))[0] == pytest.approx(1.44e-3)
 
 
 def test_garbled_trials_fail():
-    residuals, rails, cmp, supply = trials([5.76e-3, -5.76e-3])
+    residuals, rails, volts, supply = bench(0.02e-3, -0.02e-3)
     with pytest.raises(MeasureError):
-        decide_threshold(residuals, rails, cmp[:1], supply)
+        decision_figures(residuals, rails, volts[:-1], supply)
     with pytest.raises(MeasureError):
-        decide_threshold(residuals, np.array([0.0, 1.0]), cmp, supply)
+        decision_figures(residuals, np.where(rails > 0, 0.0, rails), volts, supply)
     with pytest.raises(MeasureError):
-        decide_threshold(np.array([np.nan, 1e-3]), rails, cmp, supply)
+        decision_figures(np.where(residuals == residuals[6], np.nan, residuals), rails, volts, supply)
+    mine = rails < 0
+    with pytest.raises(MeasureError):
+        decision_figures(residuals[mine], rails[mine], volts[mine], supply[mine])

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from refbuf.measure import rising_edges, startup_figures, wake_figures, window_mean
+from refbuf.measure import kept_code, rising_edges, startup_figures, wake_figures, window_mean
 from refbuf.wrdata import MeasureError
 
 SUPPLY = 1.8
@@ -59,6 +59,41 @@ def test_missing_edges_and_short_runs_fail():
     with pytest.raises(MeasureError):
         wake_figures(TIME[:-1], en, ready, vout, vin, idd, SUPPLY)
 
+
+
+def code_lines(code, settle=4.4e-6):
+    """Bit lines that hold the middle code until settle, then code."""
+    return [np.where(TIME < settle, SUPPLY * (bit == 5), SUPPLY * ((code >> bit) & 1)) for bit in range(6)]
+
+
+def test_kept_code_at_ready():
+    ready = step(TIME, 4.5e-6)
+    assert kept_code(TIME, ready, code_lines(0b101101), SUPPLY) == 0b101101
+    assert kept_code(TIME, ready, code_lines(0b000011), SUPPLY) == 3
+
+
+def test_bit_order_is_least_significant_first():
+    ready = step(TIME, 4.5e-6)
+    assert kept_code(TIME, ready, code_lines(0b000001), SUPPLY) == 1
+    assert kept_code(TIME, ready, code_lines(0b000001)[::-1], SUPPLY) == 32
+
+
+def test_code_is_read_at_the_first_ready():
+    ready = step(TIME, 4.3e-6)
+    assert kept_code(TIME, ready, code_lines(0b000111), SUPPLY) == 32
+
+
+def test_missing_ready_or_a_bit_between_rails_fails():
+    with pytest.raises(MeasureError):
+        kept_code(TIME, np.zeros(TIME.shape), code_lines(7), SUPPLY)
+    lines = code_lines(7)
+    lines[2] = np.full(TIME.shape, SUPPLY / 2)
+    with pytest.raises(MeasureError):
+        kept_code(TIME, step(TIME, 4.5e-6), lines, SUPPLY)
+    with pytest.raises(MeasureError):
+        kept_code(TIME, step(TIME, 4.5e-6), [], SUPPLY)
+    with pytest.raises(MeasureError):
+        kept_code(TIME[:-1], step(TIME, 4.5e-6)[:-1], code_lines(7), SUPPLY)
 
 LONG = np.linspace(0, 140e-6, 140001)
 
