@@ -11,19 +11,26 @@ from . import measure
 from .wrdata import MeasureError, printed_value, read_columns, read_wrdata
 
 
-def loop(folder, supply):
+def _tian(folder):
     vectors = read_wrdata(folder / "tian.txt")
     names = ["ac1.v(fb)", "ac1.i(vtian)", "ac2.v(fb)", "ac2.i(vtian)"]
     if list(vectors)[1:] != names:
         raise MeasureError(f"tian.txt must hold {', '.join(names)} in this order")
     gain = measure.tian_loop_gain(*(vectors[name] for name in names))
-    a0_db, ugb_hz, pm_deg = measure.loop_figures(vectors["scale"].real, gain)
+    return measure.loop_figures(vectors["scale"].real, gain)
 
+
+def loop(folder, supply):
+    a0_db, ugb_hz, pm_deg = _tian(folder)
+    return {"pm_deg": pm_deg, "ugb_mhz": ugb_hz / 1e6, "a0_db": a0_db}
+
+
+def operating(folder, supply):
+    a0_db, ugb_hz, pm_deg = _tian(folder)
     log = (folder / "run.log").read_text(errors="replace")
     gm1 = printed_value(log, "gm1_us") * 1e-6
     cc = printed_value(log, "cc_pf") * 1e-12
-    return {"pm_deg": pm_deg, "ugb_mhz": ugb_hz / 1e6, "a0_db": a0_db,
-            "ugb_ratio": measure.ugb_ratio(ugb_hz, gm1, cc)}
+    return {"ugb_ratio": measure.ugb_ratio(ugb_hz, gm1, cc)}
 
 
 def trim(folder, supply):
@@ -59,7 +66,7 @@ def startup(folder, supply):
     return {"ready_early": early, "offset_mv": 1e3 * offset}
 
 
-BENCHES = {"loop": loop, "trim": trim, "calpath": calpath, "wake": wake, "startup": startup}
+BENCHES = {"loop": loop, "operating": operating, "trim": trim, "calpath": calpath, "wake": wake, "startup": startup}
 
 
 def main(argv):
