@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL_SOURCES := rtl/refbuf_ctrl.sv
 RTL_IMAGE   := build/rtl/refbuf_ctrl.vvp
 
-.PHONY: rtl wake test pytest signoff
+.PHONY: rtl wake test pytest signoff crossings
 
 # Sequencer image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -34,4 +34,16 @@ signoff: rtl
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Shortest benches at the crossings of the ranges, outside CI
+CROSSINGS        := ss_hot ff_cold tt_rc_high tt_rc_low
+CROSSING_BENCHES := loop trim calpath powerdown wake
+
+crossings: rtl
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim signoff/extra/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$corner/$$bench || exit 1; \
+		done; \
 	done
