@@ -91,7 +91,7 @@ land in the wrong state (VO at 0.05 V against VIN at 0.3 V read as high).
 The tail was weakened, the strobe inverter's pull-down slowed, and the
 calpath deck holds its step to 0.2 ns. Four mismatch samples of the wake at
 tt and VIN 0.75 V gave the same codes and offsets with the default step and
-with a 0.2 ns step (lead run, outside the sign-off), so the wake keeps the
+with a 0.2 ns step (a run outside the sign-off), so the wake keeps the
 default step.
 
 3.2 Precharge leakage
@@ -264,8 +264,8 @@ the reset level and gave 0.86 mV; the force now takes half from v1 and feeds
 half into the mirror's diode node, as the mirror's own mismatch would.
 With the new switch, decide_mv is 0.020 mV at tt (both inputs), 0.004 and
 0.020 mV at ss_cold and 0.038 and 0.050 mV at ff_hot (VIN 0.3 and 0.75 V),
-and the forced wake rows are at most 0.25 mV at all three corners (lead
-runs with `signoff sim`, schematic).
+and the forced wake rows are at most 0.25 mV at all three corners (runs
+with `signoff sim`, schematic).
 
 7. Figures outside their budgets
 ================================
@@ -276,20 +276,22 @@ Figures from block runs were made outside the sign-off configuration.
 7.1 Pre-trim spread
 -------------------
 
-The mismatch bench gives a pre-trim offset sigma of 3.49 mV over 30 samples
-at tt (range -6.9 to 8.1 mV) against the architecture's 2 mV budget. The pair
-is four units a side (112 um2 a side). A 16/3 mirror halved the spread (5.8),
-so much of it comes from the one-unit mirror, kept because its VGS matches
-that of M5. The trim range of 11.0 mV still covers three sigma (10.5 mV)
-on both sides; the model bench, not built yet, will judge what the spread
-costs in offset_p997_mv. The row offset_pretrim is a stretch row.
+The mismatch bench gave a pre-trim offset sigma of 3.49 mV over 30 samples
+at tt against the architecture's 2 mV budget while the mirror was one core
+unit a side. Section 8.1 gives the cause and the fix; the sigma is now
+2.38 mV at tt, still above the 2 mV budget but covered at least 4.3 times by
+the trim range at every corner. The rows offset_pretrim, offset_pretrim_cold
+and offset_pretrim_hot are stretch rows.
 
 7.2 Noise at ff_hot
 -------------------
 
-The input noise at 100 kHz is 29.5 nV/rtHz at tt, of which the mirror gives
-24.9, and 33.2 nV/rtHz at ff_hot, above the stretch row's 30. A larger
-mirror would lower it but moves its VGS away from that of M5 (5.8).
+With the one-unit mirror the input noise at 100 kHz was 29.5 nV/rtHz at tt,
+of which the mirror gave 24.9, and 33.2 nV/rtHz at ff_hot, above the stretch
+row's 30. The mirror of four units a side (8.1) brought it to 24.1 (tt),
+22.0 (ss_cold) and 26.6 nV/rtHz (ff_hot), with the mirror's share at 18.2,
+16.4 and 20.3 (`signoff sim` of noise and noise_split on the schematic,
+commit 777dbb2).
 
 7.3 DAC current
 ---------------
@@ -320,6 +322,44 @@ wake rows carry it as it is.
 7.6 One short calibration
 -------------------------
 
-In one mismatch sample of the wake run by a helper on an earlier amplifier,
+In one mismatch sample of a wake run on an earlier amplifier,
 the calibration ended early with a wrong code. The run was not reproduced
 with the same seed and cells, and the cause is not known.
+
+8. Mismatch in the calibration
+==============================
+
+8.1 Mirror behind the pre-trim spread
+-------------------------------------
+
+A run that shifted the threshold of each amplifier device by 1 mV in turn
+(an operating point per device, tt, no mismatch) gave the input-referred
+offset per millivolt: 0.25 for each of the eight pair units, 1.22 for each
+mirror device, 0.007 for a tail unit and under 0.002 for an M5 or M6 unit.
+With the kit's threshold coefficients (5.456 mV·um for nfet_01v8_lvt,
+10.89 mV·um for pfet_01v8_lvt) the one-unit mirror gave 3.3 mV and the pair
+1.45 mV of the 3.49 mV sigma. The mirror's gm is 1.2 times the pair's, so
+its area counts more than the pair's. The mirror is now four core units a
+side, two in series by two in parallel, which keeps the core's W/L and
+density and quadruples the area. The pre-trim sigma over 30 samples is
+2.38 mV (tt), 2.40 mV (ss_cold) and 2.34 mV (ff_hot), the worst phase
+margin fell from 76.3 to 71.4 degrees (ff_hot, 6 pF), and the mirror's VGS
+no longer needs to match M5's, because sw_rst no longer resets to it (8.2).
+
+8.2 Reset level of the output stage
+-----------------------------------
+
+sw_rst shorted v1 to the mirror's diode node, so every trial started with v1
+at the diode's VGS, while the level at which M5 carries M6's current differs
+from it by the M5/mirror and M6/tail mismatch (about 2 mV, one sigma). The
+first stage integrates the residual onto v1 with a gain of about 18 over one
+trial, so that difference moved each die's decision by about 0.1 mV (one
+sigma) against its closed-loop zero, where the same mismatch is divided by
+the first stage's full DC gain. calpath at tt, VIN 0.3 V, with 6 mismatch
+samples gave decide_mv of 0.020, 0.049, 0.508, 0.150, 0.050 and 0.020 mV.
+sw_rst now closes the output stage on itself (v1 to v2), so each trial
+starts at the output stage's own balance point, which is also where the
+closed loop puts v1. The same six samples gave 0.020, 0.049, 0.137, 0.100,
+0.100 and 0.020 mV (runs with `signoff sim ... --samples 6`, schematic,
+the bench's residual steps). What is left is mostly the latch's own offset.
+
