@@ -129,15 +129,4 @@ xstp  VO    CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218
 * VOUT to VSSA in sleep, minimum size
 xpdo  VOUT  ON_B  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-cwv1  TRIMB VSSA 5f
-cwma  TRIMA VSSA 5f
-cwtl  tail  VSSA 5f
-* v2 runs to both output switches and the sampling capacitor
-cwv2  v2    VSSA 20f
-* VO is a short run from Cs to the latch
-cwvo  VO    VSSA 5f
-cwnc  ncc   VSSA 5f
 .ends refbuf_ota
