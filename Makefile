@@ -1,16 +1,20 @@
 # ---------------------------------------------------------------------------
 # Makefile -- builds and runs of the reference buffer
 # ---------------------------------------------------------------------------
-IVERILOG ?= iverilog
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-CONFIG   := signoff/refbuf.toml
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+IVERILOG      ?= iverilog
+PYTHON        ?= python3
+SIGNOFF       ?= signoff
+KLAYOUT       ?= klayout
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CONFIG        := signoff/refbuf.toml
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/refbuf_ctrl.sv
 RTL_IMAGE   := build/rtl/refbuf_ctrl.vvp
 
-.PHONY: rtl wake test pytest signoff
+LAYOUT_SCRIPTS := $(wildcard layout/refbuf_*.py)
+
+.PHONY: rtl layout snapshots wake test pytest signoff
 
 # Sequencer image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -18,6 +22,22 @@ rtl: $(RTL_IMAGE)
 $(RTL_IMAGE): $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(RTL_SOURCES)
+
+# Drawn blocks, one GDS for each layout script, always rebuilt
+layout:
+	mkdir -p build/gds
+	@for script in $(LAYOUT_SCRIPTS); do \
+		echo "$(LAYOUT_PYTHON) $$script"; \
+		$(LAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds || exit 1; \
+	done
+
+# Pictures of the drawn blocks for the documents
+snapshots: layout
+	@for script in $(LAYOUT_SCRIPTS); do \
+		cell=$$(basename $$script .py); \
+		$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=build/gds/$$cell.gds \
+			-rd png=doc/layout_$$cell.png || exit 1; \
+	done
 
 # Whole-circuit wake at the typical corner
 wake: rtl
@@ -29,7 +49,7 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest
 
-signoff: rtl
+signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 	@for config in $(CONFIGS); do \

@@ -14,8 +14,8 @@ xn2a  PB     ng     rb_hi  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.3
 xn2b  PB     ng     rb_hi  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xn2c  PB     ng     rb_hi  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 xn2d  PB     ng     rb_hi  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
-* RB, 6.6 kOhm for an I_B of 10 uA, same width as Rc
-xrb   rb_hi  rb_lo  VSSA sky130_fd_pr__res_high_po w=1 l=19
+* RB, 6.6 kOhm for an I_B of 10 uA, at Rc's width, one that the kit draws
+xrb   rb_hi  rb_lo  VSSA sky130_fd_pr__res_high_po w=1.41 l=27.25
 * sleep switch under RB, 40 Ohm or 0.6% of RB
 xnen  rb_lo  ON     VSSA   VSSA sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58
 * PMOS unit, W/L = 32 for a low saturation voltage in the amplifier's tail
@@ -47,9 +47,9 @@ xpd2  ng     ON_B   VSSA   VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * OK rises where 0.41 VDDA exceeds the core VGS, at 1.31 to 1.52 V over the
 * corners. The sense runs at the core density, so the threshold tracks ng.
 xdsw  dtop   ON_B   VDDA   VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-* divider, 1.7 uA at 1.8 V
-xdr1  dtop   tap    VSSA sky130_fd_pr__res_high_po w=0.35 l=709
-xdr2  tap    VSSA   VSSA sky130_fd_pr__res_high_po w=0.35 l=500
+* divider, 1.7 uA at 1.8 V, drawn in 41.7 um segments, 17 above the tap
+xdr1  dtop   tap    VSSA sky130_fd_pr__res_high_po w=0.35 l=708.9
+xdr2  tap    VSSA   VSSA sky130_fd_pr__res_high_po w=0.35 l=500.4
 * sense, half a core unit against I_B/4
 xok1  okd    tap    oks    VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * limits the pull-down to twice a PMOS copy, so OK also needs the mirror running
@@ -65,12 +65,4 @@ xcok  okd    VDDA   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * output inverter, minimum size
 xokp  OK     okd    VDDA   VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xokn  OK     okd    VSSA   VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58
-
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-* gate line across the amplifier and the DAC
-cwpb  PB     VSSA 20f
-cwng  ng     VSSA 5f
-cwok  OK     VSSA 5f
 .ends refbuf_bias
