@@ -1,0 +1,525 @@
+# ---------------------------------------------------------------------------
+# refbuf_ota.py -- layout of the two-stage amplifier
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices  # noqa: E402
+
+CELL = "refbuf_ota"
+
+# ---------------------------------------------------------------------------
+# Layers
+# ---------------------------------------------------------------------------
+DIFF  = (65, 20)
+MET1  = (68, 20)
+MET2  = (69, 20)
+MET3  = (70, 20)
+MET4  = (71, 20)
+LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# cut, size, lower pad, upper pad, from each conductor upwards
+STACK = [MET1, MET2, MET3, MET4]
+# The met3 pads are 0.5 um so that a stack through met3 meets its area rule
+CUTS = [((68, 44), 0.15, 0.32, 0.32),
+        ((69, 44), 0.20, 0.37, 0.50),
+        ((70, 44), 0.20, 0.50, 0.40)]
+
+WIRE  = 0.4   # met2 bus, met3 riser and met4 line width
+PITCH = 0.8   # met3 risers and met4 lines
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+# Every finger keeps the schematic's unit width, because the kit's models are
+# binned on finger width. The switches are drawn in fingers of the same total
+# width; only their on-resistance sees the bin.
+CORE_RING = {"guard": 1, "viagl": 100, "viagr": 100}
+NROW_RING = {"guard": 1, "viagb": 100}
+PROW_RING = {"guard": 1, "viagt": 100}
+SPECS = [
+    ("load",   "pfet_01v8",        dict(w=16, l=0.5, nf=18, **CORE_RING)),
+    ("pair",   "pfet_01v8_lvt",    dict(w=14, l=2, nf=10, **CORE_RING)),
+    ("mirror", "nfet_01v8_lvt",    dict(w=8, l=1, nf=24, **CORE_RING)),
+    ("rsn",    "nfet_01v8",        dict(w=2, l=0.15, nf=1, **NROW_RING)),
+    ("oun",    "nfet_01v8_lvt",    dict(w=8, l=0.15, nf=8, **NROW_RING)),
+    ("pdo",    "nfet_01v8",        dict(w=1, l=0.15, nf=1, **NROW_RING)),
+    ("ccn",    "nfet_01v8_lvt",    dict(w=10, l=0.15, nf=6, **NROW_RING)),
+    ("stn",    "nfet_01v8_lvt",    dict(w=0.42, l=0.15, nf=1, **NROW_RING)),
+    ("sin",    "nfet_01v8_lvt",    dict(w=2, l=0.15, nf=1, **NROW_RING)),
+    ("rsp",    "pfet_01v8_lvt",    dict(w=2, l=0.35, nf=1, **PROW_RING)),
+    ("oup",    "pfet_01v8_lvt",    dict(w=10, l=0.35, nf=4, **PROW_RING)),
+    ("ccp",    "pfet_01v8_lvt",    dict(w=10, l=0.35, nf=2, **PROW_RING)),
+    ("stp",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
+    ("sip",    "pfet_01v8_lvt",    dict(w=2, l=0.35, nf=1, **PROW_RING)),
+    ("rc",     "res_high_po_1p41", dict(l=23, nx=1, guard=1, viagl=100)),
+    ("cc",     "cap_mim_m3_1",     dict(w=25, l=25)),
+    ("cs",     "cap_mim_m3_1",     dict(w=14, l=14)),
+]
+
+# Source and drain strips of the arrays, from the left. The tail and M6
+# units are fingers, in pairs around a drain, the tail pair in the middle.
+# The mirror sits in the middle of the M5 pairs, one group of four fingers a
+# side with its series nodes inside.
+LOAD_STRIPS = ["VDDA" if k % 2 == 0 else ("tail" if k == 9 else "v2") for k in range(19)]
+M5_PAIRS = ["VSSA", "v2"] * 4
+MIRROR_STRIPS = (M5_PAIRS + ["VSSA", "m3a", "TRIMA", "m3c", "VSSA", "m4a", "TRIMB", "m4c"]
+                 + M5_PAIRS + ["VSSA"])
+
+# Input pair, common centroid A A B B B B A A between dummies, which are
+# shorted on the tail so that LVS drops them
+PAIR_STRIPS = ["tail", "tail", "TRIMB", "tail", "TRIMA", "tail", "TRIMA", "tail", "TRIMB", "tail", "tail"]
+
+# Switch columns: n device, p device, net of the even strips, of the odd
+# strips, n gate, p gate
+COLUMNS = [
+    ("rsn", "rsp", "TRIMB", "v2",   "RST",   "RST_B"),
+    ("oun", "oup", "v2",    "VOUT", "CAL_B", "CAL"),
+    ("pdo", None,  "VOUT",  "VSSA", "ON_B",  None),
+    ("ccn", "ccp", "v2",    "nrc",  "CAL_B", "CAL"),
+    ("stn", "stp", "VO",    "v2",   "CAL_B", "CAL"),
+    ("sin", "sip", "VO",    "INN",  "RST",   "RST_B"),
+]
+
+# ---------------------------------------------------------------------------
+# Floor plan, in um
+# ---------------------------------------------------------------------------
+MIRROR_Y = 0.0
+PAIR_Y   = 15.6
+LOAD_Y   = 34.8
+TRUNK_X  = {"VDDA": -17.0, "VSSA": -18.0}
+PORT_X   = -19.5
+V2_X     = 13.7
+INN_X    = 12.9
+TRIM_X   = 2.58
+
+NROW_BOTTOM = -6.2
+PROW_TOP    = 27.2
+SWITCH_X    = 19.5
+COLUMN_GAP  = 1.6
+CHANNEL     = {"TRIMB": 7.4, "v2": 8.2, "nrc": 9.0, "VOUT": 9.8, "VO": 10.6, "INN": 11.4}
+GATE_LINES  = {"CAL_B": -7.4, "RST": -8.2, "ON_B": -9.0, "CAL": 28.6, "RST_B": 29.4}
+RAIL_Y      = {"VSSA": -10.4, "VDDA": 47.0}
+RC_X        = 51.0
+CAP_X       = 55.0
+
+
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+def um(value):
+    return value / 1000.0
+
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def rect(self, spec, x0, y0, x1, y1):
+        box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
+        self.cell.shapes(self.layout.layer(*spec)).insert(box)
+
+    def square(self, spec, x, y, size):
+        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, x, y, lower, upper):
+        x, y = round(x * 200) / 200, round(y * 200) / 200
+        for level in range(STACK.index(lower), STACK.index(upper)):
+            cut, size, pad_low, pad_high = CUTS[level]
+            self.square(cut, x, y, size)
+            self.square(STACK[level], x, y, pad_low)
+            self.square(STACK[level + 1], x, y, pad_high)
+
+    def hline(self, spec, x0, x1, y, width=WIRE):
+        self.rect(spec, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+    def vline(self, spec, x, y0, y1, width=WIRE):
+        self.rect(spec, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+    def label(self, spec, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[spec])).insert(
+            db.Text(text, db.Trans(db.Vector(dbu(x), dbu(y)))))
+
+
+class Device:
+    """A placed generator cell and its met1 terminals, in um."""
+
+    def __init__(self, drawing, cell, x=None, y=None, left=None, bottom=None, top=None):
+        self.cell = cell
+        layout = drawing.layout
+        box = cell.bbox()
+        dx = dbu(x) - box.center().x if left is None else dbu(left) - box.left
+        metal = [shape.bbox() for shape in cell.shapes(layout.layer(*MET1)).each()] or [box]
+        ring = min(b.bottom for b in metal), max(b.top for b in metal)
+        if bottom is not None:
+            dy = dbu(bottom) - ring[0]
+        elif top is not None:
+            dy = dbu(top) - ring[1]
+        else:
+            dy = dbu(y) - box.center().y
+        shift = db.Vector(dx, dy)
+        drawing.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
+        self.box = [um(v) for v in (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)]
+        self.x = (self.box[0] + self.box[2]) / 2
+        self.ring_bottom, self.ring_top = um(ring[0] + dy), um(ring[1] + dy)
+
+        metal = [[um(b.left + dx), um(b.bottom + dy), um(b.right + dx), um(b.top + dy)] for b in metal]
+        diffs = [shape.bbox() for shape in cell.shapes(layout.layer(*DIFF)).each()]
+        self.strips, self.top_pads, self.bottom_pads = [], [], []
+        if diffs:
+            left = um(min(b.left for b in diffs) + dx)
+            right = um(max(b.right for b in diffs) + dx)
+            low = um(min(b.bottom for b in diffs) + dy)
+            high = um(max(b.top for b in diffs) + dy)
+            for b in metal:
+                cx, cy = (b[0] + b[2]) / 2, (b[1] + b[3]) / 2
+                if not (left <= cx <= right and b[0] >= left - 0.01 and b[2] <= right + 0.01):
+                    continue
+                if low <= cy <= high:
+                    self.strips.append(b)
+                elif cy > high:
+                    self.top_pads.append(b)
+                else:
+                    self.bottom_pads.append(b)
+            self.strips.sort()
+            self.diff = (left, low, right, high)
+        self.metal = metal
+
+    def strip_x(self, index):
+        strip = self.strips[index]
+        return (strip[0] + strip[2]) / 2
+
+    def finger_x(self, index):
+        return (self.strip_x(index) + self.strip_x(index + 1)) / 2
+
+    def pads(self, side, fingers):
+        pads = self.top_pads if side == "top" else self.bottom_pads
+        xs = [self.finger_x(k) for k in fingers]
+        return [p for p in pads if any(abs((p[0] + p[2]) / 2 - x) < 0.05 for x in xs)]
+
+
+def strap(drawing, device, side, fingers):
+    """Met1 over the gate contacts of fingers on one side, grown outwards to
+    hold vias. Returns the strap's centre line."""
+    pads = device.pads(side, fingers)
+    if not pads:
+        raise ValueError(f"no {side} gate contacts on fingers {fingers}")
+    left, right = min(p[0] for p in pads), max(p[2] for p in pads)
+    if side == "top":
+        bottom = min(p[1] for p in pads)
+        drawing.rect(MET1, left, bottom, right, bottom + 0.32)
+        return left, right, bottom + 0.16
+    top = max(p[3] for p in pads)
+    drawing.rect(MET1, left, top - 0.32, right, top)
+    return left, right, top - 0.16
+
+
+def bus(drawing, device, strips, net, y, reach=(), width=WIRE):
+    """Met2 bus at height y over the strips of net, with a via on each.
+    Returns the bus extent."""
+    xs = [device.strip_x(k) for k, name in enumerate(strips) if name == net]
+    for x in xs:
+        drawing.via(x, y, MET1, MET2)
+    xs += list(reach)
+    drawing.hline(MET2, min(xs), max(xs), y, width)
+    return min(xs), max(xs)
+
+
+def ring_tap(drawing, device, y, side):
+    """Via from a ring side's met1 onto met2 at height y."""
+    sides = [b for b in device.metal if b[3] - b[1] > 2 and b[2] - b[0] < 0.3]
+    strip = min(sides) if side == "left" else max(sides)
+    x = (strip[0] + strip[2]) / 2
+    drawing.via(x, y, MET1, MET2)
+    return x
+
+
+# ---------------------------------------------------------------------------
+# Core: load, pair, mirror
+# ---------------------------------------------------------------------------
+def draw_core(drawing, cells):
+    load = Device(drawing, cells["load"], x=0, y=LOAD_Y)
+    pair = Device(drawing, cells["pair"], x=0, y=PAIR_Y)
+    mirror = Device(drawing, cells["mirror"], x=0, y=MIRROR_Y)
+
+    # Load: tail and M6 drains, sources and ring to VDDA, gates to PB
+    y_tail, y_v2, y_vdda = LOAD_Y + 3.0, LOAD_Y, LOAD_Y - 5.0
+    bus(drawing, load, LOAD_STRIPS, "tail", y_tail)
+    bus(drawing, load, LOAD_STRIPS, "v2", y_v2, reach=(-V2_X - 0.2, V2_X + 0.2))
+    bus(drawing, load, LOAD_STRIPS, "VDDA", y_vdda, reach=(TRUNK_X["VDDA"] - 0.2,))
+    for side in ("left", "right"):
+        ring_tap(drawing, load, y_vdda, side)
+    left, right, y = strap(drawing, load, "top", range(18))
+    for x in (left + 0.3, 0.0, right - 0.3):
+        drawing.via(x, y, MET1, MET2)
+    drawing.hline(MET2, PORT_X, right - 0.3, y)
+    drawing.label(MET2, "PB", PORT_X, y)
+    for x in (-V2_X, V2_X):
+        drawing.via(x, y_v2, MET2, MET3)
+    drawing.via(0.0, y_tail, MET2, MET3)
+    drawing.via(TRUNK_X["VDDA"], y_vdda, MET2, MET3)
+
+    # Pair: tail, drains, ring to VDDA; dummies shorted on the tail
+    y_tail_p, y_trima, y_trimb, y_vdda_p = PAIR_Y + 4.0, PAIR_Y + 1.5, PAIR_Y - 1.0, PAIR_Y - 4.0
+    bus(drawing, pair, PAIR_STRIPS, "tail", y_tail_p)
+    bus(drawing, pair, PAIR_STRIPS, "TRIMA", y_trima, reach=(-TRIM_X - 0.2,))
+    bus(drawing, pair, PAIR_STRIPS, "TRIMB", y_trimb)
+    xs = [ring_tap(drawing, pair, y_vdda_p, side) for side in ("left", "right")]
+    drawing.hline(MET2, TRUNK_X["VDDA"] - 0.2, xs[1], y_vdda_p)
+    drawing.via(TRUNK_X["VDDA"], y_vdda_p, MET2, MET3)
+    drawing.vline(MET3, TRUNK_X["VDDA"], y_vdda_p, RAIL_Y["VDDA"])
+    drawing.via(TRUNK_X["VDDA"], RAIL_Y["VDDA"], MET3, MET4)
+    drawing.via(0.0, y_tail_p, MET2, MET3)
+    drawing.vline(MET3, 0.0, y_tail_p, y_tail)
+    for finger in (0, 9):
+        pad = pair.pads("top", [finger])[0]
+        left, right = pair.strips[finger], pair.strips[finger + 1]
+        drawing.rect(MET1, left[0], left[3] - 0.3, right[2], left[3])
+        drawing.rect(MET1, pad[0], left[3] - 0.3, pad[2], pad[3])
+
+    # Pair gates: INN on top, INP below in two pieces
+    left, right, y_inn = strap(drawing, pair, "top", range(3, 7))
+    drawing.via(right - 0.3, y_inn, MET1, MET2)
+    drawing.hline(MET2, right - 0.3, INN_X, y_inn)
+    drawing.via(INN_X, y_inn, MET2, MET3)
+    drawing.vline(MET3, INN_X, y_inn, CHANNEL["INN"])
+    drawing.via(INN_X, CHANNEL["INN"], MET3, MET4)
+    drawing.label(MET3, "INN", INN_X, y_inn - 1.0)
+    xs = []
+    for fingers in (range(1, 3), range(7, 9)):
+        left, right, y_inp = strap(drawing, pair, "bottom", fingers)
+        x = (left + right) / 2
+        drawing.via(x, y_inp, MET1, MET2)
+        xs.append(x)
+    drawing.hline(MET2, PORT_X, max(xs), y_inp)
+    drawing.label(MET2, "INP", PORT_X, y_inp)
+
+    # Mirror and M5: drains, sources and ring to VSSA
+    y_trim, y_v2_n, y_vssa = MIRROR_Y + 2.6, MIRROR_Y + 0.6, MIRROR_Y - 1.4
+    bus(drawing, mirror, MIRROR_STRIPS, "TRIMA", y_trim, reach=(-TRIM_X - 0.2,))
+    bus(drawing, mirror, MIRROR_STRIPS, "TRIMB", y_trim, reach=(TRIM_X + 0.2,))
+    bus(drawing, mirror, MIRROR_STRIPS, "v2", y_v2_n)
+    bus(drawing, mirror, MIRROR_STRIPS, "VSSA", y_vssa, reach=(TRUNK_X["VSSA"] - 0.2,))
+    for side in ("left", "right"):
+        ring_tap(drawing, mirror, y_vssa, side)
+    drawing.via(TRUNK_X["VSSA"], y_vssa, MET2, MET3)
+    drawing.vline(MET3, TRUNK_X["VSSA"], y_vssa, RAIL_Y["VSSA"])
+    drawing.via(TRUNK_X["VSSA"], RAIL_Y["VSSA"], MET3, MET4)
+    for x in (-V2_X, V2_X):
+        drawing.via(x, y_v2_n, MET2, MET3)
+        drawing.vline(MET3, x, y_v2_n, y_v2)
+    drawing.via(V2_X, CHANNEL["v2"], MET3, MET4)
+
+    # Mirror gates: TRIMA on top, TRIMB below on both sides
+    left, right, y_top = strap(drawing, mirror, "top", range(8, 16))
+    drawing.via(-TRIM_X, y_top, MET1, MET3)
+    drawing.via(-TRIM_X, y_trim, MET2, MET3)
+    xs = []
+    for fingers in (range(0, 8), range(16, 24)):
+        left, right, y_bottom = strap(drawing, mirror, "bottom", fingers)
+        for x in (left + 0.3, right - 0.3):
+            drawing.via(x, y_bottom, MET1, MET2)
+            xs.append(x)
+    drawing.hline(MET2, min(xs), max(xs), y_bottom)
+    drawing.via(TRIM_X, y_bottom, MET2, MET3)
+    drawing.via(TRIM_X, y_trim, MET2, MET3)
+
+    # TRIMA and TRIMB risers from the pair's drains
+    drawing.via(-TRIM_X, y_trima, MET2, MET3)
+    drawing.vline(MET3, -TRIM_X, y_trima, y_trim)
+    drawing.via(TRIM_X, y_trimb, MET2, MET3)
+    drawing.vline(MET3, TRIM_X, y_trimb, y_bottom)
+    drawing.via(TRIM_X, CHANNEL["TRIMB"], MET3, MET4)
+    drawing.label(MET3, "TRIMA", -TRIM_X, (y_trima + y_trim) / 2)
+    drawing.label(MET3, "TRIMB", TRIM_X, (y_trimb + y_bottom) / 2)
+    return load, pair, mirror
+
+
+# ---------------------------------------------------------------------------
+# Switches: n row under p row, a column each, joined in the channel
+# ---------------------------------------------------------------------------
+def sd_buses(drawing, device, even, odd, xa, xb, upward):
+    """Buses for the two strip nets, ending on risers at xa and xb.
+    Returns the bus heights."""
+    names = [even if k % 2 == 0 else odd for k in range(len(device.strips))]
+    low, high = device.diff[1], device.diff[3]
+    middle = (low + high) / 2
+    if high - low < 0.9:
+        # too short for two buses: one height, vias pushed apart
+        for index, x_riser in ((0, xa), (1, xb)):
+            x = device.strip_x(index) + (-0.05 if index == 0 else 0.05)
+            drawing.via(x, middle, MET1, MET2)
+            drawing.hline(MET2, x, x_riser, middle, 0.32)
+        return middle, middle
+
+    # short devices keep their buses clear of the gate vias
+    offset, width = (0.25, 0.32) if high - low < 1.5 else (0.35, WIRE)
+    ya, yb = (middle + offset, middle - offset) if upward else (middle - offset, middle + offset)
+    bus(drawing, device, names, even, ya, reach=(xa,), width=width)
+    bus(drawing, device, names, odd, yb, reach=(xb,), width=width)
+    return ya, yb
+
+
+def gate_riser(drawing, device, x, line_y):
+    """Joins the gate contacts on both sides and runs met3 to a gate line."""
+    fingers = range(len(device.strips) - 1)
+    ys = []
+    for side in ("top", "bottom"):
+        if device.pads(side, fingers):
+            left, right, y = strap(drawing, device, side, fingers)
+            drawing.rect(MET1, min(left, x - 0.16), y - 0.16, max(right, x + 0.16), y + 0.16)
+            drawing.via(x, y, MET1, MET3)
+            ys.append(y)
+    drawing.vline(MET3, x, min(ys + [line_y]), max(ys + [line_y]))
+    drawing.via(x, line_y, MET3, MET4)
+
+
+def draw_switches(drawing, cells):
+    x = SWITCH_X
+    reach = {}
+    rails = {"VSSA": [], "VDDA": []}
+    for n_name, p_name, even, odd, n_gate, p_gate in COLUMNS:
+        width = max(um(cells[name].bbox().width()) for name in (n_name, p_name) if name)
+        centre = x + width / 2
+        xa, xb = centre - PITCH, centre + PITCH
+        ends = {}
+        for name, gate, supply in ((n_name, n_gate, "VSSA"), (p_name, p_gate, "VDDA")):
+            if name is None:
+                continue
+            if supply == "VSSA":
+                device = Device(drawing, cells[name], x=centre, bottom=NROW_BOTTOM)
+                rails[supply].append((device.box[0], device.box[2], device.ring_bottom))
+            else:
+                device = Device(drawing, cells[name], x=centre, top=PROW_TOP)
+                rails[supply].append((device.box[0], device.box[2], device.ring_top))
+            ya, yb = sd_buses(drawing, device, even, odd, xa, xb, supply == "VSSA")
+            for net, xr, y in ((even, xa, ya), (odd, xb, yb)):
+                drawing.via(xr, y, MET2, MET3)
+                ends.setdefault((net, xr), []).append(y)
+            gate_riser(drawing, device, centre, GATE_LINES[gate])
+            reach.setdefault(gate, []).append(centre)
+
+        # risers to the channel and across to the p device
+        for (net, xr), ys in ends.items():
+            if net == "VSSA":
+                drawing.vline(MET3, xr, ys[0], RAIL_Y["VSSA"])
+                drawing.via(xr, RAIL_Y["VSSA"], MET3, MET4)
+                continue
+            drawing.vline(MET3, xr, min(ys + [CHANNEL[net]]), max(ys + [CHANNEL[net]]))
+            drawing.via(xr, CHANNEL[net], MET3, MET4)
+            reach.setdefault(net, []).append(xr)
+        x += width + COLUMN_GAP
+
+    # ring rails of each row, to the supply lines
+    for net, pieces in rails.items():
+        y = pieces[0][2] + (0.115 if net == "VSSA" else -0.115)
+        left, right = min(p[0] for p in pieces), max(p[1] for p in pieces)
+        drawing.rect(MET1, left, y - 0.115, right, y + 0.115)
+        x_riser = SWITCH_X - 0.8
+        drawing.rect(MET1, x_riser - 0.2, y - 0.115, left, y + 0.115)
+        drawing.via(x_riser, y, MET1, MET3)
+        drawing.vline(MET3, x_riser, y, RAIL_Y[net])
+        drawing.via(x_riser, RAIL_Y[net], MET3, MET4)
+    return reach, x
+
+
+# ---------------------------------------------------------------------------
+# Compensation and the latch tap capacitor
+# ---------------------------------------------------------------------------
+def draw_passives(drawing, cells, reach):
+    # Rc standing on the nrc line, ncc at its top end
+    rc_cell = cells["rc"]
+    metal = [shape.bbox() for shape in rc_cell.shapes(drawing.layout.layer(*MET1)).each()]
+    ends = sorted((b for b in metal if b.width() > dbu(0.5)), key=lambda b: b.bottom)
+    rc = Device(drawing, rc_cell, x=RC_X, y=CHANNEL["nrc"] - um(ends[0].center().y))
+    ends = sorted((b for b in rc.metal if b[2] - b[0] > 0.5), key=lambda b: b[1])
+    guard = [b for b in rc.metal if b[2] - b[0] < 0.5][0]
+    y_ncc = (ends[1][1] + ends[1][3]) / 2
+    drawing.via(RC_X, CHANNEL["nrc"], MET1, MET4)
+    reach.setdefault("nrc", []).append(RC_X)
+    drawing.via(RC_X, y_ncc, MET1, MET4)
+
+    # Rc guard ring to VSSA
+    x_guard = (guard[0] + guard[2]) / 2
+    drawing.via(x_guard, guard[1] + 0.5, MET1, MET3)
+    drawing.vline(MET3, x_guard, guard[1] + 0.5, RAIL_Y["VSSA"])
+    drawing.via(x_guard, RAIL_Y["VSSA"], MET3, MET4)
+
+    # Bottom plates are reached from met2 under their own contact strips,
+    # because met3 that enters beside the top plate breaks capm.11.
+
+    # Cs in the channel: VO on its top plate, v2 onto its bottom plate
+    cs = Device(drawing, cells["cs"], left=CAP_X, y=(CHANNEL["v2"] + CHANNEL["VO"]) / 2)
+    reach.setdefault("VO", []).append(cs.box[0] + 1.5)
+    x_v2 = CAP_X - 1.5
+    drawing.via(x_v2, CHANNEL["v2"], MET2, MET4)
+    drawing.hline(MET2, x_v2, cs.box[2] - 0.25, CHANNEL["v2"])
+    drawing.via(cs.box[2] - 0.25, CHANNEL["v2"], MET2, MET3)
+    reach.setdefault("v2", []).append(x_v2)
+
+    # Cc above: ncc on its top plate, TRIMB onto its bottom plate
+    cc_height = um(cells["cc"].bbox().height())
+    cc = Device(drawing, cells["cc"], left=CAP_X, y=CHANNEL["VO"] + 9.0 + cc_height / 2)
+    drawing.hline(MET4, RC_X, cc.box[0] + 1.5, y_ncc)
+    x_trimb = RC_X + 1.3
+    y_plate = cc.box[1] + 1.0
+    drawing.via(x_trimb, CHANNEL["TRIMB"], MET3, MET4)
+    drawing.vline(MET3, x_trimb, CHANNEL["TRIMB"], y_plate)
+    drawing.via(x_trimb, y_plate, MET2, MET3)
+    drawing.hline(MET2, x_trimb, cc.box[2] - 0.25, y_plate)
+    drawing.via(cc.box[2] - 0.25, y_plate, MET2, MET3)
+    reach.setdefault("TRIMB", []).append(x_trimb)
+    return max(cc.box[2], cs.box[2])
+
+
+# ---------------------------------------------------------------------------
+# Top level
+# ---------------------------------------------------------------------------
+def build(gds_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = devices.generate(layout, SPECS, os.path.join("build", "magic", CELL))
+    top = layout.create_cell(CELL)
+    drawing = Drawing(layout, top)
+
+    draw_core(drawing, cells)
+    reach, switch_right = draw_switches(drawing, cells)
+    right = draw_passives(drawing, cells, reach)
+
+    # Channel lines, with the core's ends of TRIMB, v2 and INN
+    reach["TRIMB"].append(TRIM_X)
+    reach["v2"].append(V2_X)
+    reach["INN"].append(INN_X)
+    for net, y in CHANNEL.items():
+        drawing.hline(MET4, min(reach[net]), max(reach[net]), y)
+    drawing.label(MET4, "VOUT", max(reach["VOUT"]), CHANNEL["VOUT"])
+    drawing.label(MET4, "VO", min(reach["VO"]), CHANNEL["VO"])
+
+    # Gate lines and supply rails
+    for net, y in GATE_LINES.items():
+        drawing.hline(MET4, SWITCH_X - 1.5, max(reach[net]), y)
+        drawing.label(MET4, net, SWITCH_X - 1.5, y)
+    for net, y in RAIL_Y.items():
+        drawing.hline(MET4, PORT_X, right, y, width=1.0)
+        drawing.label(MET4, net, PORT_X, y)
+
+    # ON has no device in this block; its port is a labelled pad
+    drawing.rect(MET4, PORT_X - 0.5, RAIL_Y["VSSA"] + 1.5, PORT_X + 0.5, RAIL_Y["VSSA"] + 2.5)
+    drawing.label(MET4, "ON", PORT_X, RAIL_Y["VSSA"] + 2.0)
+
+    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(top.cell_index())
+    layout.write(gds_path, options)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", CELL + ".gds"))
