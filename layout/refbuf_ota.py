@@ -94,7 +94,6 @@ TRUNK_X  = {"VDDA": -17.0, "VSSA": -18.0}
 PORT_X   = -19.5
 V2_X     = 13.7
 INN_X    = 12.9
-TRIM_X   = 2.58
 
 NROW_BOTTOM = -6.2
 PROW_TOP    = 27.2
@@ -153,7 +152,6 @@ class Device:
     """A placed generator cell and its met1 terminals, in um."""
 
     def __init__(self, drawing, cell, x=None, y=None, left=None, bottom=None, top=None):
-        self.cell = cell
         layout = drawing.layout
         box = cell.bbox()
         dx = dbu(x) - box.center().x if left is None else dbu(left) - box.left
@@ -168,7 +166,6 @@ class Device:
         shift = db.Vector(dx, dy)
         drawing.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
         self.box = [um(v) for v in (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)]
-        self.x = (self.box[0] + self.box[2]) / 2
         self.ring_bottom, self.ring_top = um(ring[0] + dy), um(ring[1] + dy)
 
         metal = [[um(b.left + dx), um(b.bottom + dy), um(b.right + dx), um(b.top + dy)] for b in metal]
@@ -246,9 +243,14 @@ def ring_tap(drawing, device, y, side):
 # Core: load, pair, mirror
 # ---------------------------------------------------------------------------
 def draw_core(drawing, cells):
+    """Returns the x of the TRIMB riser."""
     load = Device(drawing, cells["load"], x=0, y=LOAD_Y)
     pair = Device(drawing, cells["pair"], x=0, y=PAIR_Y)
     mirror = Device(drawing, cells["mirror"], x=0, y=MIRROR_Y)
+
+    # TRIMA and TRIMB risers stand on the mirror's drain strips
+    trima_x = mirror.strip_x(MIRROR_STRIPS.index("TRIMA"))
+    trimb_x = mirror.strip_x(MIRROR_STRIPS.index("TRIMB"))
 
     # Load: tail and M6 drains, sources and ring to VDDA, gates to PB
     y_tail, y_v2, y_vdda = LOAD_Y + 3.0, LOAD_Y, LOAD_Y - 5.0
@@ -270,7 +272,7 @@ def draw_core(drawing, cells):
     # Pair: tail, drains, ring to VDDA; dummies shorted on the tail
     y_tail_p, y_trima, y_trimb, y_vdda_p = PAIR_Y + 4.0, PAIR_Y + 1.5, PAIR_Y - 1.0, PAIR_Y - 4.0
     bus(drawing, pair, PAIR_STRIPS, "tail", y_tail_p)
-    bus(drawing, pair, PAIR_STRIPS, "TRIMA", y_trima, reach=(-TRIM_X - 0.2,))
+    bus(drawing, pair, PAIR_STRIPS, "TRIMA", y_trima, reach=(trima_x - 0.2,))
     bus(drawing, pair, PAIR_STRIPS, "TRIMB", y_trimb)
     xs = [ring_tap(drawing, pair, y_vdda_p, side) for side in ("left", "right")]
     drawing.hline(MET2, TRUNK_X["VDDA"] - 0.2, xs[1], y_vdda_p)
@@ -304,8 +306,8 @@ def draw_core(drawing, cells):
 
     # Mirror and M5: drains, sources and ring to VSSA
     y_trim, y_v2_n, y_vssa = MIRROR_Y + 2.6, MIRROR_Y + 0.6, MIRROR_Y - 1.4
-    bus(drawing, mirror, MIRROR_STRIPS, "TRIMA", y_trim, reach=(-TRIM_X - 0.2,))
-    bus(drawing, mirror, MIRROR_STRIPS, "TRIMB", y_trim, reach=(TRIM_X + 0.2,))
+    bus(drawing, mirror, MIRROR_STRIPS, "TRIMA", y_trim, reach=(trima_x - 0.2,))
+    bus(drawing, mirror, MIRROR_STRIPS, "TRIMB", y_trim, reach=(trimb_x + 0.2,))
     bus(drawing, mirror, MIRROR_STRIPS, "v2", y_v2_n)
     bus(drawing, mirror, MIRROR_STRIPS, "VSSA", y_vssa, reach=(TRUNK_X["VSSA"] - 0.2,))
     for side in ("left", "right"):
@@ -320,8 +322,8 @@ def draw_core(drawing, cells):
 
     # Mirror gates: TRIMA on top, TRIMB below on both sides
     left, right, y_top = strap(drawing, mirror, "top", range(8, 16))
-    drawing.via(-TRIM_X, y_top, MET1, MET3)
-    drawing.via(-TRIM_X, y_trim, MET2, MET3)
+    drawing.via(trima_x, y_top, MET1, MET3)
+    drawing.via(trima_x, y_trim, MET2, MET3)
     xs = []
     for fingers in (range(0, 8), range(16, 24)):
         left, right, y_bottom = strap(drawing, mirror, "bottom", fingers)
@@ -329,18 +331,18 @@ def draw_core(drawing, cells):
             drawing.via(x, y_bottom, MET1, MET2)
             xs.append(x)
     drawing.hline(MET2, min(xs), max(xs), y_bottom)
-    drawing.via(TRIM_X, y_bottom, MET2, MET3)
-    drawing.via(TRIM_X, y_trim, MET2, MET3)
+    drawing.via(trimb_x, y_bottom, MET2, MET3)
+    drawing.via(trimb_x, y_trim, MET2, MET3)
 
     # TRIMA and TRIMB risers from the pair's drains
-    drawing.via(-TRIM_X, y_trima, MET2, MET3)
-    drawing.vline(MET3, -TRIM_X, y_trima, y_trim)
-    drawing.via(TRIM_X, y_trimb, MET2, MET3)
-    drawing.vline(MET3, TRIM_X, y_trimb, y_bottom)
-    drawing.via(TRIM_X, CHANNEL["TRIMB"], MET3, MET4)
-    drawing.label(MET3, "TRIMA", -TRIM_X, (y_trima + y_trim) / 2)
-    drawing.label(MET3, "TRIMB", TRIM_X, (y_trimb + y_bottom) / 2)
-    return load, pair, mirror
+    drawing.via(trima_x, y_trima, MET2, MET3)
+    drawing.vline(MET3, trima_x, y_trima, y_trim)
+    drawing.via(trimb_x, y_trimb, MET2, MET3)
+    drawing.vline(MET3, trimb_x, y_trimb, y_bottom)
+    drawing.via(trimb_x, CHANNEL["TRIMB"], MET3, MET4)
+    drawing.label(MET3, "TRIMA", trima_x, (y_trima + y_trim) / 2)
+    drawing.label(MET3, "TRIMB", trimb_x, (y_trimb + y_bottom) / 2)
+    return trimb_x
 
 
 # ---------------------------------------------------------------------------
@@ -428,7 +430,7 @@ def draw_switches(drawing, cells):
         drawing.via(x_riser, y, MET1, MET3)
         drawing.vline(MET3, x_riser, y, RAIL_Y[net])
         drawing.via(x_riser, RAIL_Y[net], MET3, MET4)
-    return reach, x
+    return reach
 
 
 # ---------------------------------------------------------------------------
@@ -436,13 +438,12 @@ def draw_switches(drawing, cells):
 # ---------------------------------------------------------------------------
 def draw_passives(drawing, cells, reach):
     # Rc standing on the nrc line, ncc at its top end
-    rc_cell = cells["rc"]
-    metal = [shape.bbox() for shape in rc_cell.shapes(drawing.layout.layer(*MET1)).each()]
-    ends = sorted((b for b in metal if b.width() > dbu(0.5)), key=lambda b: b.bottom)
-    rc = Device(drawing, rc_cell, x=RC_X, y=CHANNEL["nrc"] - um(ends[0].center().y))
-    ends = sorted((b for b in rc.metal if b[2] - b[0] > 0.5), key=lambda b: b[1])
+    metal = [shape.bbox() for shape in cells["rc"].shapes(drawing.layout.layer(*MET1)).each()]
+    low_end = min((b for b in metal if b.width() > dbu(0.5)), key=lambda b: b.bottom)
+    rc = Device(drawing, cells["rc"], x=RC_X, y=CHANNEL["nrc"] - um(low_end.center().y))
+    high_end = max((b for b in rc.metal if b[2] - b[0] > 0.5), key=lambda b: b[1])
     guard = [b for b in rc.metal if b[2] - b[0] < 0.5][0]
-    y_ncc = (ends[1][1] + ends[1][3]) / 2
+    y_ncc = (high_end[1] + high_end[3]) / 2
     drawing.via(RC_X, CHANNEL["nrc"], MET1, MET4)
     reach.setdefault("nrc", []).append(RC_X)
     drawing.via(RC_X, y_ncc, MET1, MET4)
@@ -490,12 +491,12 @@ def build(gds_path):
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
 
-    draw_core(drawing, cells)
-    reach, switch_right = draw_switches(drawing, cells)
+    trimb_x = draw_core(drawing, cells)
+    reach = draw_switches(drawing, cells)
     right = draw_passives(drawing, cells, reach)
 
     # Channel lines, with the core's ends of TRIMB, v2 and INN
-    reach["TRIMB"].append(TRIM_X)
+    reach["TRIMB"].append(trimb_x)
     reach["v2"].append(V2_X)
     reach["INN"].append(INN_X)
     for net, y in CHANNEL.items():
