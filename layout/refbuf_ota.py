@@ -41,9 +41,9 @@ CORE_RING = {"guard": 1, "viagl": 100, "viagr": 100}
 NROW_RING = {"guard": 1, "viagb": 100}
 PROW_RING = {"guard": 1, "viagt": 100}
 SPECS = [
-    ("load",   "pfet_01v8",        dict(w=16, l=0.5, nf=18, **CORE_RING)),
+    ("load",   "pfet_01v8",        dict(w=16, l=0.5, nf=20, **CORE_RING)),
     ("pair",   "pfet_01v8_lvt",    dict(w=14, l=2, nf=10, **CORE_RING)),
-    ("mirror", "nfet_01v8_lvt",    dict(w=8, l=1, nf=24, **CORE_RING)),
+    ("mirror", "nfet_01v8_lvt",    dict(w=8, l=1, nf=26, **CORE_RING)),
     ("rsn",    "nfet_01v8",        dict(w=2, l=0.15, nf=1, **NROW_RING)),
     ("oun",    "nfet_01v8_lvt",    dict(w=8, l=0.15, nf=8, **NROW_RING)),
     ("pdo",    "nfet_01v8",        dict(w=1, l=0.15, nf=1, **NROW_RING)),
@@ -61,13 +61,21 @@ SPECS = [
 ]
 
 # Source and drain strips of the arrays, from the left. The tail and M6
-# units are fingers, in pairs around a drain, the tail pair in the middle.
-# The mirror sits in the middle of the M5 pairs, one group of four fingers a
-# side with its series nodes inside.
-LOAD_STRIPS = ["VDDA" if k % 2 == 0 else ("tail" if k == 9 else "v2") for k in range(19)]
+# units are fingers, in pairs around a drain, the tail pair in the middle,
+# with a dummy at each end shorted on VDDA.
+LOAD_STRIPS = (["VDDA"] + ["VDDA" if k % 2 == 0 else ("tail" if k == 9 else "v2") for k in range(19)]
+               + ["VDDA"])
+
+# The mirror is common-centroid across the M5 array: its top units and its
+# bottom units both run M3 M4 M4 M3, with M5 split evenly between them. A
+# TRIMA strip inside the continuous diffusion would need an M3 unit on each
+# side, so M3's drains are placed at the two ends. The end dummies are
+# shorted on TRIMA, gate included, so that LVS drops them.
 M5_PAIRS = ["VSSA", "v2"] * 4
-MIRROR_STRIPS = (M5_PAIRS + ["VSSA", "m3a", "TRIMA", "m3c", "VSSA", "m4a", "TRIMB", "m4c"]
-                 + M5_PAIRS + ["VSSA"])
+MIRROR_STRIPS = (["TRIMA", "TRIMA", "m3a"] + M5_PAIRS + ["VSSA", "m4a", "TRIMB", "m4c"]
+                 + M5_PAIRS + ["VSSA", "m3c", "TRIMA", "TRIMA"])
+M5_FINGERS = [range(3, 11), range(15, 23)]
+TRIMA_FINGERS = [range(0, 3), range(11, 15), range(23, 26)]
 
 # Input pair, common centroid A A B B B B A A between dummies, which are
 # shorted on the tail so that LVS drops them
@@ -230,6 +238,14 @@ def bus(drawing, device, strips, net, y, reach=(), width=WIRE):
     return min(xs), max(xs)
 
 
+def tie_dummy(drawing, device, finger):
+    """Met1 from a dummy's top gate contact onto both its strips."""
+    pad = device.pads("top", [finger])[0]
+    left, right = device.strips[finger], device.strips[finger + 1]
+    drawing.rect(MET1, left[0], left[3] - 0.3, right[2], left[3])
+    drawing.rect(MET1, pad[0], left[3] - 0.3, pad[2], pad[3])
+
+
 def ring_tap(drawing, device, y, side):
     """Via from a ring side's met1 onto met2 at height y."""
     sides = [b for b in device.metal if b[3] - b[1] > 2 and b[2] - b[0] < 0.3]
@@ -248,9 +264,9 @@ def draw_core(drawing, cells):
     pair = Device(drawing, cells["pair"], x=0, y=PAIR_Y)
     mirror = Device(drawing, cells["mirror"], x=0, y=MIRROR_Y)
 
-    # TRIMA and TRIMB risers stand on the mirror's drain strips
-    trima_x = mirror.strip_x(MIRROR_STRIPS.index("TRIMA"))
+    # TRIMB riser on the mirror's TRIMB strip, TRIMA riser on the middle gate strap
     trimb_x = mirror.strip_x(MIRROR_STRIPS.index("TRIMB"))
+    trima_x = mirror.finger_x(TRIMA_FINGERS[1][0])
 
     # Load: tail and M6 drains, sources and ring to VDDA, gates to PB
     y_tail, y_v2, y_vdda = LOAD_Y + 3.0, LOAD_Y, LOAD_Y - 5.0
@@ -259,7 +275,9 @@ def draw_core(drawing, cells):
     bus(drawing, load, LOAD_STRIPS, "VDDA", y_vdda, reach=(TRUNK_X["VDDA"] - 0.2,))
     for side in ("left", "right"):
         ring_tap(drawing, load, y_vdda, side)
-    left, right, y = strap(drawing, load, "top", range(18))
+    left, right, y = strap(drawing, load, "top", range(1, 19))
+    for finger in (0, 19):
+        tie_dummy(drawing, load, finger)
     for x in (left + 0.3, 0.0, right - 0.3):
         drawing.via(x, y, MET1, MET2)
     drawing.hline(MET2, PORT_X, right - 0.3, y)
@@ -282,10 +300,7 @@ def draw_core(drawing, cells):
     drawing.via(0.0, y_tail_p, MET2, MET3)
     drawing.vline(MET3, 0.0, y_tail_p, y_tail)
     for finger in (0, 9):
-        pad = pair.pads("top", [finger])[0]
-        left, right = pair.strips[finger], pair.strips[finger + 1]
-        drawing.rect(MET1, left[0], left[3] - 0.3, right[2], left[3])
-        drawing.rect(MET1, pad[0], left[3] - 0.3, pad[2], pad[3])
+        tie_dummy(drawing, pair, finger)
 
     # Pair gates: INN on top, INP below in two pieces
     left, right, y_inn = strap(drawing, pair, "top", range(3, 7))
@@ -305,10 +320,11 @@ def draw_core(drawing, cells):
     drawing.label(MET2, "INP", PORT_X, y_inp)
 
     # Mirror and M5: drains, sources and ring to VSSA
-    y_trim, y_v2_n, y_vssa = MIRROR_Y + 2.6, MIRROR_Y + 0.6, MIRROR_Y - 1.4
-    bus(drawing, mirror, MIRROR_STRIPS, "TRIMA", y_trim, reach=(trima_x - 0.2,))
-    bus(drawing, mirror, MIRROR_STRIPS, "TRIMB", y_trim, reach=(trimb_x + 0.2,))
-    bus(drawing, mirror, MIRROR_STRIPS, "v2", y_v2_n)
+    y_trim, y_trimb_n = MIRROR_Y + 2.6, MIRROR_Y + 1.6
+    y_v2_n, y_vssa = MIRROR_Y + 0.6, MIRROR_Y - 1.4
+    bus(drawing, mirror, MIRROR_STRIPS, "TRIMA", y_trim)
+    bus(drawing, mirror, MIRROR_STRIPS, "TRIMB", y_trimb_n)
+    bus(drawing, mirror, MIRROR_STRIPS, "v2", y_v2_n, reach=(-V2_X - 0.2, V2_X + 0.2))
     bus(drawing, mirror, MIRROR_STRIPS, "VSSA", y_vssa, reach=(TRUNK_X["VSSA"] - 0.2,))
     for side in ("left", "right"):
         ring_tap(drawing, mirror, y_vssa, side)
@@ -320,19 +336,24 @@ def draw_core(drawing, cells):
         drawing.vline(MET3, x, y_v2_n, y_v2)
     drawing.via(V2_X, CHANNEL["v2"], MET3, MET4)
 
-    # Mirror gates: TRIMA on top, TRIMB below on both sides
-    left, right, y_top = strap(drawing, mirror, "top", range(8, 16))
+    # Mirror gates: TRIMA on top in three pieces, TRIMB below in two
+    xs = []
+    for fingers in TRIMA_FINGERS:
+        left, right, y_top = strap(drawing, mirror, "top", fingers)
+        xs.append((left + right) / 2)
+        drawing.via(xs[-1], y_top, MET1, MET2)
+    drawing.hline(MET2, min(xs), max(xs), y_top)
     drawing.via(trima_x, y_top, MET1, MET3)
     drawing.via(trima_x, y_trim, MET2, MET3)
     xs = []
-    for fingers in (range(0, 8), range(16, 24)):
+    for fingers in M5_FINGERS:
         left, right, y_bottom = strap(drawing, mirror, "bottom", fingers)
         for x in (left + 0.3, right - 0.3):
             drawing.via(x, y_bottom, MET1, MET2)
             xs.append(x)
     drawing.hline(MET2, min(xs), max(xs), y_bottom)
     drawing.via(trimb_x, y_bottom, MET2, MET3)
-    drawing.via(trimb_x, y_trim, MET2, MET3)
+    drawing.via(trimb_x, y_trimb_n, MET2, MET3)
 
     # TRIMA and TRIMB risers from the pair's drains
     drawing.via(trima_x, y_trima, MET2, MET3)
