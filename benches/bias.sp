@@ -4,7 +4,11 @@ refbuf bias start-up after ON, drawn bias block alone
 * ---------------------------------------------------------------------------
 .param en_dc = {vddd}
 .param t_on  = 1u
-.param t_chk = 2u
+
+* The transient runs 1 us past the check, because its last point read up
+* to 4% off in this deck.
+.csparam t_check = {t_on + 1u}
+.csparam t_stop  = {t_on + 2u}
 
 * ---------------------------------------------------------------------------
 * Supplies and enable
@@ -38,8 +42,8 @@ op
 let ib_op = abs(i(vcopy)) / 18
 alterparam en_dc = 0
 reset
-tran 5n 2u
-meas tran icopy find vcopy#branch at=2u
+tran 5n $&t_stop
+meas tran icopy find vcopy#branch at=$&t_check
 let ib_ua = op1.ib_op * 1e6
 let ib_pct = 100 * abs(icopy) / 18 / op1.ib_op
 print ib_ua ib_pct
