@@ -353,7 +353,7 @@ def build(gds_path):
         riser(drawing, x, y, track_y(channels, channel, net))
         reach[(channel, net)].append(x)
 
-    # Feed-forward MIM, top plate to okd, bottom plate to VDDA
+    # OK ramp capacitor, top plate to okd, bottom plate to VDDA
     cok = cells["cok"]
     cok_x = um(divider.bbox().width()) + um(shift.x) + um(divider.bbox().left) + 2.5
     y_okd = track_y(channels, "sd_p", "okd")
@@ -364,6 +364,8 @@ def build(gds_path):
     x = um(plate.right) - 0.6
     drawing.via(x, y_vdda, MET2, MET3)
     reach[("sd_p", "VDDA")].append(x)
+    # The okd landing stays 1.34 um clear of the plate (capm.11) and its met3
+    # is grown to the minimum area.
     x = um(plate.left) - 1.8
     drawing.rect(MET4, x - 0.2, y_okd - 0.2, um(top_plate.left) + 0.5, y_okd + 0.2)
     drawing.via(x, y_okd, MET2, MET4)
