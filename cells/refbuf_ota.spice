@@ -95,9 +95,11 @@ xccp  nrc   CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 ad=5.8   
 * the level where M5 carries exactly M6's current. A reset to the mirror's
 * diode node left the M5/mirror and M6/tail mismatch in every decision,
 * divided only by the first stage's gain over one trial (about 18).
-* 2 um settles v1 within the 100 ns reset at ss_cold.
-xrsn  TRIMB RST   v2    VSSA sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-xrsp  TRIMB RST_B v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+* Minimum size: v2 is diode-connected through M5 while RST is high, so a few
+* kOhm settle v1 within a few ns, and a 2 um pair put a 23 mV charge step on
+* v2 at the end of RST, about 0.08 mV at the input.
+xrsn  TRIMB RST   v2    VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsp  TRIMB RST_B v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sw_out, 75 Ohm at VIN 0.75 V and ss_cold
 xoun  v2    CAL_B VOUT  VSSA sky130_fd_pr__nfet_01v8_lvt w=64   l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
