@@ -30,7 +30,8 @@ it, with whether that test exists in the project yet.
        the output at a rail, so the previous decision wins.
      - serious
      - sw_out keeps the load off the amplifier while CAL is high. sw_rst
-       shorts v1 to the mirror diode node in the first cycle of every bit,
+       closes the output stage on itself (v1 to v2) in the first cycle of
+       every bit (first built as v1 to the mirror's diode node, see D1),
        and the latch reads VO, a tap that follows the output stage through
        0.39 pF and is held at VIN during RST, so the decision does not
        depend on the level that the reset leaves or on the previous rail.
@@ -172,3 +173,67 @@ what was done about it.
        its decks at VIN 0.3 and 0.75 V, draws 1000 dies at each, and prints
        the worse figure.
      - pending with the model bench.
+
+3. Findings on the first landing
+================================
+
+The landed netlists were read against the kit's mismatch coefficients and
+the figures of the sign-off run. The table gives each case with its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The latch pair (W = 2 um, L = 0.35 um) varies by about 23 mV, which
+       the gain of about 230 over one trial turns into about 0.1 mV of
+       decision error, and the reset to the mirror's diode node left the
+       M5/mirror and M6/tail mismatch in every decision. 3 of 12 dies at
+       tt decided correctly only from 0.10 or 0.15 mV.
+     - serious
+     - sw_rst closes the output stage on itself, the latch pair is eight
+       times larger, sw_rst is of minimum size, and calpath finds each
+       die's trip point by bisection. The 3-sigma figure is still above
+       0.15 mV after these three attempts (refbuf design failures, 8.3).
+     - Project row decide_spread: calpath over 10 mismatch samples at tt,
+       VIN 0.3 and 0.75 V, 3-sigma figure at most 0.15 mV. Listed as open
+       with its figure.
+   * - D2
+     - The pre-trim sigma of 3.49 mV left the smallest trim range
+       (10.43 mV at ss_cold) 2.99 sigma wide.
+     - serious
+     - The mirror, which gave 3.3 mV of the spread, is four core units a
+       side in two series pairs, so its W/L and density stay those of M5.
+     - Stretch rows offset_pretrim (tt), offset_pretrim_cold and
+       offset_pretrim_hot over 30 samples, and the README's table of
+       sigma, range and ratio per corner (at least 4.3).
+   * - D3
+     - calpath needs a fine time step for the latch while the wake runs at
+       the default step.
+     - moderate
+     - None needed: the kept codes and offsets agree.
+     - The wake at ss_cold and ff_hot with 4 mismatch samples, default step
+       against 0.2 ns (refbuf design failures, 8.4).
+   * - D4
+     - The loop bench printed gm times RB of the core, not gm5 times Rc,
+       and Rc is 14.6/gm5 against (1 + CL/Cc) = 4 to 6 in the formula.
+     - moderate
+     - The configuration refbuf_devices prints gm5_rc, the zero and the
+       three poles from the operating point at every corner. The note on
+       compensation derives Rc with C1 included and shows the phase margin
+       against Rc.
+     - Stretch rows gm5_rc and third_pole; refbuf compensation and
+       tracking, sections 2 and 3.
+   * - D5
+     - The corners that cross the ranges had not been run.
+     - moderate
+     - Each block's shortest bench was run once, outside CI, at ss 125 C
+       1.62 V, ff -40 C 1.62 V and tt with passives high and low
+       (`make crossings`).
+     - refbuf crossings, a record of that run.

@@ -92,7 +92,11 @@ The tail was weakened, the strobe inverter's pull-down slowed, and the
 calpath deck holds its step to 0.2 ns. Four mismatch samples of the wake at
 tt and VIN 0.75 V gave the same codes and offsets with the default step and
 with a 0.2 ns step (a run outside the sign-off), so the wake keeps the
-default step.
+default step. Four mismatch samples of the wake at ss_cold and at ff_hot,
+VIN 0.75 V, with the nominal and both forced-offset runs, later gave the
+same kept codes and offsets with the default step and with a 0.2 ns step
+(`--at max_step=2e-10`, drawn amplifier and bias); section 8.4 has the
+table.
 
 3.2 Precharge leakage
 ---------------------
@@ -362,4 +366,156 @@ starts at the output stage's own balance point, which is also where the
 closed loop puts v1. The same six samples gave 0.020, 0.049, 0.137, 0.100,
 0.100 and 0.020 mV (runs with `signoff sim ... --samples 6`, schematic,
 the bench's residual steps). What is left is mostly the latch's own offset.
+
+8.3 Decision spread with mismatch
+---------------------------------
+
+The project row decide_spread holds decide_mv over 10 mismatch samples at
+tt, both ends of the input range, at a 3-sigma figure (mean plus three
+sigma) of 0.15 mV. calpath now finds each die's trip point by bisection
+from either rail instead of stepping a fixed list, so decide_mv is no longer
+quantised to the bench's residual steps. Three attempts were made.
+
+1. sw_rst from the mirror's diode node to v2 (8.2).
+2. The latch pair from W = 2 um, L = 0.35 um to W = 8 um, L = 0.7 um,
+   eight times the area, because its offset of about 23 mV (one sigma)
+   divided by the gain of about 230 from the residual to VO was most of the
+   spread. The kickback onto VO grows from about 16 to about 100 mV, but it
+   comes after the decision and the next reset clears it; it moved the trip
+   point by 9 uV. With the schematic amplifier the 3-sigma figure at
+   VIN 0.3 V fell from 0.207 mV (6 samples) to 0.130 mV (10 samples). With
+   the drawn amplifier it was 0.177 mV at VIN 0.3 V and 0.299 mV at
+   VIN 0.75 V, and without mismatch the trip point sat at -0.15 to
+   -0.21 mV at VIN 0.75 V at every corner.
+3. sw_rst at minimum size. A probe at tt, VIN 0.75 V and zero residual
+   showed VO 23 mV above VIN within 10 ns of the end of RST: the charge of
+   the 2 um sw_rst onto v2, worth about -0.08 mV at the input. A minimum
+   pair still settles v1 within a few ns, because v2 is diode-connected
+   through M5 while RST is high. The trip points without mismatch moved to
+   +0.04 mV (VIN 0.3 V) and -0.085 mV (VIN 0.75 V) at tt and to +0.06 and
+   -0.07 mV at ss_cold (schematic amplifier, `signoff sim ... calpath
+   --samples 0`).
+
+What remains has two parts. The reset level of the output stage (v1 = v2,
+0.55 to 0.59 V) differs from the closed-loop point (v2 = VIN) by
+(VIN - v2)/A2, and the closed loop divides that by the first stage's gain
+while the trial does not, so each decision is off by (VIN - v2)/A0, about
+0.27 mV per volt with A0 near 71 dB. The rest is the latch's offset over
+the trial gain, about 0.03 mV (one sigma). After attempt 3 the row gave
+0.171 mV (VIN 0.3 V) and 0.180 mV (VIN 0.75 V) over 10 samples with the
+schematic amplifier, and 0.211 mV (VIN 0.3 V) and 0.199 mV (VIN 0.75 V) with
+the drawn amplifier extracted (`signoff run signoff/refbuf.toml` on commit
+a5be085). The row without mismatch, decide, is met at every corner with
+0.134 mV at worst (ff_hot, VIN 0.75 V). decide_spread stays on the list of
+open items with its figure. The
+remaining levers are a larger DC gain or a reset level that follows VIN,
+and a trial longer than one clock cycle, each a change of the sequence or
+of the output stage.
+
+8.4 Time step of the wake
+-------------------------
+
+calpath holds its step to settings that resolve the latch, while the wake
+runs at the default step. The wake was run at ss_cold and ff_hot, VIN 0.75 V,
+with 4 mismatch samples and both forced offsets, once at the default step
+and once with a 0.2 ns maximum step (`signoff sim signoff/refbuf.toml wake
+--corner C --samples 4 --at vin=0.75 [--at max_step=2e-10]`, drawn
+amplifier and bias, sw_rst still 2 um wide). The kept code and the offset
+were the same at every point, so the wake keeps its default step. The table
+gives the code and the offset in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_cold code
+     - ss_cold offset
+     - ff_hot code
+     - ff_hot offset
+   * - nominal
+     - 32
+     - 0.318
+     - 31
+     - 0.066
+   * - force -1.07 uA
+     - 3
+     - 0.041
+     - 13
+     - 0.224
+   * - force +1.07 uA
+     - 60
+     - 0.208
+     - 50
+     - 0.295
+   * - sample 1
+     - 32
+     - 0.123
+     - 32
+     - 0.284
+   * - sample 2
+     - 37
+     - 0.148
+     - 36
+     - 0.014
+   * - sample 3
+     - 30
+     - 0.227
+     - 30
+     - 0.179
+   * - sample 4
+     - 35
+     - 0.122
+     - 35
+     - 0.268
+
+9. Layout
+=========
+
+9.1 Finger width and the model bins
+-----------------------------------
+
+The first drawing of refbuf_bias split the core and mirror devices into
+4 um fingers. The extracted I_B at tt fell from 9.54 to 7.82 uA, and with
+8 um PMOS halves it was still 5% low, because the kit's models are binned on
+finger width (3.01 to 5 um and 7 to 100 um are separate bins). Every device
+that sets a current is now drawn at the schematic's finger width, and the
+extracted I_B is 9.54 uA, the schematic's. Only the switches are split into
+fingers, with the same total width.
+
+9.2 Pair dummies counted by LVS
+-------------------------------
+
+The input pair's end dummies were first drawn with their gates on VDDA and
+LVS counted them as devices. They are now shorted on the tail, gate, source
+and drain, and LVS drops them. The dummies of the mirror/M5 array are
+shorted on TRIMA, those of the tail/M6 row on VDDA.
+
+9.3 MIM bottom plate
+--------------------
+
+Met3 joining a MIM bottom plate beside its top plate broke Magic's capm.11
+(1.34 um to unrelated met3). Each bottom plate is now reached from met2
+through via2 under the capacitor's own contact strip.
+
+9.4 Bias bench end point
+------------------------
+
+The bias bench first read the core current at the last point of its
+transient. The schematic gave 96.2% at tt there, against 98.9% at the same
+time in a longer run. The bench now runs 1 us past the point it reads.
+
+9.5 Figures that moved with extraction
+--------------------------------------
+
+Only the mismatch figures moved by more than 10% between the schematic and
+the extracted amplifier. The pre-trim sigma over 30 samples at tt was
+2.38 mV on the schematic, 2.10 mV with the first drawn amplifier and
+2.53 mV with the drawn amplifier after its mirror was made common-centroid,
+whose circuit differs only by dummies and wiring. The extracted netlist
+lists its devices in another order, so one seed draws a different die, and a
+sigma from 30 samples carries about 13% (one sigma) of sampling error. The
+decision spread moved from 0.171 to 0.211 mV at VIN 0.3 V (10 samples, about
+24% sampling error on its sigma part). The unity-gain bandwidth at ss_cold
+fell by 6% (10.42 to 9.83 MHz) with the extracted wiring in place of the
+estimated wire loads, and the phase margin moved by less than one degree.
 
