@@ -9,8 +9,9 @@ trim and settles before the SAR samples, within 5 us.
 
 The amplifier is a two-stage Miller design whose nulling resistor Rc is a
 res_high_po resistor. A constant-gm beta multiplier with an RB of the same
-resistor type biases the second stage, so gm5 follows 1/Rc and
-Rc = (1/gm5)(1 + CL/Cc) holds across process and temperature.
+resistor type, drawn at the same width, biases the second stage, so gm5
+follows 1/Rc and gm5·Rc stays within 13.4 to 14.6 over the corners (refbuf
+compensation and tracking, section 2, gives Rc, the zero and the poles).
 
 ## 1. Block diagram
 
@@ -23,7 +24,7 @@ which each switch is closed.
              ├─ sw_cal (CAL=1) ─┐                v1 ── M5 ── v2 ── sw_out (CAL=0) ── VOUT ── sampling switch ── CL
              │                  ├──────────────► INN        ├─ Rc ─ Cc ─ sw_cc (CAL=0) to v1
  VOUT ─────────── sw_fb (CAL=0) ┘                           └─ Cs ── VO (to INN while RST=1, to v2 while CAL=0)
-                  refbuf_cal        sw_rst (RST=1): v1 to the mirror diode node
+                  refbuf_cal        sw_rst (RST=1): v1 to v2, the output stage closed on itself
                                     TRIMA, TRIMB ◄── refbuf_trim (6 bits, half-step cell)
  refbuf_bias: beta multiplier, start-up, OK ── PB ──► tail, M6, DAC reference
  refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, VIN ── CMP
@@ -31,72 +32,145 @@ which each switch is closed.
 ```
 
 During calibration the amplifier runs open loop with both inputs on VIN.
-Each bit takes three clock cycles: the trial code is applied while RST shorts
-v1 to the mirror's diode node and holds the latch input VO at VIN; in the
-second cycle the first stage integrates the residual and v2 moves; STROBE
-then fires the latch on how far VO has moved from VIN. The latch therefore
-sees the direction in which v2 moves after the reset, not the level at which
-the reset left it (refbuf design failures, section 6, "Calibration path
-decision", says why).
+Each bit takes three clock cycles. In the first, the trial code is applied
+while RST closes the output stage on itself, so v1 starts at the level where
+M5 carries M6's current, and holds the latch input VO at VIN. In the second
+cycle the first stage integrates the residual and v2 moves. STROBE then
+fires the latch on how far VO has moved from VIN, so the latch sees the
+direction in which v2 moves after the reset and not the level at which the
+reset left it (refbuf design failures, sections 6 and 8).
 
-## 2. Results
+## 2. Layout
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit
-a9ab1e4 on 2026-12-25, which ran `signoff run signoff/refbuf.toml` at the
-corners tt, ss_cold and ff_hot. Every figure is from the schematic netlists;
-no block is drawn or extracted yet. The verdict of that run was SIGNOFF OPEN:
-every failing item is on signoff/pending. Rows marked "not measured" are not
-met: their benches (the model, the sequencer's logic bench and reset test,
-and its OpenROAD flow) are not built yet. The noise row is a stretch row and
-is missed at ff_hot. The offset before trim is above the architecture's
-2 mV budget (refbuf design failures, section 7). The noise figure is the
-.noise analysis of the buffer in unity gain at 100 kHz, input-referred.
+The amplifier (refbuf_ota) and its bias (refbuf_bias) are drawn by the
+klayout.db scripts in layout/, from single devices made by Magic's sky130
+generators. `make layout` writes build/gds/refbuf_ota.gds and
+build/gds/refbuf_bias.gds. The input pair is common-centroid with dummies.
+The mirror and the M5 units share one array of the core's 8/1 unit, with the
+mirror common-centroid across it, and the tail and M6 units share one row.
+Rc and RB are the same res_high_po generator at 1.41 um, in one orientation.
+Cc and Cs are cap_mim_m3_1. refbuf_cal, refbuf_trim and refbuf_latch are not
+drawn yet and are simulated from their schematics, with estimated wire
+loads.
+
+![refbuf_ota layout](doc/layout_refbuf_ota.png)
+
+![refbuf_bias layout](doc/layout_refbuf_bias.png)
+
+Each drawn block has its own configuration of kind analog. The table gives
+what `signoff run` found for each, on commit a5be085.
+
+| Configuration | Cells | Area | Row on the block alone | Worst figure | Verdict |
+|---|---|---|---|---|---|
+| signoff/refbuf_ota.toml | refbuf_ota, refbuf_bias | 5977.8 um2 | open-loop DC gain, at least 60 dB | 65.46 dB, ff_hot, VIN 0.3 V | SIGNOFF PASS |
+| signoff/refbuf_bias.toml | refbuf_bias | 6053 um2 | core current 1 us after ON, 95 to 105% of its operating point | 99.86%, tt | SIGNOFF PASS |
+
+Both pass zero DRC errors in KLayout's deck and Magic's full rules, an LVS
+match and extraction (capacitance only). refbuf_bias carries the planted
+layout fault (RB's ends strapped together), which LVS catches.
+
+## 3. Results
+
+The figures below come from `signoff run` of each configuration in signoff/
+on commit a5be085 on 2026-12-25, at the corners tt, ss_cold and ff_hot. In
+signoff/refbuf.toml, refbuf_ota and refbuf_bias are simulated from their
+extracted layouts and refbuf_cal, refbuf_trim, refbuf_latch and the kit's
+logic cells from their schematics; signoff's table labels every row of this
+configuration "on the schematic" because it holds schematic cells, while its
+notes list which cells were extracted. The sequencer runs in Icarus through
+d_cosim. Rows marked "not measured" are not met: their benches (the model,
+the sequencer's logic bench and reset test, and its OpenROAD flow) are not
+built yet, and they stand in signoff/pending with decide_spread. The noise
+figure is the .noise analysis of the buffer in unity gain at 100 kHz,
+input-referred; ngspice's devices are silent in transient, so it is an
+estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 76.325 | deg | ff_hot cload=6e-12 vin=0.3 | 76.325 | 102.48 | met on the schematic |
-| Phase margin, sampling switch open | at least 45 | 99.231 | deg | ff_hot track=0 vin=0.75 | 99.231 | 111.29 | met on the schematic |
-| Unity-gain bandwidth, 6 pF | at least 8 | 10.508 | MHz | ss_cold cload=6e-12 vin=0.75 | 10.508 | 21.296 | met on the schematic |
-| Enable to ready | at most 5 | 3.4521 | us | ss_cold cload=4e-12 vin=0.3 | 3.3517 | 3.4521 | met on the schematic |
-| Output error when ready rises | at most 0.1 | 5.6262e-06 | % | ff_hot cload=4e-12 vin=0.3 | 1.1947e-06 | 5.6262e-06 | met on the schematic |
-| Offset after the transistor wake, typical | at most 1.5 | 0.2848 | mV | tt vin=0.75 sample 1 | 0.043504 | 0.2848 | met on the schematic |
-| Offset after the transistor wake | at most 1.5 | 0.2848 | mV | tt vin=0.75 sample 1 | 0.0011414 | 0.2848 | met on the schematic |
-| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 |  | mV |  |  |  | not measured |
-| Offset before trim, one sigma | no limit | 3.489 | mV | tt, sigma of 30 samples | 3.489 | 3.489 | measured on the schematic (stretch) |
-| Settling time, model against transistors | at most 15 |  | % |  |  |  | not measured |
-| Trim range from mid-code, smaller side | at least 9 | 10.432 | mV | ss_cold vin=0.3 | 10.432 | 12.014 | met on the schematic |
-| Trim step, full span over 63 | at most 0.45 | 0.38828 | mV | ss_cold vin=0.75 | 0.33688 | 0.38828 | met on the schematic |
-| Active supply current | at most 500 | 224.02 | uA | tt cload=6e-12 vin=0.3 | 216.75 | 224.02 | met on the schematic |
-| Power-down current of the analog supply | at most 3 | 0.55215 | uA | ff_hot | 0.55215 | 0.55215 | met on the schematic |
-| Bias current after supply ramps and wakes | at least 95 | 98.887 | % | ff_hot tramp=0.0001 | 98.887 | 100 | met on the schematic |
-| Input noise at 100 kHz | at most 30 | 33.231 | nV/rtHz | ff_hot | 26.438 | 33.231 | missed on the schematic (stretch) |
-| Self-checking sequencer bench, failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Routed sequencer, DRC and routing violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Smallest residual decided correctly, calibration path | at most 0.15 | 0.050024 | mV | ff_hot vin=0.75 | 0.0042465 | 0.050024 | met on the schematic |
-| DC loop gain, unity gain | at least 60 | 62.883 | dB | ff_hot vin=0.3 | 62.883 | 69.837 | met on the schematic |
-| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.0349 |  | tt vin=0.3 | 1.0349 | 1.0349 | met on the schematic |
-| Beta-multiplier core current I_B | no limit | 9.8615 | uA | tt | 6.4996 | 15.264 | measured on the schematic (stretch) |
-| gm times RB of the beta-multiplier core | no limit | 1.055 |  | tt | 0.97306 | 1.1033 | measured on the schematic (stretch) |
-| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.24765 | mV | ss_cold iforce=1.07e-06 vin=0.3 | 0.0061711 | 0.24765 | met on the schematic |
-| READY rising before VDDA is in range, supply ramp with EN high | at most 0 | 0 |  | tt tramp=1e-06 vin=0.3 | 0 | 0 | met on the schematic |
-| Offset after each READY of the supply-ramp run | at most 1.5 | 0.16101 | mV | ss_cold tramp=1e-06 vin=0.3 | 0.023001 | 0.16101 | met on the schematic |
-| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.18852 | mV | tt sample 28 | 0.018669 | 0.18852 | met on the schematic (stretch) |
+| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 71.62 | deg | ff_hot cload=6e-12 vin=0.3 | 71.62 | 96.649 | met |
+| Phase margin, sampling switch open | at least 45 | 92.298 | deg | ff_hot track=0 vin=0.75 | 92.298 | 104.34 | met |
+| Unity-gain bandwidth, 6 pF | at least 8 | 9.8308 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8308 | 19.677 | met |
+| Enable to ready | at most 5 | 3.6521 | us | ss_cold cload=4e-12 vin=0.3 | 3.4517 | 3.6521 | met |
+| Output error when ready rises | at most 0.1 | 2.7986e-05 | % | ff_hot cload=4e-12 vin=0.3 | 4.0669e-06 | 2.7986e-05 | met |
+| Offset after the transistor wake, typical | at most 1.5 | 0.27201 | mV | tt vin=0.75 sample 4 | 0.049908 | 0.27201 | met |
+| Offset after the transistor wake | at most 1.5 | 0.27461 | mV | ff_hot vin=0.3 sample 1 | 0.0018672 | 0.27461 | met |
+| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 |  | mV |  |  |  | not measured: bench not built |
+| Offset before trim, one sigma | no limit | 2.5331 | mV | tt, sigma of 30 samples | 2.5331 | 2.5331 | measured (stretch) |
+| Settling time, model against transistors | at most 15 |  | % |  |  |  | not measured: bench not built |
+| Trim range from mid-code, smaller side | at least 9 | 10.454 | mV | ss_cold vin=0.3 | 10.454 | 12.003 | met |
+| Trim step, full span over 63 | at most 0.45 | 0.38898 | mV | ss_cold vin=0.75 | 0.33759 | 0.38898 | met |
+| Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
+| Power-down current of the analog supply | at most 3 | 0.5484 | uA | ff_hot | 0.5484 | 0.5484 | met |
+| Bias current after supply ramps and wakes | at least 95 | 98.971 | % | ff_hot tramp=0.0001 | 98.971 | 100 | met |
+| Input noise at 100 kHz | at most 30 | 26.572 | nV/rtHz | ff_hot | 22.045 | 26.572 | met (stretch) |
+| Self-checking sequencer bench, failures | at most 0 |  |  |  |  |  | not measured: bench not built |
+| Reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured: bench not built |
+| Routed sequencer, DRC and routing violations | at most 0 |  |  |  |  |  | not measured: bench not built |
+| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured: bench not built |
+| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured: bench not built |
+| Smallest residual decided correctly, calibration path | at most 0.15 | 0.13436 | mV | ff_hot vin=0.75 | 0.037535 | 0.13436 | met |
+| DC loop gain, unity gain | at least 60 | 64.644 | dB | ff_hot vin=0.3 | 64.644 | 72.521 | met |
+| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2955 | mV | ff_hot iforce=1.07e-06 vin=0.75 | 0.0091885 | 0.2955 | met |
+| READY rising before VDDA is in range, supply ramp with EN high | at most 0 | 0 |  | tt tramp=1e-06 vin=0.3 | 0 | 0 | met |
+| Offset after each READY of the supply-ramp run | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 vin=0.3 | 0.0030611 | 0.10565 | met |
+| Offset before trim, one sigma, slow and cold | no limit | 2.5454 | mV | ss_cold, sigma of 30 samples | 2.5454 | 2.5454 | measured (stretch) |
+| Offset before trim, one sigma, fast and hot | no limit | 2.4908 | mV | ff_hot, sigma of 30 samples | 2.4908 | 2.4908 | measured (stretch) |
+| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.19804 | mV | tt sample 17 | 0.029401 | 0.19804 | met (stretch) |
+| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.21079 | mV | tt vin=0.3, 3sigma of 10 samples | -0.067695 | 0.21079 | missed, open after three attempts |
 
-## 3. Running
+The rows below come from signoff/refbuf_devices.toml in the same run. They
+probe devices by their schematic names, which extraction renumbers, so every
+cell there is the schematic.
 
-The project needs ngspice, Icarus Verilog, Python 3 with numpy, scipy and
-pytest, and the sign-off command `signoff`, which judges every figure against
-the specification. Only SIGNOFF PASS, the last line of `signoff run`, is
-signed off; SIGNOFF OPEN means that every failing item is on the list of open
-items in signoff/pending.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.0171 |  | tt vin=0.3 | 1.0171 | 1.0171 | met, schematic |
+| Beta-multiplier core current I_B | no limit | 9.8574 | uA | tt | 6.4755 | 15.309 | measured, schematic (stretch) |
+| gm times RB of the beta-multiplier core | no limit | 1.0551 |  | tt | 0.9734 | 1.1028 | measured, schematic (stretch) |
+| gm5 times Rc, the tracking of the nulling resistor | no limit | 14.578 |  | tt vin=0.3 | 13.412 | 14.578 | measured, schematic (stretch) |
+| Third pole of the Rc-Cc branch, 6 pF | no limit | 66.687 | MHz | tt | 56.644 | 80.187 | measured, schematic (stretch) |
+| Mirror share of the input noise at 100 kHz | no limit | 18.247 | nV/rtHz | tt | 16.406 | 20.289 | measured, schematic (stretch) |
+
+The decision spread (decide_spread) is missed: its 3-sigma figure is
+0.211 mV at VIN 0.3 V and 0.199 mV at VIN 0.75 V against 0.15 mV, after
+three recorded attempts (refbuf design failures, section 8.3). The decision
+without mismatch (decide) is met at every corner. The transistor wake, whose
+offset includes each die's real decision, stays within 0.30 mV at every
+corner, with and without about 8 mV of forced pre-trim offset.
+
+## 4. Pre-trim spread and trim range
+
+The trim range must cover the offset before trim with margin at every
+corner. The table gives the pre-trim sigma over 30 mismatch samples, the
+smaller side of the trim range from mid-code (the worse end of the input
+range) and their ratio, from the same run, with the extracted amplifier.
+
+| Corner | Pre-trim sigma (mV) | Smaller trim range (mV) | Range over sigma |
+|---|---|---|---|
+| tt | 2.533 | 11.010 | 4.35 |
+| ss_cold | 2.545 | 10.454 | 4.11 |
+| ff_hot | 2.491 | 11.381 | 4.57 |
+
+The sigma is still above the architecture's 2 mV budget; the mirror, which
+set most of it, is now four units a side (refbuf design failures, section
+8.1). A sigma from 30 samples carries about 13% of sampling error.
+
+## 5. Running
+
+The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3
+with numpy, scipy, pytest and the klayout module, and the sign-off command
+`signoff`, which judges every figure against the specification. Only
+SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
+means that every failing item is on the list of open items in
+signoff/pending.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws refbuf_ota and refbuf_bias into build/gds |
+| `make snapshots` | redraws the layout pictures in doc/ |
 | `make wake` | builds the sequencer from source and runs the whole-circuit wake at tt, printing its figures |
-| `make test` | runs the pytest cases, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make crossings` | runs each block's shortest bench at the corners that cross the ranges, outside CI (refbuf crossings) |
+| `make test` | runs the pytest cases, prints signoff/pending, draws the layouts and runs `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what these need on a fresh machine and then runs
 `make test`.
