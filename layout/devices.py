@@ -8,6 +8,36 @@ import klayout.db as db
 
 PITCH_UM = 200
 
+
+# Layout units: um on the 5 nm grid, in database units of 1 nm
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+def um(value):
+    return value / 1000.0
+
+
+class Shapes:
+    """Boxes on (layer, datatype) pairs of one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def rect(self, spec, x0, y0, x1, y1):
+        box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
+        self.cell.shapes(self.layer(spec)).insert(box)
+
+    def square(self, spec, x, y, size):
+        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
 TCL_HEAD = """\
 drc off
 load devices -force
@@ -64,3 +94,12 @@ def generate(layout, specs, workdir):
     cells = {name: inst.cell for (name, _, _), inst in zip(specs, placed)}
     layout.delete_cell(top.cell_index())
     return cells
+
+
+def write(layout, cell, gds_path):
+    """Write cell and its devices alone to gds_path."""
+    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(gds_path, options)
+

@@ -8,6 +8,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
+from devices import dbu, um  # noqa: E402
 
 CELL = "refbuf_bias"
 PORTS = ["VDDA", "VSSA", "ON", "ON_B", "PB", "OK"]
@@ -110,32 +111,7 @@ CELL_GAP    = 0.8
 ROW_CLEAR   = 1.0
 
 
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-def um(value):
-    return value / 1000.0
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.layers = {}
-
-    def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(*spec)
-        return self.layers[spec]
-
-    def rect(self, spec, x0, y0, x1, y1):
-        box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
-        self.cell.shapes(self.layer(spec)).insert(box)
-
-    def square(self, spec, x, y, size):
-        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
+class Drawing(devices.Shapes):
     def via(self, x, y, lower, upper):
         """Cuts and pads from conductor lower up to conductor upper."""
         low, high = STACK.index(lower), STACK.index(upper)
@@ -386,11 +362,7 @@ def build(gds_path):
         text = db.Text(net, db.Trans(db.Vector(dbu(spine_x[net]), dbu((min(ys) + max(ys)) / 2))))
         top.shapes(drawing.layer(LABEL)).insert(text)
 
-    # Only this cell and its devices are written
-    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(gds_path, options)
+    devices.write(layout, top, gds_path)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices  # noqa: E402
+from devices import dbu, um  # noqa: E402
 
 CELL = "refbuf_ota"
 
@@ -114,29 +115,10 @@ RC_X        = 51.0
 CAP_X       = 55.0
 
 
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-def um(value):
-    return value / 1000.0
-
-
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def rect(self, spec, x0, y0, x1, y1):
-        box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
-        self.cell.shapes(self.layout.layer(*spec)).insert(box)
-
-    def square(self, spec, x, y, size):
-        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
+class Drawing(devices.Shapes):
     def via(self, x, y, lower, upper):
         x, y = round(x * 200) / 200, round(y * 200) / 200
         for level in range(STACK.index(lower), STACK.index(upper)):
@@ -537,10 +519,7 @@ def build(gds_path):
     drawing.rect(MET4, PORT_X - 0.5, RAIL_Y["VSSA"] + 1.5, PORT_X + 0.5, RAIL_Y["VSSA"] + 2.5)
     drawing.label(MET4, "ON", PORT_X, RAIL_Y["VSSA"] + 2.0)
 
-    os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.add_cell(top.cell_index())
-    layout.write(gds_path, options)
+    devices.write(layout, top, gds_path)
 
 
 if __name__ == "__main__":
