@@ -58,7 +58,7 @@ loads.
 ![refbuf_bias layout](doc/layout_refbuf_bias.png)
 
 Each drawn block has its own configuration of kind analog. The table gives
-what `signoff run` found for each, on commit a5be085.
+what `signoff run` found for each in the CI run named in section 3.
 
 | Configuration | Cells | Area | Row on the block alone | Worst figure | Verdict |
 |---|---|---|---|---|---|
@@ -71,8 +71,13 @@ layout fault (RB's ends strapped together), which LVS catches.
 
 ## 3. Results
 
-The figures below come from `signoff run` of each configuration in signoff/
-on commit a5be085 on 2026-12-25, at the corners tt, ss_cold and ff_hot. In
+The figures below come from one run: `.ci/run` on a clean clone of commit
+fc907cc on 2026-12-25, which ran `signoff run` on each configuration in
+signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
+refbuf, with every failing item on signoff/pending, and SIGNOFF PASS for
+refbuf_bias, refbuf_devices and refbuf_ota, and took 23 minutes on 8 cores
+(138 minutes of CPU). An earlier `signoff run` on commit a5be085, with the
+same circuits, gave the same table. In
 signoff/refbuf.toml, refbuf_ota and refbuf_bias are simulated from their
 extracted layouts and refbuf_cal, refbuf_trim, refbuf_latch and the kit's
 logic cells from their schematics; signoff's table labels every row of this
@@ -118,7 +123,7 @@ estimate.
 | Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.19804 | mV | tt sample 17 | 0.029401 | 0.19804 | met (stretch) |
 | Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.21079 | mV | tt vin=0.3, 3sigma of 10 samples | -0.067695 | 0.21079 | missed, open after three attempts |
 
-The rows below come from signoff/refbuf_devices.toml in the same run. They
+The rows below come from signoff/refbuf_devices.toml in the same CI run. They
 probe devices by their schematic names, which extraction renumbers, so every
 cell there is the schematic.
 
@@ -143,7 +148,7 @@ corner, with and without about 8 mV of forced pre-trim offset.
 The trim range must cover the offset before trim with margin at every
 corner. The table gives the pre-trim sigma over 30 mismatch samples, the
 smaller side of the trim range from mid-code (the worse end of the input
-range) and their ratio, from the same run, with the extracted amplifier.
+range) and their ratio, from the same CI run, with the extracted amplifier.
 
 | Corner | Pre-trim sigma (mV) | Smaller trim range (mV) | Range over sigma |
 |---|---|---|---|
