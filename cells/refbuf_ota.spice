@@ -79,10 +79,11 @@ xm6p  v2    PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  
 * ---------------------------------------------------------------------------
 * Cc, 1.27 pF for 16 MHz at tt, bottom plate on v1
 xcc   ncc   TRIMB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* Rc, 5.6 kOhm or 14.6/gm5. This is three times (1 + CL/Cc)/gm5, because the
-* 0.64 pF of M5 gate on v1 and the switch load on v2 move the output pole down.
-* Rc and RB are the same res_high_po at one drawn width, so gm5 Rc stays
-* within 7% over the corners.
+* Rc, 5.6 kOhm or 14.6/gm5, over twice the 6.4/gm5 that puts the zero on the
+* output pole once the 0.65 pF of M5 gate on v1 is counted. The zero then
+* sits below the output pole and adds phase lead at the crossover: 71
+* against 60 degrees at ff_hot and 6 pF. Rc and RB are the same res_high_po
+* at one drawn width, so gm5 Rc stays within 9% over the corners.
 xrc   ncc   nrc   VSSA sky130_fd_pr__res_high_po w=1.41 l=23
 * sw_cc, open during calibration, 80 Ohm at VIN 0.75 V and ss_cold
 xccn  nrc   CAL_B v2    VSSA sky130_fd_pr__nfet_01v8_lvt w=60   l=0.15 ad=17.4  as=17.4  pd=120.58 ps=120.58

@@ -63,10 +63,11 @@ it, with whether that test exists in the project yet.
      - refbuf_ota has an INN port, sw_fb and sw_cal are the own cell
        refbuf_cal, and the loop bench puts Tian's probe between VOUT and
        refbuf_cal.
-     - loop prints ugb_ratio, ugb_mhz over gm1/(2 pi Cc) from the operating
-       point, held within 10% at tt by the project row ugb_hand. The
-       planted fault that removes Rc is not built yet.
-     - partly
+     - operating (configuration refbuf_devices) prints ugb_ratio, ugb_mhz
+       over gm1/(2 pi Cc) from the operating point, held within 10% at tt
+       by the project row ugb_hand. The planted fault fault_no_rc shorts Rc
+       in the schematic and the layout and must fail pm.
+     - yes
    * - R5
      - A supply ramp with EN high runs the calibration on a dead amplifier
        and keeps a code of 000000 or 111111.
@@ -83,16 +84,18 @@ it, with whether that test exists in the project yet.
      - serious
      - The DAC reference has its own start-up.
      - startup prints ib_pct as the lower of the beta-multiplier and
-       DAC-reference currents. The planted fault is not built yet.
-     - partly
+       DAC-reference currents. The planted fault fault_dac_startup removes
+       the start-up and must fail the startup row.
+     - yes
    * - R7
      - At ss_cold and 6 pF the bandwidth margin is 2 to 17%, not 20%, and
        Rc from 1/RB is wrong because gm times RB is about 0.73.
      - serious
      - Cc is 1.25 pF, Rc comes from the simulated gm5, and the budget
        starts from ss_cold.
-     - The ugb row at ss_cold, and loop prints ib_ua and gmrb at every
-       corner (stretch rows core_current and core_gm_rb).
+     - The ugb row at ss_cold, and operating (configuration
+       refbuf_devices) prints ib_ua and gmrb at every corner (stretch rows
+       core_current and core_gm_rb).
      - yes
    * - R8
      - The model took nominal DAC steps, so a 6% unit spread passed.
@@ -116,8 +119,8 @@ it, with whether that test exists in the project yet.
      - moderate
      - The noise budget adds flicker and DAC shot noise, and the mirror is
        sized from flicker, its pole and its VGS together.
-     - noise prints the pair, mirror, DAC and resistor contributions; the pm
-       row at ff_hot and 6 pF.
+     - noise_split (configuration refbuf_devices) prints the pair, mirror,
+       DAC and resistor contributions; the pm row at ff_hot and 6 pF.
      - yes
 
 2. Findings of the second reading

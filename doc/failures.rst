@@ -89,7 +89,11 @@ and the PTAT mirror were kept larger.
 With the default time step the StrongARM decided within one step and could
 land in the wrong state (VO at 0.05 V against VIN at 0.3 V read as high).
 The tail was weakened, the strobe inverter's pull-down slowed, and the
-calpath deck holds its step to 0.2 ns. Four mismatch samples of the wake at
+calpath deck first held its step to 0.2 ns. Near the trip point VO is only
+millivolts from VIN, below the default reltol at 0.75 V, and fixed steps of
+0.2 to 0.7 ns moved the trip point by up to 40 uV; calpath now runs with
+reltol 1e-4, trtol 1 and a 1 ns step limit, which agrees within 3 uV with a
+fixed step of 0.1 ns or less at tt and ff_hot. Four mismatch samples of the wake at
 tt and VIN 0.75 V gave the same codes and offsets with the default step and
 with a 0.2 ns step (a run outside the sign-off), so the wake keeps the
 default step. Four mismatch samples of the wake at ss_cold and at ff_hot,
@@ -518,4 +522,16 @@ decision spread moved from 0.171 to 0.211 mV at VIN 0.3 V (10 samples, about
 24% sampling error on its sigma part). The unity-gain bandwidth at ss_cold
 fell by 6% (10.42 to 9.83 MHz) with the extracted wiring in place of the
 estimated wire loads, and the phase margin moved by less than one degree.
+
+9.6 Device probes on drawn cells
+--------------------------------
+
+The loop and noise decks read gm, Id and noise of devices inside xota and
+xbias by their schematic names. Extraction renumbers the devices, so with
+refbuf_bias drawn the loop bench stopped with "no such device" and every
+loop row went unmeasured. The loop and noise decks in the sign-off
+configuration now read only terminal quantities, and the device figures
+(gm1, I_B, gm·RB, gm5·Rc, the poles and the noise split) moved to the
+decks operating and noise_split of signoff/refbuf_devices.toml, where no
+cell is drawn.
 
