@@ -72,12 +72,12 @@ layout fault (RB's ends strapped together), which LVS catches.
 ## 3. Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit
-fc907cc on 2026-12-25, which ran `signoff run` on each configuration in
+fe87bad on 2026-12-25, which ran `signoff run` on each configuration in
 signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
 refbuf, with every failing item on signoff/pending, and SIGNOFF PASS for
-refbuf_bias, refbuf_devices and refbuf_ota, and took 23 minutes on 8 cores
-(138 minutes of CPU). An earlier `signoff run` on commit a5be085, with the
-same circuits, gave the same table. In
+refbuf_bias, refbuf_devices and refbuf_ota, and took 19 minutes on 8 cores.
+The CI run of commit fc907cc (23 minutes) and a `signoff run` on commit
+a5be085, with the same circuits, gave the same table. In
 signoff/refbuf.toml, refbuf_ota and refbuf_bias are simulated from their
 extracted layouts and refbuf_cal, refbuf_trim, refbuf_latch and the kit's
 logic cells from their schematics; signoff's table labels every row of this
