@@ -67,3 +67,11 @@ crossings: rtl layout
 				--out build/crossings/$$corner/$$bench || exit 1; \
 		done; \
 	done
+
+# Datasheet plots from a sign-off run, all when PLOTS is empty
+PLOT_RUN ?= build/signoff/refbuf
+PLOTS    ?=
+
+.PHONY: plots
+plots:
+	$(PYTHON) -m refbuf.plots --run $(PLOT_RUN) --out doc $(PLOTS)
