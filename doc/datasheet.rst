@@ -1,0 +1,739 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst -- reference buffer datasheet
+.. ---------------------------------------------------------------------------
+
+==================
+refbuf datasheet
+==================
+
+Duty-cycled ADC reference buffer with offset calibration on wake, SKY130, 1.8 V.
+
+1. Description
+==============
+
+refbuf buffers a bridge-excitation reference tap of 0.3 to 0.75 V, taken
+through a 10 kOhm source, into the sampling network of a SAR ADC (4 to
+6 pF behind the sampling switch). It sleeps between conversions. On every
+rising edge of EN it restarts its bias, nulls its own offset with a 6-bit
+successive-approximation trim and settles, then raises READY. Enable to
+ready is 3.65 us at the slowest corner against a 5 us limit.
+
+The amplifier is a two-stage Miller design. Its nulling resistor Rc is a
+res_high_po resistor, and the second stage is biased by a constant-gm beta
+multiplier whose RB is the same resistor at the same drawn width, so gm5
+follows 1/Rc and the compensation zero holds its place over process and
+temperature (refbuf compensation and tracking, section 2). The input pair is
+pfet_01v8_lvt with its n-well on VDDA, and Cc is cap_mim_m3_1.
+
+During calibration the amplifier runs open loop with both inputs on VIN. A
+6-bit binary current DAC steers current between the two load nodes of the
+first stage, and a StrongARM latch compares the output-stage tap VO with VIN.
+The sequencer, written in SystemVerilog, runs the search at three clock
+cycles a bit.
+
+2. Block diagram
+================
+
+The signal path and the switches are shown below, with the level of CAL or
+RST at which each switch is closed.
+
+::
+
+   VIN ──┬────────────────────────────────► INP   refbuf_ota: M1/M2 pfet_01v8_lvt (n-well on VDDA), NMOS mirror
+         ├─ sw_cal (CAL=1) ─┐                     v1 ── M5 ── v2 ── sw_out (CAL=0) ──► VOUT (sampling switch and CL)
+         │                  ├─────────────► INN         ├─ Rc ─ Cc ─ sw_cc (CAL=0) to v1
+   VOUT ──── sw_fb (CAL=0) ─┘                           └─ Cs ── VO (to INN while RST=1, to v2 while CAL=0)
+             refbuf_cal                   sw_rst (RST=1): v1 to v2, the output stage closed on itself
+                                          TRIMA, TRIMB ◄── refbuf_trim (6 bits, half-step cell, own reference)
+   EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► tail, M6, DAC reference
+   refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, VIN ── CMP
+   refbuf_ctrl: EN, OK, CLK, CMP ──► CAL, RST, STROBE, HALF, READY, D[5:0] ──► TRIM5..TRIM0
+
+3. Pins
+=======
+
+The top level, refbuf_top, has the pins in Table 1. VDDD is a separate
+supply so that the current of VDDA can be measured alone. It must equal VDDA
+within the operating range.
+
+.. list-table:: Table 1. Pins
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - Analog supply, 1.62 to 1.98 V
+   * - VDDD, VSSD
+     - supply
+     - Supply of the sequencer, the kit buffers and the control drivers
+   * - EN
+     - input
+     - Enable, asynchronous. Low is sleep and holds the sequencer in reset.
+   * - CLK
+     - input
+     - 10 MHz clock, VDDD levels
+   * - VIN
+     - input
+     - Reference tap, 0.3 to 0.75 V, 10 kOhm source
+   * - VOUT
+     - output
+     - Buffered reference. Pulled to VSSA in sleep and disconnected from the
+       amplifier while CAL is high, when the load holds it.
+   * - TRIM0..TRIM5
+     - output
+     - Trim code, TRIM0 the least significant bit, VDDD levels. During the
+       search they carry the trial code, and from READY on the kept code,
+       which is to be held through sleep until the next search. **Not yet in
+       the design of the CI run of commit fe87bad**, where the code returns
+       to 100000 while EN is low.
+   * - READY
+     - output
+     - High once calibration has ended and VOUT has settled. Low in sleep.
+
+4. Operation
+============
+
+4.1 Sleep
+---------
+
+While EN is low the kit buffer holds ON low. The beta multiplier and the DAC
+reference are off, with their bias lines pulled to the off rails, and a
+small NMOS pulls VOUT to VSSA. The sequencer is held in reset, so CAL, RST,
+STROBE, HALF and READY are low and TRIM0..TRIM5 read 100000 (Table 1). The
+analog supply then draws 0.55 uA at ff_hot, where leakage is largest. The
+current of VDDD in sleep is not measured.
+
+4.2 Wake and calibration
+------------------------
+
+A rising edge of EN starts the bias at once through ON. The bias block
+raises OK once its core current is established and VDDA is above 1.31 to
+1.52 V (ff_hot to ss_cold, block run). The sequencer leaves reset two clock
+cycles after EN and OK are both high and then runs the phases of Table 2.
+
+.. list-table:: Table 2. Wake sequence at 10 MHz
+   :header-rows: 1
+   :widths: 52 12 14 22
+
+   * - Phase
+     - Cycles
+     - Time (us)
+     - Outputs
+   * - Reset release through two flip-flops
+     - 2
+     - 0.2
+     -
+   * - Amplifier settling, loop closed
+     - 5
+     - 0.5
+     -
+   * - Calibration entry
+     - 1
+     - 0.1
+     - CAL, HALF high, code 100000
+   * - Search, most significant bit first
+     - 18
+     - 1.8
+     - RST, STROBE, D[5:0]
+   * - Recovery, loop closed and VOUT reconnected
+     - 8
+     - 0.8
+     - CAL, HALF low
+   * - Total from OK to READY
+     - 34
+     - 3.4
+     - READY high
+
+Each bit takes three cycles. In the first, the trial code is applied while
+RST closes the output stage on itself (v1 to v2) and holds VO at VIN. In the
+second, the first stage integrates the residual offset and v2 moves. STROBE
+is asserted for the third, and the bit is kept or cleared from CMP at the
+next edge. The half-step cell is steered one way while HALF is high and the
+other way afterwards, so the kept code rounds to the nearest step. VOUT
+keeps its closed-loop level through the search, so after CAL falls it moves
+only by the change in offset.
+
+Enable to ready was 3.45 us at tt and ff_hot and 3.65 us at ss_cold, where
+OK rises later (Table 6). Figure 2 shows a wake at ss_cold.
+
+4.3 Active
+----------
+
+While READY is high the amplifier is closed in unity gain through sw_fb and
+drives VOUT through sw_out, with the kept code on the DAC. No calibration
+runs until the next rising edge of EN. The supply current of VDDA is
+224 uA at tt.
+
+4.4 Power-up with EN high
+-------------------------
+
+If EN is high while the supplies ramp, OK stays low until VDDA is in range.
+When EN is high and OK low for 16 or more clock cycles, the sequencer marks
+a power-up and, after its settling phase, waits a further 300 cycles (30 us)
+before calibration, so that a slow ramp has ended before the code is
+searched. CLK must therefore run during the ramp. A wake never arms the
+hold, because OK rises within a few cycles of EN, and the mark is cleared
+only while EN is low. The startup testbench ramps VDDA and VDDD in 1 us and
+100 us with EN high and then wakes the buffer three times. READY never rose
+before VDDA was in range, and the bias and DAC-reference currents were at
+least 98.97% of their operating values at every search and every READY
+(Table 6).
+
+5. Operating conditions
+=======================
+
+The buffer is specified over the conditions in Table 3.
+
+.. list-table:: Table 3. Operating conditions
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Range
+   * - VDDA, VDDD
+     - 1.62 to 1.98 V, VDDD equal to VDDA
+   * - Junction temperature
+     - -40 to 125 C
+   * - VIN
+     - 0.3 to 0.75 V, from a 10 kOhm source
+   * - Load
+     - 4 to 6 pF behind the sampling switch (nfet_01v8 W = 4 um,
+       L = 0.15 um beside pfet_01v8_lvt W = 8 um, L = 0.35 um), plus
+       0.2 pF of wire at VOUT
+   * - CLK
+     - 10 MHz
+   * - Supply ramp with EN high
+     - 1 us and 100 us simulated
+
+Every figure in section 6 was simulated at the three corners of Table 4.
+The corners that cross these (ss at 125 C, ff at -40 C and 1.62 V, and tt
+with the resistors and capacitors high and low) were run once outside CI on
+the circuits of commit a5be085 and met every row that their benches feed
+(refbuf crossings, section 2).
+
+.. list-table:: Table 4. Sign-off corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA, VDDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 125
+     - low
+
+6. Electrical characteristics
+=============================
+
+6.1 Sources and runs
+--------------------
+
+Each figure below is the worst over every corner and condition that its row
+names, and states where it was met and from which netlist. The figures come
+from the CI run of commit fe87bad, which ran `signoff run` on every
+configuration in signoff/ at the corners of Table 4. Rows whose benches are
+not built yet read "not yet run", and their figures will come from the CI
+run in which those benches first land. Table 5 defines the sources.
+
+.. list-table:: Table 5. Sources of the figures
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Source
+     - Netlist
+   * - extracted
+     - refbuf_ota and refbuf_bias from their extracted layouts (capacitance
+       only). refbuf_cal, refbuf_trim, refbuf_latch and the kit logic cells
+       from their schematics, with estimated wire loads. The sequencer runs
+       in Icarus through d_cosim where the testbench holds the whole circuit.
+   * - extracted, alone
+     - The drawn block alone, from its extracted layout, in its own
+       configuration of kind analog
+   * - schematic
+     - Every block from its schematic, with junction areas and estimated wire
+       loads
+   * - model
+     - The Python model, with its parameters from simulations at the same
+       corner
+   * - RTL
+     - The sequencer's SystemVerilog in Icarus
+   * - routed
+     - The sequencer after the OpenROAD flow on sky130hd
+
+The sign-off's own table labels every row of the main configuration "on the
+schematic", because that configuration holds schematic cells. Its notes list
+refbuf_ota and refbuf_bias as extracted, which is what "extracted" means in
+the tables below.
+
+6.2 Specification rows
+----------------------
+
+Table 6 gives every row of the specification. A row is met at every corner
+that it names, and the worst figure is given with the place where it
+occurred. Mismatch rows use fixed seeds.
+
+.. list-table:: Table 6. Specification rows
+   :header-rows: 1
+   :widths: 13 27 11 11 20 10 8
+
+   * - Row
+     - Parameter and conditions
+     - Limit
+     - Worst
+     - At
+     - Source
+     - Run
+   * - pm
+     - Phase margin, 4 and 6 pF, sampling switch closed, VIN 0.3 and 0.75 V
+     - at least 55 deg
+     - 71.62 deg
+     - ff_hot, 6 pF, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - pm_unloaded
+     - Phase margin, sampling switch open, VIN 0.3 and 0.75 V
+     - at least 45 deg
+     - 92.30 deg
+     - ff_hot, VIN 0.75 V
+     - extracted
+     - CI fe87bad
+   * - ugb
+     - Unity-gain bandwidth, 6 pF, VIN 0.3 and 0.75 V
+     - at least 8 MHz
+     - 9.83 MHz
+     - ss_cold, VIN 0.75 V
+     - extracted
+     - CI fe87bad
+   * - wake_time
+     - Enable to ready, 4 and 6 pF, VIN 0.3 and 0.75 V, whole circuit
+     - at most 5 us
+     - 3.652 us
+     - ss_cold, 4 pF, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - wake_settled
+     - Output error when READY rises, against the value 1 us later
+     - at most 0.1 %
+     - 2.8e-5 %
+     - ff_hot, 4 pF, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - function_typ
+     - Offset after the transistor wake at tt, 4 mismatch samples at each
+       VIN
+     - at most 1.5 mV
+     - 0.272 mV
+     - tt, VIN 0.75 V, sample 4
+     - extracted
+     - CI fe87bad
+   * - offset_wake
+     - Offset after the transistor wake, 4 mismatch samples at each corner
+       and VIN
+     - at most 1.5 mV
+     - 0.275 mV
+     - ff_hot, VIN 0.3 V, sample 1
+     - extracted
+     - CI fe87bad
+   * - offset_model
+     - Offset after calibration, 99.7% of 1000 model dies, VIN 0.3 and
+       0.75 V (figure model.offset_p997_mv)
+     - at most 1.5 mV
+     - not yet run
+     -
+     - model
+     -
+   * - offset_pretrim
+     - Offset before trim, one sigma of 30 mismatch samples, tt (stretch)
+     - no limit
+     - 2.533 mV
+     - tt
+     - extracted
+     - CI fe87bad
+   * - settle_agree
+     - 0.1% settling time of a 0.3 to 0.75 V step into 6 pF, model against
+       transistors (figure model.settle_err_pct)
+     - at most 15 %
+     - not yet run
+     -
+     - model
+     -
+   * - trim_range
+     - Trim range from code 32, smaller side, VIN 0.3 and 0.75 V
+     - at least 9 mV
+     - 10.45 mV
+     - ss_cold, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - trim_lsb
+     - Trim step, full span over 63, VIN 0.3 and 0.75 V
+     - at most 0.45 mV
+     - 0.389 mV
+     - ss_cold, VIN 0.75 V
+     - extracted
+     - CI fe87bad
+   * - iactive
+     - Active supply current of VDDA, tt, 6 pF
+     - at most 500 uA
+     - 223.9 uA
+     - tt, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - ipd
+     - Power-down current of VDDA, ff_hot
+     - at most 3 uA
+     - 0.548 uA
+     - ff_hot
+     - extracted
+     - CI fe87bad
+   * - startup
+     - Bias and DAC-reference current after 1 us and 100 us supply ramps
+       and after each wake, against their operating values
+     - at least 95 %
+     - 98.97 %
+     - ff_hot, 100 us ramp
+     - extracted
+     - CI fe87bad
+   * - noise
+     - Input-referred noise at 100 kHz, .noise in unity gain (stretch)
+     - at most 30 nV/rtHz
+     - 26.57 nV/rtHz
+     - ff_hot
+     - extracted
+     - CI fe87bad
+   * - logic_bench
+     - Self-checking sequencer testbench, failures
+     - at most 0
+     - not yet run
+     -
+     - RTL
+     -
+   * - logic_reset
+     - Reset test in Icarus, unknown outputs
+     - at most 0
+     - not yet run
+     -
+     - RTL
+     -
+   * - flow_violations
+     - Routed sequencer, DRC and routing violations
+     - at most 0
+     - not yet run
+     -
+     - routed
+     -
+   * - flow_setup
+     - Worst setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - not yet run
+     -
+     - routed
+     -
+   * - flow_hold
+     - Worst hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - not yet run
+     -
+     - routed
+     -
+
+The noise figure is an estimate. ngspice's devices are silent in transient,
+so the noise of the buffer is taken from a .noise analysis of the amplifier
+in unity gain with a noiseless 10 kOhm source, and not from the clocked
+circuit.
+
+6.3 Project rows
+----------------
+
+The rows in Table 7 are the project's own. They hold the calibration path,
+the loop gain and the power-up behaviour to the levels that the
+specification's rows depend on.
+
+.. list-table:: Table 7. Project rows
+   :header-rows: 1
+   :widths: 14 28 11 10 19 10 8
+
+   * - Row
+     - Parameter and conditions
+     - Limit
+     - Worst
+     - At
+     - Source
+     - Run
+   * - decide
+     - Smallest residual decided correctly, calibration path, VIN 0.3 and
+       0.75 V
+     - at most 0.15 mV
+     - 0.134 mV
+     - ff_hot, VIN 0.75 V
+     - extracted
+     - CI fe87bad
+   * - decide_spread
+     - As decide, 3-sigma figure over 10 mismatch samples at tt
+     - at most 0.15 mV
+     - **0.211 mV, not met**
+     - tt, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - loop_gain
+     - DC loop gain in unity gain, VIN 0.3 and 0.75 V
+     - at least 60 dB
+     - 64.64 dB
+     - ff_hot, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - offset_forced
+     - Offset after a wake with about 8 mV of forced pre-trim offset, either
+       sign, VIN 0.3 and 0.75 V
+     - at most 1.5 mV
+     - 0.296 mV
+     - ff_hot, +1.07 uA, VIN 0.75 V
+     - extracted
+     - CI fe87bad
+   * - ready_early
+     - READY rising before VDDA is in range, 1 us and 100 us ramps with EN
+       high
+     - at most 0
+     - 0
+     - every corner and ramp
+     - extracted
+     - CI fe87bad
+   * - startup_offset
+     - Offset after each READY of the supply-ramp run
+     - at most 1.5 mV
+     - 0.106 mV
+     - ss_cold, 1 us ramp, VIN 0.3 V
+     - extracted
+     - CI fe87bad
+   * - offset_pretrim_cold
+     - Offset before trim, one sigma of 30 samples, ss_cold (stretch)
+     - no limit
+     - 2.545 mV
+     - ss_cold
+     - extracted
+     - CI fe87bad
+   * - offset_pretrim_hot
+     - Offset before trim, one sigma of 30 samples, ff_hot (stretch)
+     - no limit
+     - 2.491 mV
+     - ff_hot
+     - extracted
+     - CI fe87bad
+   * - trim_step_error
+     - Worst single trim step against the mean step, 30 samples at tt
+       (stretch)
+     - at most 0.25 mV
+     - 0.198 mV
+     - tt, sample 17
+     - extracted
+     - CI fe87bad
+
+6.4 Unmet and stretch rows
+--------------------------
+
+decide_spread is not met. Its 3-sigma figure is 0.211 mV at VIN 0.3 V and
+0.199 mV at VIN 0.75 V against 0.15 mV, after three recorded attempts (refbuf
+design failures, section 8.3). It stands on the list of open items with this
+figure. The same decision without mismatch (decide) is met at every corner,
+and the transistor wake, whose offset includes each die's own decision,
+stays within 0.30 mV at every corner with and without forced pre-trim
+offset.
+
+The stretch rows are printed and gate nothing. The pre-trim sigma (2.49 to
+2.55 mV) is above the 2 mV of the offset budget, and Table 8 holds it
+against the trim range at each corner. The noise (26.57 nV/rtHz at worst)
+and the single-step error of the DAC (0.198 mV at worst) are within their
+stretch limits.
+
+.. list-table:: Table 8. Pre-trim spread against the trim range
+   :header-rows: 1
+
+   * - Corner
+     - Pre-trim sigma (mV)
+     - Smaller trim range (mV)
+     - Range over sigma
+   * - tt
+     - 2.533
+     - 11.010
+     - 4.35
+   * - ss_cold
+     - 2.545
+     - 10.454
+     - 4.11
+   * - ff_hot
+     - 2.491
+     - 11.381
+     - 4.57
+
+A sigma from 30 samples carries about 13% of sampling error.
+
+6.5 Drawn blocks
+----------------
+
+refbuf_ota and refbuf_bias each have a configuration of kind analog, which
+runs DRC, LVS and capacitance extraction and simulates the extracted block.
+Table 9 gives their rows and checks from the same CI run. Density and
+antenna rules were not run.
+
+.. list-table:: Table 9. Drawn blocks
+   :header-rows: 1
+   :widths: 14 30 14 14 14 14
+
+   * - Row or check
+     - Parameter
+     - Limit
+     - Worst
+     - At
+     - Source
+   * - ota_gain
+     - Open-loop DC gain of refbuf_ota with refbuf_bias, CAL low, VIN 0.3
+       and 0.75 V
+     - at least 60 dB
+     - 65.46 dB
+     - ff_hot, VIN 0.3 V
+     - extracted, alone
+   * - bias_start
+     - Core current of refbuf_bias 1 us after ON, against its operating
+       point, amplifier load on PB
+     - 95 to 105 %
+     - 99.86 %
+     - tt
+     - extracted, alone
+   * - DRC
+     - KLayout deck and Magic full rules, both blocks
+     - 0 errors
+     - 0 errors
+     -
+     - drawn layout
+   * - LVS
+     - refbuf_ota (64 devices, 15 ports), refbuf_bias (27 devices, 6 ports)
+     - match
+     - match
+     -
+     - drawn layout
+   * - Area
+     - refbuf_ota, refbuf_bias
+     - no limit
+     - 5977.8 um2, 6053.0 um2
+     -
+     - drawn layout
+   * - Wiring
+     - Extracted wiring capacitance, refbuf_ota, refbuf_bias
+     - no limit
+     - 521.4 fF, 417.8 fF
+     -
+     - extracted
+
+6.6 Device figures
+------------------
+
+The figures in Table 10 probe devices by their schematic names, which
+extraction renumbers, so they come from the configuration refbuf_devices,
+where every block is schematic. All but ugb_hand are stretch rows.
+
+.. list-table:: Table 10. Device figures, schematic
+   :header-rows: 1
+   :widths: 16 36 14 12 22
+
+   * - Row
+     - Parameter
+     - Limit
+     - Figure
+     - Least to greatest
+   * - ugb_hand
+     - Unity-gain frequency over gm1/(2 pi Cc), tt, VIN 0.3 V
+     - 0.9 to 1.1
+     - 1.017
+     - tt only
+   * - core_current
+     - Beta-multiplier core current I_B
+     - no limit
+     - 9.86 uA at tt
+     - 6.48 to 15.31 uA
+   * - core_gm_rb
+     - gm times RB of the beta-multiplier core
+     - no limit
+     - 1.055 at tt
+     - 0.973 to 1.103
+   * - gm5_rc
+     - gm5 times Rc, the tracking of the nulling resistor
+     - no limit
+     - 14.58 at tt
+     - 13.41 to 14.58
+   * - third_pole
+     - Third pole of the Rc-Cc branch, 6 pF
+     - no limit
+     - 66.7 MHz at tt
+     - 56.6 to 80.2 MHz
+   * - noise_mirror
+     - Mirror share of the input noise at 100 kHz
+     - no limit
+     - 18.25 nV/rtHz at tt
+     - 16.41 to 20.29 nV/rtHz
+
+7. Typical characteristics
+==========================
+
+The figures below are drawn by `make plots` from the folder that `signoff
+run signoff/refbuf.toml` leaves. Each plot reads the run of its row's worst
+figure. Figures 1 to 3 are drawn only if the plot's own reading of the run's
+files gives the figure in that run's table. They were drawn from a `signoff
+run` on the circuits of commit a5be085, whose figures equal those of the CI
+run of commit fe87bad, and will be drawn again from the final CI run.
+
+.. figure:: loop_gain.png
+
+   Figure 1. Loop gain and phase in unity gain at ff_hot, 6 pF, VIN 0.3 V,
+   the corner of the lowest phase margin (71.6 degrees). Source: extracted.
+
+.. figure:: wake.png
+
+   Figure 2. Wake from sleep at ss_cold, 4 pF, VIN 0.3 V, the corner of the
+   longest enable to ready, without mismatch. The lower plot shows VOUT - VIN
+   from 1 us before READY against the offset limit. Source: extracted, with
+   the sequencer in Icarus.
+
+.. figure:: trim_transfer.png
+
+   Figure 3. Closed-loop offset against trim code at VIN 0.3 V at the three
+   corners, without mismatch. ss_cold has the smallest range from code 32.
+   Source: extracted.
+
+Figure 4 (offset after calibration over the model's 1000 dies at each input,
+at the corner of the largest 99.7% figure) is **not yet run**. It will be
+drawn as offset_model.png from the model's dies in the final CI run. Source:
+model.
+
+8. Layout
+=========
+
+refbuf_ota and refbuf_bias are drawn by klayout.db scripts from single
+devices made by Magic's sky130 generators. The input pair is common-centroid
+with dummies. The mirror and the M5 units share one array of the core's 8/1
+unit, with the mirror common-centroid across it, and the tail and M6 units
+share one row. Rc and RB are the same res_high_po generator at 1.41 um, in
+one orientation. refbuf_cal, refbuf_trim and refbuf_latch are not drawn yet.
+
+.. figure:: layout_refbuf_ota.png
+
+   Figure 5. refbuf_ota as drawn (from `make layout`, picture from `make
+   snapshots`). Source: drawn layout.
+
+.. figure:: layout_refbuf_bias.png
+
+   Figure 6. refbuf_bias as drawn. Source: drawn layout.
