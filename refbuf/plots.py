@@ -15,16 +15,16 @@ import numpy as np
 from . import measure
 from .wrdata import MeasureError, read_columns, read_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "refbuf.toml"
-LAYOUTS = ["layout_refbuf_ota.png", "layout_refbuf_bias.png"]
+ROOT        = Path(__file__).resolve().parents[1]
+CONFIG      = ROOT / "signoff" / "refbuf.toml"
+LAYOUTS     = ["layout_refbuf_ota.png", "layout_refbuf_bias.png"]
 LARGEST_PNG = 100_000
-AGREEMENT = 1e-3
+AGREEMENT   = 1e-3
 
-TIAN_NAMES = ["ac1.v(fb)", "ac1.i(vtian)", "ac2.v(fb)", "ac2.i(vtian)"]
-WAKE_NAMES = ["v(en)", "v(ready)", "v(vout)", "v(vin)", "i(vdda)"] + [f"v(trim{bit})" for bit in range(6)]
-DIES_HEADER = ["vin_v", "offset_mv", "code"]
-DIES_INPUTS = (0.3, 0.75)
+TIAN_NAMES     = ["ac1.v(fb)", "ac1.i(vtian)", "ac2.v(fb)", "ac2.i(vtian)"]
+WAKE_NAMES     = ["v(en)", "v(ready)", "v(vout)", "v(vin)", "i(vdda)"] + [f"v(trim{bit})" for bit in range(6)]
+DIES_HEADER    = ["vin_v", "offset_mv", "code"]
+DIES_INPUTS    = (0.3, 0.75)
 DIES_PER_INPUT = 1000
 
 
@@ -426,7 +426,7 @@ def check_layouts(run, out, config):
             raise MeasureError(f"{path} is not a PNG")
         if path.stat().st_size > LARGEST_PNG:
             raise MeasureError(f"{path} is over {LARGEST_PNG} bytes")
-    return Path(out) / LAYOUTS[0]
+    return ", ".join(str(Path(out) / name) for name in LAYOUTS)
 
 
 PLOTS = {"loop": plot_loop, "wake": plot_wake, "trim": plot_trim, "offset": plot_offset, "layout": check_layouts}

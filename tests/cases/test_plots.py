@@ -278,3 +278,84 @@ def test_trim_plot_from_a_known_sweep(tmp_path):
 def test_unknown_plot_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         plots.main(["bode", "--run", str(tmp_path)])
+
+
+# ---------------------------------------------------------------------------
+# Whole plots from synthetic runs
+# ---------------------------------------------------------------------------
+def write_tian(path, frequency, gain):
+    # Tian's two runs into a driver -A v_b with no output resistance
+    v1 = 1 / (1 + gain)
+    i1 = np.zeros_like(v1)
+    v2 = np.zeros_like(v1)
+    i2 = np.ones_like(v1)
+    names = ["frequency"] + [name for name in plots.TIAN_NAMES for _ in (0, 1)]
+    columns = [frequency]
+    for vector in (v1, i1, v2, i2):
+        vector = np.asarray(vector, dtype=complex)
+        columns += [vector.real, vector.imag]
+    body = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns))
+    path.write_text(" ".join(names) + "\n" + body + "\n")
+
+
+def test_loop_plot_from_a_known_loop(tmp_path):
+    frequency = np.logspace(0, 9, 901)
+    s = 2j * np.pi * frequency
+    gain = 1e6 / (1 + s / (2 * np.pi * 10.0)) / (1 + s / (2 * np.pi * 10e6))
+    run = tmp_path / "run"
+    folder = run / "spec" / "loop" / "ff_hot_cload_6e-12_vin_0.3"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS)
+    write_tian(folder / "tian.txt", frequency, gain)
+    _, measured = plots.read_loop(folder)
+    assert np.allclose(measured, gain, rtol=1e-9)
+
+    pm = 90 - np.degrees(np.arctan(np.sqrt((np.sqrt(5) - 1) / 2)))
+    write_values(run / "spec" / "values.csv", [
+        "pm,tt cload=6e-12 vin=0.3,80.0,deg,schematic",
+        f"pm,ff_hot cload=6e-12 vin=0.3,{pm:.6g},deg,schematic",
+    ])
+    assert plots.main(["loop", "--run", str(run), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "loop_gain.png").stat().st_size < 100_000
+
+    # A table that disagrees with the run's own files must fail
+    write_values(run / "spec" / "values.csv", ["pm,ff_hot cload=6e-12 vin=0.3,60.0,deg,schematic"])
+    assert plots.main(["loop", "--run", str(run), "--out", str(tmp_path)]) == 1
+
+
+def write_wake(path, ready_at):
+    time = np.linspace(0, 7e-6, 7001)
+    high = 1.62
+    en = np.where(time > 1e-6, high, 0.0)
+    ready = np.where(time > ready_at, high, 0.0)
+    vin = np.full_like(time, 0.3)
+    vout = np.where(time > 1.2e-6, 0.3 + 1e-4, 0.0)
+    idd = np.full_like(time, -220e-6)
+    bits = [np.where(time > 2e-6, high * ((33 >> bit) & 1), 0.0) for bit in range(6)]
+    names = ["time"] + plots.WAKE_NAMES
+    body = "\n".join(" ".join(f"{value:.9e}" for value in row)
+                     for row in np.column_stack([time, en, ready, vout, vin, idd, *bits]))
+    path.write_text(" ".join(names) + "\n" + body + "\n")
+
+
+def test_wake_plot_from_a_known_wake(tmp_path):
+    run = tmp_path / "run"
+    folder = run / "spec" / "wake" / "ss_cold_cload_4e-12_vin_0.3"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS)
+    write_wake(folder / "wake.txt", 4.6505e-6)
+    write_values(run / "spec" / "values.csv", [
+        "wake_time,tt cload=4e-12 vin=0.3,3.45,us,schematic",
+        "wake_time,ss_cold cload=4e-12 vin=0.3,3.65,us,schematic",
+    ])
+    assert plots.main(["wake", "--run", str(run), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "wake.png").stat().st_size < 100_000
+
+    write_wake(folder / "wake.txt", 4.3505e-6)
+    assert plots.main(["wake", "--run", str(run), "--out", str(tmp_path)]) == 1
+
+
+def test_wake_file_must_hold_its_vectors(tmp_path):
+    (tmp_path / "wake.txt").write_text(" time v(en) v(ready)\n 0 0 0\n 1e-6 1.8 0\n")
+    with pytest.raises(MeasureError):
+        plots.read_wake(tmp_path)
