@@ -102,9 +102,11 @@ within the operating range.
 While EN is low the kit buffer holds ON low. The beta multiplier and the DAC
 reference are off, with their bias lines pulled to the off rails, and a
 small NMOS pulls VOUT to VSSA. The sequencer is held in reset, so CAL, RST,
-STROBE, HALF and READY are low and TRIM0..TRIM5 read 100000 (Table 1). The
-analog supply then draws 0.55 uA at ff_hot, where leakage is largest. The
-current of VDDD in sleep is not measured.
+STROBE, HALF and READY are low. In the design of Table 6 the reset also sets
+the code to 100000 (TRIM5 high), and the change that holds the last code
+through sleep is marked in Table 1. The analog supply draws 0.55 uA in sleep
+at ff_hot, where leakage is largest. The current of VDDD in sleep is not
+measured.
 
 4.2 Wake and calibration
 ------------------------
@@ -156,8 +158,8 @@ other way afterwards, so the kept code rounds to the nearest step. VOUT
 keeps its closed-loop level through the search, so after CAL falls it moves
 only by the change in offset.
 
-Enable to ready was 3.45 us at tt and ff_hot and 3.65 us at ss_cold, where
-OK rises later (Table 6). Figure 2 shows a wake at ss_cold.
+Enable to ready was 3.45 us at tt and ff_hot and 3.65 us, two clock cycles
+more, at ss_cold (Table 6). Figure 2 shows a wake at ss_cold.
 
 4.3 Active
 ----------
@@ -170,8 +172,8 @@ runs until the next rising edge of EN. The supply current of VDDA is
 4.4 Power-up with EN high
 -------------------------
 
-If EN is high while the supplies ramp, OK stays low until VDDA is in range.
-When EN is high and OK low for 16 or more clock cycles, the sequencer marks
+If EN is high while the supplies ramp, OK stays low until VDDA passes 1.31
+to 1.52 V, below the operating range. When EN is high and OK low for 16 or more clock cycles, the sequencer marks
 a power-up and, after its settling phase, waits a further 300 cycles (30 us)
 before calibration, so that a slow ramp has ended before the code is
 searched. CLK must therefore run during the ramp. A wake never arms the
@@ -208,8 +210,8 @@ The buffer is specified over the conditions in Table 3.
    * - Supply ramp with EN high
      - 1 us and 100 us simulated
 
-Every figure in section 6 was simulated at the three corners of Table 4.
-The corners that cross these (ss at 125 C, ff at -40 C and 1.62 V, and tt
+The figures in section 6 were simulated at the corners of Table 4 that
+each row names. The corners that cross these (ss at 125 C, ff at -40 C and 1.62 V, and tt
 with the resistors and capacitors high and low) were run once outside CI on
 the circuits of commit a5be085 and met every row that their benches feed
 (refbuf crossings, section 2).
@@ -271,6 +273,8 @@ run in which those benches first land. Table 5 defines the sources.
    * - model
      - The Python model, with its parameters from simulations at the same
        corner
+   * - drawn layout
+     - The GDS written by the layout scripts, as DRC and LVS read it
    * - RTL
      - The sequencer's SystemVerilog in Icarus
    * - routed
@@ -644,7 +648,8 @@ antenna rules were not run.
 
 The figures in Table 10 probe devices by their schematic names, which
 extraction renumbers, so they come from the configuration refbuf_devices,
-where every block is schematic. All but ugb_hand are stretch rows.
+where every block is schematic, in the same CI run. All but ugb_hand are
+stretch rows.
 
 .. list-table:: Table 10. Device figures, schematic
    :header-rows: 1
