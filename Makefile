@@ -14,7 +14,7 @@ RTL_IMAGE   := build/rtl/refbuf_ctrl.vvp
 
 LAYOUT_SCRIPTS := $(wildcard layout/refbuf_*.py)
 
-.PHONY: rtl layout snapshots wake test pytest signoff crossings
+.PHONY: rtl layout snapshots wake logic flow test pytest signoff crossings
 
 # Sequencer image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -42,6 +42,13 @@ snapshots: layout
 # Whole-circuit wake at the typical corner
 wake: rtl
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
+
+# Sequencer testbench and reset test, then its OpenROAD flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic -j 2 --out build/dev/logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow -j 2 --out build/dev/flow
 
 # Tests, open items and the sign-off of every configuration
 test: rtl pytest signoff
