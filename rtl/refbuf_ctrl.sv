@@ -38,6 +38,7 @@ module refbuf_ctrl (
     } state_t;
 
     logic                      awake;
+    logic                      bias_start;
     logic [1:0]                sync;
     logic [COLD_CYCLES-1:0]    cold_fill;
     logic                      cold;
@@ -46,7 +47,8 @@ module refbuf_ctrl (
     logic [5:0]                mask;
     logic [1:0]                phase;
 
-    assign awake = EN & OK;
+    assign awake      = EN & OK;
+    assign bias_start = EN & ~OK;
     assign cold  = &cold_fill;
 
     // -----------------------------------------------------------------------
@@ -79,7 +81,6 @@ module refbuf_ctrl (
             CAL    <= 1'b0;
             RST    <= 1'b0;
             STROBE <= 1'b0;
-            D      <= MID_CODE;
             HALF   <= 1'b0;
             READY  <= 1'b0;
         end else if (sync[1]) begin
@@ -95,7 +96,6 @@ module refbuf_ctrl (
                             state <= ENTRY;
                             CAL   <= 1'b1;
                             HALF  <= 1'b1;
-                            D     <= MID_CODE;
                         end
                     end
                 end
@@ -107,7 +107,6 @@ module refbuf_ctrl (
                         state <= ENTRY;
                         CAL   <= 1'b1;
                         HALF  <= 1'b1;
-                        D     <= MID_CODE;
                     end
                 end
 
@@ -131,8 +130,6 @@ module refbuf_ctrl (
                         default: begin
                             STROBE <= 1'b0;
                             phase  <= 2'd0;
-                            if (CMP) D <= D | (mask >> 1);
-                            else     D <= (D & ~mask) | (mask >> 1);
                             mask   <= mask >> 1;
                             if (mask[0]) begin
                                 state <= RECOVER;
@@ -156,6 +153,42 @@ module refbuf_ctrl (
 
                 default: begin
                     state <= DONE;
+                end
+            endcase
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Trim code
+    // -----------------------------------------------------------------------
+    // D is cleared only while EN is high and OK is low, as the bias starts
+    // at a wake or a supply ramp. Sleep holds OK low with EN, so the code of
+    // the last calibration stays on TRIM0..TRIM5 until the next wake.
+    always_ff @(posedge CLK or posedge bias_start) begin
+        if (bias_start) begin
+            D <= MID_CODE;
+        end else if (awake && sync[1]) begin
+            case (state)
+                SETTLE: begin
+                    if (count == SETTLE_CYCLES - 1) begin
+                        if (cold) D <= D;
+                        else      D <= MID_CODE;
+                    end
+                end
+
+                HOLD: begin
+                    if (count == HOLD_CYCLES - 1) D <= MID_CODE;
+                end
+
+                SEARCH: begin
+                    if (phase == 2'd2) begin
+                        if (CMP) D <= D | (mask >> 1);
+                        else     D <= (D & ~mask) | (mask >> 1);
+                    end
+                end
+
+                default: begin
+                    D <= D;
                 end
             endcase
         end

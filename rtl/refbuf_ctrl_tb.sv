@@ -143,11 +143,13 @@ module refbuf_ctrl_tb;
         check(D === kept, $sformatf("D %b changed to %b in sleep", kept, D));
     endtask
 
-    // Wake: EN rises and OK follows once the bias has started.
+    // Wake: EN rises and OK follows once the bias has started. The code
+    // returns to the middle while the bias starts.
     task automatic wake(input int bias_cycles);
         @(posedge CLK);
         #17 EN = 1'b1;
         repeat (bias_cycles) @(posedge CLK);
+        check(D === MID_CODE, $sformatf("D %b while the bias starts", D));
         #23 OK = 1'b1;
     endtask
 
@@ -272,14 +274,13 @@ module refbuf_ctrl_tb;
                 if (kind) begin
                     #(2.0 * CLOCK_NS) OK = 1'b0;
                     repeat (5) @(posedge CLK);
-                    #17 EN = 1'b1;
-                    repeat (3) @(posedge CLK);
-                    #23 OK = 1'b1;
+                    check(D === kept, $sformatf("D changed in the sleep at cycle %0d", cut));
+                    wake(3);
                 end else begin
                     @(posedge CLK);
+                    check(D === kept, $sformatf("D changed in the sleep at cycle %0d", cut));
                     #17 EN = 1'b1;
                 end
-                check(D === kept, $sformatf("D changed in the sleep at cycle %0d", cut));
                 @(posedge STROBE);
                 check(D === MID_CODE, $sformatf("search after cut %0d starts at %b", cut, D));
                 wait_ready(edges);
