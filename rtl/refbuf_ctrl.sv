@@ -46,10 +46,13 @@ module refbuf_ctrl (
     logic [8:0]                count;
     logic [5:0]                mask;
     logic [1:0]                phase;
+    logic                      wait_over;
+    logic                      hold_next;
+    logic                      search_next;
 
     assign awake      = EN & OK;
     assign bias_start = EN & ~OK;
-    assign cold  = &cold_fill;
+    assign cold       = &cold_fill;
 
     // -----------------------------------------------------------------------
     // Reset release
@@ -70,6 +73,23 @@ module refbuf_ctrl (
     end
 
     // -----------------------------------------------------------------------
+    // End of the wait states
+    // -----------------------------------------------------------------------
+    // SETTLE ends into HOLD after a supply ramp with EN high. Otherwise it,
+    // like HOLD, ends into the search. An unknown detector in simulation
+    // takes the wake path.
+    always_comb begin
+        wait_over   = (state == SETTLE && count == SETTLE_CYCLES - 1) ||
+                      (state == HOLD   && count == HOLD_CYCLES - 1);
+        hold_next   = 1'b0;
+        search_next = 1'b0;
+        if (wait_over) begin
+            if (state == SETTLE && cold) hold_next   = 1'b1;
+            else                         search_next = 1'b1;
+        end
+    end
+
+    // -----------------------------------------------------------------------
     // Sequencer and search
     // -----------------------------------------------------------------------
     always_ff @(posedge CLK or negedge awake) begin
@@ -85,25 +105,11 @@ module refbuf_ctrl (
             READY  <= 1'b0;
         end else if (sync[1]) begin
             case (state)
-                SETTLE: begin
+                SETTLE, HOLD: begin
                     count <= count + 9'd1;
-                    if (count == SETTLE_CYCLES - 1) begin
-                        count <= '0;
-                        // An unknown detector in simulation takes the wake path.
-                        if (cold) begin
-                            state <= HOLD;
-                        end else begin
-                            state <= ENTRY;
-                            CAL   <= 1'b1;
-                            HALF  <= 1'b1;
-                        end
-                    end
-                end
-
-                HOLD: begin
-                    count <= count + 9'd1;
-                    if (count == HOLD_CYCLES - 1) begin
-                        count <= '0;
+                    if (wait_over)   count <= '0;
+                    if (hold_next)   state <= HOLD;
+                    if (search_next) begin
                         state <= ENTRY;
                         CAL   <= 1'b1;
                         HALF  <= 1'b1;
@@ -161,36 +167,19 @@ module refbuf_ctrl (
     // -----------------------------------------------------------------------
     // Trim code
     // -----------------------------------------------------------------------
-    // D is cleared only while EN is high and OK is low, as the bias starts
-    // at a wake or a supply ramp. Sleep holds OK low with EN, so the code of
-    // the last calibration stays on TRIM0..TRIM5 until the next wake.
+    // D is cleared only while EN is high and OK is low, which is the bias
+    // start of a wake or a supply ramp. In sleep OK falls with EN, so the
+    // code of the last calibration stays on TRIM0..TRIM5 until the next wake.
     always_ff @(posedge CLK or posedge bias_start) begin
         if (bias_start) begin
             D <= MID_CODE;
-        end else if (awake && sync[1]) begin
-            case (state)
-                SETTLE: begin
-                    if (count == SETTLE_CYCLES - 1) begin
-                        if (cold) D <= D;
-                        else      D <= MID_CODE;
-                    end
-                end
-
-                HOLD: begin
-                    if (count == HOLD_CYCLES - 1) D <= MID_CODE;
-                end
-
-                SEARCH: begin
-                    if (phase == 2'd2) begin
-                        if (CMP) D <= D | (mask >> 1);
-                        else     D <= (D & ~mask) | (mask >> 1);
-                    end
-                end
-
-                default: begin
-                    D <= D;
-                end
-            endcase
+        end else if (sync[1]) begin
+            if (search_next) begin
+                D <= MID_CODE;
+            end else if (state == SEARCH && phase == 2'd2) begin
+                if (CMP) D <= D | (mask >> 1);
+                else     D <= (D & ~mask) | (mask >> 1);
+            end
         end
     end
 
