@@ -8,19 +8,19 @@ module refbuf_ctrl_tb;
     // -----------------------------------------------------------------------
     // Settings
     // -----------------------------------------------------------------------
-    localparam real CLOCK_NS      = 100.0;
-    localparam real STEP_MV       = 0.36;
-    localparam real DECIDE_NS     = 30.0;
-    localparam int  SEED          = 20261;
-    localparam int  RANDOM_WAKES  = 40;
-    localparam int  WAKE_TIMEOUT  = 60;
-    localparam int  READY_CYCLES  = 34;
-    localparam int  HOLD_CYCLES   = 300;
-    localparam int  SYNC_CYCLES   = 2;
-    localparam int  SETTLE_CYCLES = 5;
-    localparam int  RECOVER_CYCLES = 8;
-    localparam int  BITS          = 6;
-    localparam logic [5:0] MID_CODE = 6'b100000;
+    localparam real        CLOCK_NS       = 100.0;
+    localparam real        STEP_MV        = 0.36;
+    localparam real        DECIDE_NS      = 30.0;
+    localparam int         SEED           = 20261;
+    localparam int         RANDOM_WAKES   = 40;
+    localparam int         WAKE_TIMEOUT   = 60;
+    localparam int         READY_CYCLES   = 34;
+    localparam int         HOLD_CYCLES    = 300;
+    localparam int         SYNC_CYCLES    = 2;
+    localparam int         SETTLE_CYCLES  = 5;
+    localparam int         RECOVER_CYCLES = 8;
+    localparam int         BITS           = 6;
+    localparam logic [5:0] MID_CODE       = 6'b100000;
 
     logic       CLK = 1'b0;
     logic       EN  = 1'b0;
@@ -258,7 +258,7 @@ module refbuf_ctrl_tb;
         // EN dropped at every cycle of a calibration, then a full wake
         for (int cut = 0; cut <= READY_CYCLES + 4; cut++) begin
             for (int kind = 0; kind < 2; kind++) begin
-                offset_mv = 0.36 * (cut - 19) + 0.1;
+                offset_mv = STEP_MV * (cut - 19) + 0.1;
                 sleep_for(2);
                 wake(3);
                 repeat (cut) @(posedge CLK);
