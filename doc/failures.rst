@@ -156,6 +156,25 @@ With the first refbuf_ota, VO went to about 1.7 V during RST and had not
 fallen past VIN by STROBE, so the kept codes gave 5.2 and 4.2 mV of offset at
 tt. The later amplifier cells cleared this.
 
+4.6 Trim code cleared in sleep
+------------------------------
+
+The TRIM pins read 100000 in every sleep, although they must carry the code
+of the last calibration. D was cleared by the same asynchronous reset as the
+sequencer (EN and OK both high). A reset on OK alone would clear it as well,
+because the bias detector is off in sleep (280 failures in the sequencer
+testbench). D is now a register of its own, cleared only while EN is high and
+OK is low, which is the bias start of a wake or a supply ramp. The testbench
+went from 364 failures to 0, and the wake, powerdown and startup figures at
+tt did not change (runs of branch logic at 4ce5741).
+
+4.7 Unknown comparator in the testbench
+---------------------------------------
+
+In Icarus, $isunknown of a concatenation returned 1 for known values, so the
+behavioural comparator drove CMP to x and every search ended at 000000. Both
+testbenches now test for unknowns with the reduction XOR (^{...} === 1'bx).
+
 5. Bias and amplifier
 =====================
 
