@@ -1,0 +1,84 @@
+refbuf model, DAC weights and calibration trials of one mismatch sample
+* ---------------------------------------------------------------------------
+* die.sp -- DAC operating points and trials of one die
+* ---------------------------------------------------------------------------
+* The first seed option read is the one that counts, so it stands ahead of
+* the header, which carries one of its own.
+.option seed=@SEED@
+.include @HEADER@
+.include @NETLIST@
+.include logic_cells.spice
+.include benches/load.spice
+.param MC_MM_SWITCH=1
+
+.param cload=6e-12 track=1 vin=0.3
+.param calmode=0 halfmode=0 pre_code=63 test_code=32 xoff=0
+.param tp=220n
+.include benches/model/die_circuit.spice
+
+.option reltol=1e-4 trtol=1
+
+.control
+shell rm -f dac.txt trial.txt
+save v(vo) v(vin) v(vout) v(cmp) v(vdda) i(vdda)
+
+foreach level 0.3 0.75
+  alterparam vin = $level
+
+* DAC: code 32, each bit flipped, code 32 with HALF
+  alterparam calmode = 0
+  alterparam xoff = 0
+  foreach code 32 33 34 36 40 48 0
+    alterparam test_code = $code
+    alterparam halfmode = 0
+    reset
+    op
+    let offset = v(vout) - v(vin)
+    let supply = -i(vdda)
+    echo "$level $code 0 $&offset $&supply" >> dac.txt
+    destroy all
+  end
+  alterparam test_code = 32
+  alterparam halfmode = 1
+  reset
+  op
+  let offset = v(vout) - v(vin)
+  let supply = -i(vdda)
+  set with_half = "$&offset"
+  echo "$level 32 1 $&offset $&supply" >> dac.txt
+  destroy all
+
+* Trials at code 32 with HALF, the residual set by xoff: two from the low
+* rail (code 63 first) for the trial gain, one from the high rail. Only the
+* swing of VO at STROBE is read, and the latch's own offset comes from
+* latch.sp, so the default tolerances serve here.
+  option reltol=1e-3
+  alterparam halfmode = 1
+  alterparam calmode = 1
+  foreach trial 1 2 3
+    set pre = 63
+    set target = 1e-4
+    if $trial = 2
+      set target = -1e-4
+    end
+    if $trial = 3
+      set pre = 0
+    end
+    let shift = $target - $with_half
+    set shift = "$&shift"
+    alterparam xoff = $shift
+    alterparam pre_code = $pre
+    reset
+    tran 0.5n 520n 0 2n
+    meas tran vo_strobe find v(vo) at=419n
+    meas tran vin_strobe find v(vin) at=419n
+    meas tran cmp_end find v(cmp) at=519n
+    meas tran vdda_end find v(vdda) at=519n
+    let swing = vo_strobe - vin_strobe
+    echo "$level $pre $target $&swing $&cmp_end $&vdda_end" >> trial.txt
+    destroy all
+  end
+  option reltol=1e-4
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+refbuf model, DAC superposition against the full code sweep
+* ---------------------------------------------------------------------------
+* sweep.sp -- DAC operating points and all 64 codes of one die
+* ---------------------------------------------------------------------------
+* The first seed option read is the one that counts, so it stands ahead of
+* the header, which carries one of its own.
+.option seed=@SEED@
+.include @HEADER@
+.include @NETLIST@
+.include logic_cells.spice
+.include benches/load.spice
+.param MC_MM_SWITCH=1
+
+.param cload=6e-12 track=1 vin=0.3
+.param calmode=0 halfmode=0 pre_code=63 test_code=32 xoff=0
+.param tp=220n
+.include benches/model/die_circuit.spice
+
+.option reltol=1e-4 trtol=1
+
+.control
+shell rm -f dac.txt sweep.txt
+save v(vout) v(vin) i(vdda)
+alterparam calmode = 0
+alterparam xoff = 0
+foreach level 0.3 0.75
+  alterparam vin = $level
+
+* operating points of the model
+  alterparam halfmode = 0
+  foreach code 32 33 34 36 40 48 0
+    alterparam test_code = $code
+    reset
+    op
+    let offset = v(vout) - v(vin)
+    let supply = -i(vdda)
+    echo "$level $code 0 $&offset $&supply" >> dac.txt
+    destroy all
+  end
+  alterparam test_code = 32
+  alterparam halfmode = 1
+  reset
+  op
+  let offset = v(vout) - v(vin)
+  let supply = -i(vdda)
+  echo "$level 32 1 $&offset $&supply" >> dac.txt
+  destroy all
+
+* every code, as the trim bench sweeps it
+  alterparam halfmode = 0
+  set code = 0
+  repeat 64
+    alterparam test_code = $code
+    reset
+    op
+    let offset = v(vout) - v(vin)
+    echo "$level $code $&offset" >> sweep.txt
+    destroy all
+    let next = $code + 1
+    set code = "$&next"
+  end
+end
+.endc
+.end

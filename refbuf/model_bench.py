@@ -1,0 +1,325 @@
+# ---------------------------------------------------------------------------
+# model_bench.py -- model bench on its own simulations
+# ---------------------------------------------------------------------------
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .measure import tian_loop_gain
+from .wrdata import MeasureError, read_columns, read_wrdata
+
+SEEDS = range(101, 109)       # mismatch samples of the die deck
+LATCH_SEED = 201              # one draw per latch instance
+DIE_SEED = 1                  # synthetic dies
+DIES = 1000
+LEVELS = (0.3, 0.75)
+TRIAL_WINDOW = 100e-9         # RST low to STROBE
+STEP_START = 100e-9
+STEP_STOP = 1.1e-6
+FALL_STOP = 2.1e-6
+PROBE_STOP = 2.6e-6
+FINAL_WINDOW = 100e-9
+LATCH_SPAN = 30e-3
+LATCH_STROBES = 20
+
+LOGIC_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class BenchError(Exception):
+    """Raised when a simulation fails or leaves no output."""
+
+
+# ---------------------------------------------------------------------------
+# Simulations
+# ---------------------------------------------------------------------------
+class Runner:
+    def __init__(self, root, folder, header, netlist):
+        self.root, self.folder = Path(root), Path(folder)
+        self.header, self.netlist = Path(header), Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(root=self.root))
+        self._logic_cells()
+
+    def _logic_cells(self):
+        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        text = library.read_text()
+        blocks = []
+        for cell in LOGIC_CELLS:
+            found = re.search(rf"^\.subckt {cell} .*?^\.ends.*?$", text, re.S | re.M | re.I)
+            if not found:
+                raise BenchError(f"{cell} is not in {library}")
+            blocks.append(found.group(0))
+        (self.folder / "logic_cells.spice").write_text("\n\n".join(blocks) + "\n")
+
+    def run(self, deck, name, **fields):
+        text = (self.root / "benches/model" / deck).read_text()
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, **fields}
+        for key, value in fields.items():
+            text = text.replace(f"@{key}@", str(value))
+        if "@" in "".join(line for line in text.splitlines() if not line.startswith("*")):
+            raise BenchError(f"{deck} keeps a placeholder")
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        with open(self.folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        output = (self.folder / f"{name}.log").read_text(errors="replace")
+        errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+        if done.returncode != 0 or errors:
+            raise BenchError(f"{name}: ngspice failed: {errors[0] if errors else done.returncode}")
+        return output
+
+
+# ---------------------------------------------------------------------------
+# Readers
+# ---------------------------------------------------------------------------
+def read_die(dac_path, trial_path):
+    """Per input level: offset at code 32, bit weights, half step, supply
+    current, and the three trials (residual, swing, start high)."""
+    dac = read_columns(dac_path, 5, rows=16)
+    trials = read_columns(trial_path, 6, rows=6)
+    figures = {}
+    for level in LEVELS:
+        rows = dac[np.isclose(dac[:, 0], level)]
+        if len(rows) != 8:
+            raise MeasureError(f"dac.txt holds {len(rows)} lines at VIN {level} V, not 8")
+        codes, half = rows[:, 1].astype(int), rows[:, 2]
+        plain = {c: v for c, h, v in zip(codes, half, rows[:, 3]) if h == 0}
+        if sorted(plain) != sorted([model.MID_CODE, *model.FLIP_CODES]) or half.sum() != 1:
+            raise MeasureError(f"dac.txt lacks a code at VIN {level} V")
+        offset_mid = plain[model.MID_CODE]
+        weights = model.dac_weights(offset_mid, [plain[c] for c in model.FLIP_CODES])
+        half_step = rows[half == 1, 3][0] - offset_mid
+        mine = trials[np.isclose(trials[:, 0], level)]
+        if len(mine) != 3:
+            raise MeasureError(f"trial.txt holds {len(mine)} lines at VIN {level} V, not 3")
+        figures[level] = {"offset_mid": offset_mid, "weights": weights, "half_step": half_step,
+                          "supply": float(rows[0, 4]), "residuals": mine[:, 2], "swings": mine[:, 3],
+                          "start_high": mine[:, 1] == 0}
+    return figures
+
+
+def read_latches(path, count):
+    vectors = read_wrdata(path)
+    names = ["v(strobe)", "v(inp_src)", "v(inn_src)"] + [f"v(cmp{k})" for k in range(count)]
+    if list(vectors)[1:] != names:
+        raise MeasureError(f"{path.name} must hold {', '.join(names)} in this order")
+    time = vectors["scale"]
+    supply = vectors["v(strobe)"].max()
+    strobes = 50e-9 + 1e-9 + 100e-9 * np.arange(LATCH_STROBES)
+    difference = np.interp(strobes - 1e-9, time, vectors["v(inp_src)"] - vectors["v(inn_src)"])
+    return [model.latch_offset(difference, np.interp(strobes + 45e-9, time, vectors[f"v(cmp{k})"]) > supply / 2)
+            for k in range(count)]
+
+
+def read_step(path):
+    vectors = read_wrdata(path)
+    if list(vectors)[1:] != ["v(vin_src)", "v(vout)"]:
+        raise MeasureError(f"{path.name} must hold v(vin_src) and v(vout)")
+    return vectors["scale"], vectors["v(vin_src)"], vectors["v(vout)"]
+
+
+def final_value(time, signal, stop):
+    inside = (time > stop - FINAL_WINDOW) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("the step run holds too few points before its end")
+    return float(np.mean(signal[inside]))
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def settling(runner, log):
+    """(model settling time, transistor settling time, parameters) of the
+    0.3 to 0.75 V step into 6 pF."""
+    runner.run("loop.sp", "loop")
+    tian = read_wrdata(runner.folder / "tian.txt")
+    names = ["ac1.v(fb)", "ac1.i(vtian)", "ac2.v(fb)", "ac2.i(vtian)"]
+    if list(tian)[1:] != names:
+        raise MeasureError("tian.txt must hold the two probe runs")
+    frequency = tian["scale"].real
+    poles = model.fit_loop_gain(frequency, tian_loop_gain(*(tian[n] for n in names)))
+
+    runner.run("noise.sp", "noise")
+    network = read_wrdata(runner.folder / "input.txt")
+    input_pole = model.fit_input_pole(network["scale"].real, network["v(vin)"])
+    spectrum = read_wrdata(runner.folder / "noise.txt")
+    noise_sigma = model.trial_noise(spectrum["scale"], spectrum["onoise_spectrum"], TRIAL_WINDOW)
+
+    runner.run("step.sp", "step")
+    time, source, vout = read_step(runner.folder / "step.txt")
+    rate = model.slew_rate(time, vout, FALL_STOP, PROBE_STOP)
+    final = final_value(time, vout, STEP_STOP)
+    measured = model.settling_time(time, vout, STEP_START, final, STEP_STOP)
+
+    # Rc at about 14.6/gm5 pulls the Rc-Cc branch's third pole down to three
+    # to five times the unity-gain frequency, where it pairs with the output
+    # pole and shapes the last 0.1% of the step, so the model keeps it. The
+    # form without it is logged for comparison.
+    grid = np.arange(0, STEP_STOP, 0.2e-9)
+    drive = np.interp(grid, time, source)
+    times = {}
+    for label, third in (("three poles", True), ("two poles", False)):
+        response = model.step_response(grid, drive, poles, input_pole, rate, third)
+        times[label] = model.settling_time(grid, response, STEP_START, final_value(grid, response, STEP_STOP))
+    log.append(f"loop gain fit: A0 {poles[0]:.1f}, p1 {poles[1]:.4g} Hz, zero {poles[2]:.4g} Hz, "
+               f"output and third pole at {poles[3]:.4g} Hz with Q {poles[4]:.3f}")
+    log.append(f"input pole {input_pole:.4g} Hz, slew rate (0.3 to 0.6 V probe step) {rate / 1e6:.3g} V/us")
+    log.append(f"settling, transistors {1e9 * measured:.2f} ns, model {1e9 * times['three poles']:.2f} ns, "
+               f"model without the third pole {1e9 * times['two poles']:.2f} ns")
+    log.append(f"noise of one trial, input-referred, estimate from .noise: {1e6 * noise_sigma:.1f} uV rms")
+    return times["three poles"], measured, noise_sigma, {"poles": poles, "input_pole": input_pole, "slew_rate": rate}
+
+
+def sample_dies(runner, log):
+    """Per input level: the fitted spreads and the supply currents."""
+    count = len(SEEDS)
+    latches = "\n".join(f"rp{k} inp_src inp{k} 10k\nrn{k} inn_src inn{k} 10k\n"
+                        f"xl{k} vdda 0 inp{k} inn{k} strobe cmp{k} refbuf_latch" for k in range(count))
+    vectors = " ".join(["v(strobe)", "v(inp_src)", "v(inn_src)"] + [f"v(cmp{k})" for k in range(count)])
+    runner.run("latch.sp", "latch", SEED=LATCH_SEED, LATCHES=latches, VECTORS=vectors)
+    latch = {LEVELS[0]: read_latches(runner.folder / "latch_low.txt", count),
+             LEVELS[1]: read_latches(runner.folder / "latch_high.txt", count)}
+
+    dies = []
+    for seed in SEEDS:
+        runner.run("die.sp", f"die_{seed}", SEED=seed)
+        for name in ("dac.txt", "trial.txt"):
+            os.replace(runner.folder / name, runner.folder / f"{Path(name).stem}_{seed}.txt")
+        dies.append(read_die(runner.folder / f"dac_{seed}.txt", runner.folder / f"trial_{seed}.txt"))
+
+    fits = {}
+    for level in LEVELS:
+        rows = [die[level] for die in dies]
+        trips, gains = [], []
+        for k, row in enumerate(rows):
+            low, high, gain = model.trip_points(row["residuals"], row["swings"], row["start_high"], latch[level][k])
+            trips.append((low, high))
+            gains.append(gain)
+        fit = model.fit_spreads([r["offset_mid"] for r in rows], [r["weights"] for r in rows],
+                                [r["half_step"] for r in rows], trips)
+        fit["supply_mean"] = float(np.mean([r["supply"] for r in rows]))
+        fit["supply_sigma"] = float(np.std([r["supply"] for r in rows], ddof=1))
+        fits[level] = fit
+        trips = np.array(trips)
+        log.append(f"VIN {level} V, {count} samples: pre-trim offset {1e3 * fit['offset_mean']:.3f} mV mean, "
+                   f"{1e3 * fit['offset_sigma']:.3f} mV sigma; step {1e3 * fit['step_mean']:.4f} mV, "
+                   f"{100 * fit['step_sigma']:.2f}% sigma; unit {100 * fit['unit_sigma']:.2f}% sigma; "
+                   f"half step {fit['half_mean']:.3f} steps")
+        log.append(f"VIN {level} V: latch offsets {', '.join(f'{1e3 * v:.1f}' for v in latch[level])} mV; "
+                   f"trial gains {', '.join(f'{g:.0f}' for g in gains)}")
+        log.append(f"VIN {level} V: trip points from the low rail "
+                   f"{', '.join(f'{1e3 * v:.4f}' for v in trips[:, 0])} mV, from the high rail "
+                   f"{', '.join(f'{1e3 * v:.4f}' for v in trips[:, 1])} mV")
+    return fits
+
+
+def offsets(fits, noise_sigma, folder, log):
+    """Worse 99.7% offset figure of the two input levels; writes dies.csv."""
+    rng = np.random.default_rng(DIE_SEED)
+    figures, lines = [], ["vin_v,offset_mv,code"]
+    for level in LEVELS:
+        code, offset = model.calibrate(fits[level], noise_sigma, DIES, rng)
+        figures.append(model.p997(offset))
+        lines += [f"{level},{1e3 * v:.6f},{c}" for v, c in zip(offset, code)]
+        log.append(f"VIN {level} V, {DIES} model dies: 99.7% offset {1e3 * figures[-1]:.4f} mV, "
+                   f"codes {code.min()} to {code.max()}")
+    (folder / "dies.csv").write_text("\n".join(lines) + "\n")
+    return max(figures)
+
+
+def main(argv):
+    try:
+        root = Path.cwd()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        runner = Runner(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        print(f"error: {error} is not set", file=sys.stderr)
+        return 1
+    except (BenchError, OSError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    log = [f"corner {corner}"]
+    try:
+        if argv == ["superposition"]:
+            figures = {"superposition_err_mv": superposition(runner, log)}
+        elif not argv:
+            t_model, t_transistors, noise_sigma, loop = settling(runner, log)
+            fits = sample_dies(runner, log)
+            figures = {"offset_p997_mv": 1e3 * offsets(fits, noise_sigma, folder, log),
+                       "settle_err_pct": 100 * abs(t_model - t_transistors) / t_transistors}
+            parameters = {"corner": corner, "noise_sigma": noise_sigma, "loop": loop,
+                          "fits": {str(level): fit for level, fit in fits.items()}}
+            (folder / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        else:
+            print("usage: python3 -m refbuf.model_bench [superposition]", file=sys.stderr)
+            return 2
+    except (BenchError, MeasureError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        (folder / "model.log").write_text("\n".join(log + [f"error: {error}"]) + "\n")
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: model: {name} is not finite", file=sys.stderr)
+            return 1
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(u.ru_utime + u.ru_stime for u in usage)
+    log.append(f"CPU time {cpu:.1f} s")
+    (folder / "model.log").write_text("\n".join(log) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# ---------------------------------------------------------------------------
+# Superposition check
+# ---------------------------------------------------------------------------
+SUPERPOSITION_SEEDS = (101, 102, 103)
+
+
+def superposition(runner, log):
+    """Largest difference in V between the DAC by superposition and the
+    full code sweep, over three samples and both input levels."""
+    worst = 0.0
+    codes = np.arange(2 ** model.BITS)
+    for seed in SUPERPOSITION_SEEDS:
+        runner.run("sweep.sp", f"sweep_{seed}", SEED=seed)
+        dac = read_columns(runner.folder / "dac.txt", 5, rows=16)
+        sweep = read_columns(runner.folder / "sweep.txt", 3, rows=128)
+        for level in LEVELS:
+            rows = dac[np.isclose(dac[:, 0], level) & (dac[:, 2] == 0)]
+            plain = dict(zip(rows[:, 1].astype(int), rows[:, 3]))
+            weights = model.dac_weights(plain[model.MID_CODE], [plain[c] for c in model.FLIP_CODES])
+            mine = sweep[np.isclose(sweep[:, 0], level)]
+            if sorted(mine[:, 1].astype(int).tolist()) != codes.tolist():
+                raise MeasureError(f"sweep.txt lacks a code at VIN {level} V")
+            order = np.argsort(mine[:, 1])
+            error = model.offset_at(codes, plain[model.MID_CODE], weights) - mine[order, 2]
+            worst = max(worst, float(np.max(np.abs(error))))
+            log.append(f"seed {seed}, VIN {level} V: largest superposition error {1e3 * np.max(np.abs(error)):.4f} mV "
+                       f"at code {codes[np.argmax(np.abs(error))]}")
+    return 1e3 * worst
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,249 @@
+# ---------------------------------------------------------------------------
+# test_model.py -- known answers of the calibration and settling model
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from refbuf import model
+from refbuf.model_bench import read_die
+from refbuf.wrdata import MeasureError
+
+STEP = 0.36e-3
+IDEAL = STEP * model.UNITS.astype(float)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+def closed_form_step(time, a0, p1, zero, p2, height):
+    """Step response of L/(1+L) for L = a0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)),
+    by the residues of H(s)/s."""
+    w1, wz, w2 = (2 * np.pi * x for x in (p1, zero, p2))
+    numerator = np.array([a0 / wz, a0])
+    denominator = np.polyadd(np.polymul([1 / w1, 1], [1 / w2, 1]), numerator)
+    roots = np.roots(denominator)
+    derivative = np.polyder(denominator)
+    response = np.full(time.shape, a0 / (1 + a0), dtype=complex)
+    for r in roots:
+        response += np.polyval(numerator, r) / (r * np.polyval(derivative, r)) * np.exp(r * time)
+    return height * response.real
+
+
+def test_two_poles_and_zero_match_the_closed_form():
+    a0, p1, zero, p2 = 100.0, 1e5, 2e7, 3e7
+    time = np.arange(0, 400e-9, 0.1e-9)
+    source = np.where(time < 10e-9, 0.0, 0.1)
+    source[(time >= 10e-9) & (time < 10.1e-9)] = 0.05
+    # natural * q is the output pole when the third pole is left out
+    response = model.step_response(time, source, (a0, p1, zero, 1e9, p2 / 1e9), 1e12, 1e12, third_pole=False)
+    expected = np.where(time >= 10e-9, closed_form_step(time - 10e-9, a0, p1, zero, p2, 0.1), 0.0)
+    after = time > 12e-9
+    assert np.max(np.abs(response[after] - expected[after])) < 1e-3 * 0.1
+    final = 0.1 * a0 / (1 + a0)
+    assert model.settling_time(time, response, 10e-9, final, band=1e-2) == pytest.approx(
+        model.settling_time(time, expected, 10e-9, final, band=1e-2), rel=0.02)
+
+
+def test_third_pole_slows_the_step():
+    time = np.arange(0, 400e-9, 0.2e-9)
+    source = np.where(time < 10e-9, 0.3, 0.75)
+    poles = (4000.0, 3500.0, 1e9, 60e6, 0.8)
+    times = [model.settling_time(time, model.step_response(time, source, poles, 1e10, 1e12, third), 10e-9,
+                                 0.75 * 4000 / 4001) for third in (False, True)]
+    assert times[1] > times[0]
+
+
+def test_slew_limited_ramp():
+    time = np.arange(0, 1.5e-6, 0.5e-9)
+    source = np.where(time < 10e-9, 0.3, 1.3)
+    rate = 5e6
+    response = model.step_response(time, source, (4000.0, 2500.0, 1e9, 60e6, 0.7), 1e10, rate)
+    assert model.slew_rate(time, response, 10e-9, 1e-6) == pytest.approx(rate, rel=0.05)
+    # mid-ramp, the output follows the ramp, not the linear response
+    assert np.interp(110e-9, time, response) == pytest.approx(0.3 + rate * 100e-9, abs=0.03)
+
+
+def test_slew_rate_of_a_known_ramp_either_way():
+    time = np.linspace(0, 1e-6, 2001)
+    rising = np.clip(0.3 + 10e6 * (time - 0.1e-6), 0.3, 0.75)
+    assert model.slew_rate(time, rising, 0, 1e-6) == pytest.approx(10e6, rel=1e-3)
+    assert model.slew_rate(time, 1.05 - rising, 0, 1e-6) == pytest.approx(10e6, rel=1e-3)
+
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 1e-6, 100001)
+    signal = np.where(time < 0.1e-6, 0.0, 1 - np.exp(-(time - 0.1e-6) / 10e-9))
+    assert model.settling_time(time, signal, 0.1e-6, 1.0) == pytest.approx(10e-9 * np.log(1e3), rel=1e-3)
+    with pytest.raises(MeasureError):
+        model.settling_time(time, signal, 0.1e-6, 2.0)
+
+
+def test_loop_fit_recovers_its_parameters():
+    frequency = np.logspace(2, 9, 281)
+    truth = (3000.0, 4000.0, 30e6, 90e6, 0.8)
+    fitted = model.fit_loop_gain(frequency, model.loop_gain(frequency, *truth))
+    assert fitted == pytest.approx(truth, rel=1e-3)
+    with pytest.raises(MeasureError):
+        model.fit_loop_gain(frequency, np.full(frequency.shape, 10.0 + 0j))
+
+
+def test_input_pole():
+    frequency = np.logspace(2, 9, 281)
+    assert model.fit_input_pole(frequency, 1 / (1 + 1j * frequency / 57e6)) == pytest.approx(57e6, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+def test_white_noise_of_one_trial():
+    # white density d integrated over sinc^2(f T) gives d^2 / (2 T)
+    frequency = np.logspace(0, 11, 20001)
+    density = np.full(frequency.shape, 25e-9)
+    assert model.trial_noise(frequency, density, 100e-9) == pytest.approx(25e-9 / np.sqrt(200e-9), rel=0.01)
+    with pytest.raises(MeasureError):
+        model.trial_noise(frequency, -density, 100e-9)
+    with pytest.raises(MeasureError):
+        model.trial_noise(frequency[::-1], density, 100e-9)
+
+
+# ---------------------------------------------------------------------------
+# DAC and search
+# ---------------------------------------------------------------------------
+def test_superposition_round_trip():
+    flipped = model.offset_at(model.FLIP_CODES, 1e-3, IDEAL)
+    assert model.dac_weights(1e-3, flipped) == pytest.approx(IDEAL)
+    assert model.offset_at(np.arange(64), 1e-3, IDEAL) == pytest.approx(1e-3 + (32 - np.arange(64)) * STEP)
+
+
+@pytest.mark.parametrize("offset, code", [(0.0, 32), (1e-3, 35), (-1e-3, 29), (20e-3, 63), (-20e-3, 0)])
+def test_search_with_ideal_weights(offset, code):
+    kept = model.sar_search([offset], IDEAL[None, :], STEP / 2, 0.0, 0.0)
+    assert kept.tolist() == [code]
+
+
+def test_search_rounds_to_the_nearest_step():
+    offsets = np.linspace(-10e-3, 10e-3, 2001)
+    weights = np.tile(IDEAL, (offsets.size, 1))
+    kept = model.sar_search(offsets, weights, STEP / 2, 0.0, 0.0)
+    assert np.max(np.abs(model.offset_at(kept, offsets, weights))) <= STEP / 2 + 1e-12
+
+
+def test_trip_point_moves_the_code():
+    # a trip point of 0.8 steps lies above the 0.28 mV that code 32 leaves
+    # with HALF, so 0.1 mV of offset keeps code 31, which leaves 0.46 mV
+    weights = IDEAL[None, :]
+    assert model.sar_search([0.1e-3], weights, STEP / 2, 0.0, 0.0).tolist() == [32]
+    assert model.sar_search([0.1e-3], weights, STEP / 2, 0.8 * STEP, 0.8 * STEP).tolist() == [31]
+
+
+def test_trip_from_the_rail_of_the_previous_trial():
+    # The MSB trial uses the mean of the two trip points, and each later
+    # trial the one of the rail that the previous decision left VO at. The
+    # codes follow by hand from the residuals of an ideal DAC.
+    weights = IDEAL[None, :]
+    assert model.sar_search([0.0], weights, STEP / 2, 0.0, -6e-3).tolist() == [48]
+    assert model.sar_search([0.0], weights, STEP / 2, -6e-3, 0.0).tolist() == [42]
+
+
+# ---------------------------------------------------------------------------
+# Decision error
+# ---------------------------------------------------------------------------
+def test_trip_points_from_the_trials():
+    gain, error = 150.0, 0.05e-3
+    residuals = np.array([1e-4, -1e-4, 1e-4])
+    swings = gain * (residuals - error) + np.array([0, 0, 0.3e-3])
+    low, high, found = model.trip_points(residuals, swings, [False, False, True], 0.0)
+    assert found == pytest.approx(gain)
+    assert low == pytest.approx(error)
+    assert high == pytest.approx(error - 0.3e-3 / gain)
+    low, _, _ = model.trip_points(residuals[[1, 0, 2]], swings[[1, 0, 2]], [False, False, True], 3e-3)
+    assert low == pytest.approx(error + 3e-3 / gain)
+
+
+def test_trial_without_gain_gives_the_limit():
+    low, high, gain = model.trip_points([1e-4, -1e-4, 1e-4], [0.5, 0.5, 0.5], [False, False, True], 0.0)
+    assert (low, high) == (model.TRIP_LIMIT, model.TRIP_LIMIT) and gain < model.GAIN_FLOOR
+
+
+def test_latch_offset_from_a_ramp():
+    ramp = np.linspace(-30e-3, 30e-3, 21)
+    assert model.latch_offset(ramp, ramp > 4e-3) == pytest.approx(4.5e-3)
+    with pytest.raises(MeasureError):
+        model.latch_offset(ramp, ramp > 40e-3)
+    with pytest.raises(MeasureError):
+        model.latch_offset(ramp, (ramp > 0) & (ramp != ramp[15]))
+
+
+# ---------------------------------------------------------------------------
+# Spreads and the 99.7% figure
+# ---------------------------------------------------------------------------
+def test_p997_of_unit_gaussians():
+    values = np.random.default_rng(5).standard_normal(200000)
+    assert model.p997(values) == pytest.approx(2.97, abs=0.1)
+    assert model.p997(-np.abs(values)) == pytest.approx(model.p997(values))
+    with pytest.raises(MeasureError):
+        model.p997([])
+
+
+def test_fit_recovers_the_spreads_it_draws():
+    truth = {"offset_mean": 0.2e-3, "offset_sigma": 2.5e-3, "step_mean": STEP, "step_sigma": 0.02,
+             "unit_sigma": 0.03, "half_mean": 0.5, "half_sigma": 0.02,
+             "trip_mean": [0.03e-3, 0.04e-3], "trip_cov": [[4e-9, 3e-9], [3e-9, 4e-9]]}
+    offset_mid, weights, half_step, low, high = model.synthesise(truth, 4000, np.random.default_rng(2))
+    fit = model.fit_spreads(offset_mid, weights, half_step, np.stack([low, high], axis=1))
+    assert fit["offset_sigma"] == pytest.approx(2.5e-3, rel=0.05)
+    assert fit["unit_sigma"] == pytest.approx(0.03, rel=0.05)
+    assert fit["step_mean"] == pytest.approx(STEP, rel=0.01)
+    assert fit["trip_mean"] == pytest.approx([0.03e-3, 0.04e-3], abs=5e-6)
+
+
+def test_wider_units_raise_the_figure():
+    base = {"offset_mean": 0.0, "offset_sigma": 2.5e-3, "step_mean": STEP, "step_sigma": 0.02,
+            "unit_sigma": 0.025, "half_mean": 0.5, "half_sigma": 0.02,
+            "trip_mean": [0.0, 0.0], "trip_cov": [[1e-10, 0], [0, 1e-10]]}
+    narrow = model.p997(model.calibrate(base, 0.0, 1000, np.random.default_rng(1))[1])
+    wide = model.p997(model.calibrate({**base, "unit_sigma": 0.25}, 0.0, 1000, np.random.default_rng(1))[1])
+    assert narrow < STEP / 2 + 0.1e-3 < wide
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+def write_die(folder, dac_lines=None, trial_lines=None):
+    if dac_lines is None:
+        dac_lines = []
+        for level in (0.3, 0.75):
+            for code in (32, 33, 34, 36, 40, 48, 0):
+                dac_lines.append(f"{level} {code} 0 {model.offset_at(code, 1e-3, IDEAL):.9g} 2.5e-4")
+            dac_lines.append(f"{level} 32 1 {1e-3 + STEP / 2:.9g} 2.5e-4")
+    if trial_lines is None:
+        trial_lines = [f"{level} {pre} {r} {150 * r:.6g} 1.8 1.8"
+                       for level in (0.3, 0.75) for pre, r in ((63, 1e-4), (63, -1e-4), (0, 1e-4))]
+    (folder / "dac.txt").write_text("\n".join(dac_lines) + "\n")
+    (folder / "trial.txt").write_text("\n".join(trial_lines) + "\n")
+    return folder / "dac.txt", folder / "trial.txt"
+
+
+def test_die_files_are_read(tmp_path):
+    figures = read_die(*write_die(tmp_path))
+    assert figures[0.3]["weights"] == pytest.approx(IDEAL)
+    assert figures[0.75]["half_step"] == pytest.approx(STEP / 2)
+    assert figures[0.3]["start_high"].tolist() == [False, False, True]
+
+
+def test_missing_or_garbled_die_files_fail(tmp_path):
+    dac, trial = write_die(tmp_path)
+    lines = dac.read_text().splitlines()
+    write_die(tmp_path, dac_lines=lines[:-1])
+    with pytest.raises(MeasureError):
+        read_die(dac, trial)
+    write_die(tmp_path, dac_lines=lines[:3] + ["0.3 33 0 nan-ish 2.5e-4"] + lines[4:])
+    with pytest.raises(MeasureError):
+        read_die(dac, trial)
+    write_die(tmp_path, dac_lines=[line.replace(" 40 ", " 41 ") for line in lines])
+    with pytest.raises(MeasureError):
+        read_die(dac, trial)
+    write_die(tmp_path)
+    trial.unlink()
+    with pytest.raises(MeasureError):
+        read_die(dac, trial)
