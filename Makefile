@@ -14,7 +14,7 @@ RTL_IMAGE   := build/rtl/refbuf_ctrl.vvp
 
 LAYOUT_SCRIPTS := $(wildcard layout/refbuf_*.py)
 
-.PHONY: rtl layout snapshots wake test pytest signoff crossings
+.PHONY: rtl layout snapshots wake test pytest signoff crossings dac_superposition long_records
 
 # Sequencer image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -67,3 +67,12 @@ crossings: rtl layout
 				--out build/crossings/$$corner/$$bench || exit 1; \
 		done; \
 	done
+
+# DAC by superposition against the full code sweep, three samples, outside CI
+dac_superposition: rtl layout
+	$(SIGNOFF) sim signoff/extra/model_checks.toml superposition --corner tt -j 3 --out build/superposition
+
+# Long duty-cycled wake records of the model at tt, outside CI
+long_records: rtl layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 3 --out build/records/sim
+	$(PYTHON) -m refbuf.records build/records/sim/spec/model/tt/model.json build/records
