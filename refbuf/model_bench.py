@@ -171,8 +171,9 @@ def settling(runner, log):
 
     # Rc at about 14.6/gm5 pulls the Rc-Cc branch's third pole down to three
     # to five times the unity-gain frequency, where it pairs with the output
-    # pole and shapes the last 0.1% of the step, so the model keeps it. The
-    # form without it is logged for comparison.
+    # pole. Leaving it out shortens the 0.1% time by 8% at ff_hot and by 1 to
+    # 2% at tt and ss_cold, so the model keeps it. The form without it is
+    # logged for comparison.
     grid = np.arange(0, STEP_STOP, 0.2e-9)
     drive = np.interp(grid, time, source)
     times = {}
