@@ -240,3 +240,49 @@ severity, the fix and the test or run that covers it.
        1.62 V, ff -40 C 1.62 V and tt with passives high and low
        (`make crossings`).
      - refbuf crossings, a record of that run.
+
+4. Findings on the model
+========================
+
+The plan for the model was read against the CPU budget of the model bench
+and the statistics of its figure. The table gives each case with its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - 30 samples of the 64-code trim deck at both inputs take about 25
+       minutes of CPU a corner, and 60 calibration-path runs about 115
+       minutes, against 5 minutes a corner. Two planted faults rerun the
+       model at every corner.
+     - serious
+     - Each sample's DAC is taken from a few operating points (code 32,
+       each bit flipped, the half-step cell), and its decision error from
+       three short trials and a latch-offset ramp. The superposition is
+       held against the 64-code sweep on three samples.
+     - `make dac_superposition`, recorded in refbuf design failures,
+       section 10.5. The CPU seconds of each corner are written to
+       model.log and given in the README.
+   * - M2
+     - 1000 draws over 30 samples reuse each sample about 33 times, so the
+       99.7% point is the worst of 30 dies, near the 97% point.
+     - serious
+     - The spreads (pre-trim offset, unit current, step, half step and the
+       two trip points) are fitted from the samples, and 1000 independent
+       dies are drawn from them with a fixed seed.
+     - Known-answer case: unit Gaussians give a 99.7% figure of 2.97
+       within 0.1 (tests/cases/test_model.py).
+   * - M3
+     - The decks default to VIN 0.3 V, where the trial gain and the trim
+       step differ from VIN 0.75 V.
+     - moderate
+     - Every sample is simulated at both inputs and 1000 dies are drawn at
+       each. The worse 99.7% figure is printed.
+     - Row offset_model at every corner.

@@ -554,3 +554,36 @@ configuration now read only terminal quantities, and the device figures
 decks operating and noise_split of signoff/refbuf_devices.toml, where no
 cell is drawn.
 
+
+10. Model bench
+===============
+
+10.1 Seed of the model's own decks
+----------------------------------
+
+A .option seed after the header gave the same die for every seed, because
+ngspice keeps the first seed option that it reads and the header carries
+one. The model's decks now set the seed ahead of the header's include.
+
+10.2 Falling edge as the slew limit
+-----------------------------------
+
+The first model took its slew rate from the falling step, 24.4 V/us at tt,
+while the rising edge slews at 11.4 V/us, and the settling time came out
+14% off. The step run now adds a rising step from 0.3 to 0.6 V, whose slope
+is the model's slew rate.
+
+10.3 Loop-gain fit with two real poles
+--------------------------------------
+
+A fit with a real output pole and a real third pole put both at one
+frequency (37 MHz at tt) and moved the settling time by 15% with the fit's
+range. The output and third poles are now one second-order section (Q 0.6
+to 1.3 over the corners), fitted down to a loop gain of 0.2.
+
+10.4 Input-referred noise of a trial
+------------------------------------
+
+The unity-gain input-referred spectrum rises above the loop's crossover and
+gave 117 uV rms for one trial at tt. The trial noise is now taken from the
+output noise in unity gain, 57 uV rms (estimate from .noise).
