@@ -1,16 +1,23 @@
 # ---------------------------------------------------------------------------
 # model.py -- calibration and settling model of the buffer
 # ---------------------------------------------------------------------------
+from typing import NamedTuple
+
 import numpy as np
 from scipy import integrate, optimize
 
 from .wrdata import MeasureError
 
 BITS = 6
+LOW_BITS = BITS - 1
 MID_CODE = 32
 UNITS = 2 ** np.arange(BITS)
-FLIP_CODES = MID_CODE ^ UNITS
-MID_BITS = (MID_CODE >> np.arange(BITS)) & 1
+
+# Operating points of the DAC model
+UPPER_CODES = MID_CODE + UNITS[:LOW_BITS]
+LOWER_CODES = UNITS[:LOW_BITS]
+TOP_LOWER   = MID_CODE - 1
+DAC_CODES   = (MID_CODE, *UPPER_CODES, 0, *LOWER_CODES, TOP_LOWER)
 
 # A trial whose swing moves by less than the residual itself has no gain to
 # invert, and a trip point beyond the whole trim range stands for it.
@@ -28,30 +35,72 @@ def code_bits(codes):
     return (codes[..., None] >> np.arange(BITS)) & 1
 
 
-def dac_weights(offset_mid, flipped):
-    """Weight of each bit (positive, in the unit of the offsets) from the
-    offset at code 32 and the offsets with each bit of code 32 flipped.
+class Dac(NamedTuple):
+    """Trim DAC of one die or of many (leading axis), every weight being the
+    drop of the offset when its bit is set."""
+    mid:       np.ndarray
+    upper:     np.ndarray
+    msb:       np.ndarray
+    lower:     np.ndarray
+    curvature: np.ndarray
 
-    A higher code lowers the offset, so a bit that is set in code 32 raises
-    the offset when it is cleared.
+
+def dac_from_offsets(offsets):
+    """DAC of the offsets at DAC_CODES, the codes on the last axis.
+
+    Each low bit's upper weight is read on code 32 and its lower weight on
+    code 0. The curvature is the pairwise term that makes code 31 exact.
     """
-    flipped = np.asarray(flipped, dtype=float)
-    if flipped.shape[-1] != BITS:
-        raise MeasureError(f"the DAC needs {BITS} flipped-bit offsets")
-    return (flipped - np.asarray(offset_mid, dtype=float)[..., None]) * (2 * MID_BITS - 1)
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape[-1] != len(DAC_CODES):
+        raise MeasureError(f"the DAC needs the offsets at the {len(DAC_CODES)} codes {DAC_CODES}")
+    at = dict(zip(DAC_CODES, np.moveaxis(offsets, -1, 0)))
+    upper = at[MID_CODE][..., None] - np.stack([at[c] for c in UPPER_CODES], axis=-1)
+    lower = at[0][..., None] - np.stack([at[c] for c in LOWER_CODES], axis=-1)
+    drop = lower.sum(axis=-1)
+    pairs = drop ** 2 - (lower ** 2).sum(axis=-1)
+    if np.any(pairs == 0):
+        raise MeasureError("the lower half of the DAC does not move the offset")
+    curvature = (at[TOP_LOWER] - at[0] + drop) / pairs
+    return Dac(at[MID_CODE], upper, at[0] - at[MID_CODE], lower, curvature)
 
 
-def offset_at(codes, offset_mid, weights, half=0, half_step=0.0):
-    """Closed-loop offset at each code, with the half-step cell steered by half."""
+def linear_dac(offset_mid, weights):
+    """DAC without curvature whose two halves share the weights of bits 0 to 4."""
+    offset_mid = np.asarray(offset_mid, dtype=float)
     weights = np.asarray(weights, dtype=float)
-    change = (MID_BITS - code_bits(codes)) * weights
-    return np.asarray(offset_mid) + change.sum(axis=-1) + half * np.asarray(half_step)
+    if weights.shape[-1] != BITS:
+        raise MeasureError(f"the DAC needs {BITS} weights")
+    low = weights[..., :LOW_BITS]
+    return Dac(offset_mid, low, weights[..., LOW_BITS], low, np.zeros(offset_mid.shape))
+
+
+def offset_at(codes, dac, half=0, half_step=0.0):
+    """Closed-loop offset at each code, with the half-step cell steered by half.
+
+    Codes 32 to 63 add their low bits to code 32 by superposition. Below code
+    32, with bit 5 clear, the low units interact and a unit's step grows by
+    about 1% from code 31 down to code 0, so the lower half starts from code 0
+    with one pairwise term: offset(0) + sum b_k d_k + 2 q sum_{i<j} b_i b_j d_i d_j
+    (d_k = -lower_k, q = curvature).
+    """
+    bits = code_bits(codes)
+    low, msb = bits[..., :LOW_BITS], bits[..., LOW_BITS]
+    upper = dac.mid - (low * dac.upper).sum(axis=-1)
+
+    # twice the sum over pairs of bits
+    steps = low * dac.lower
+    drop = steps.sum(axis=-1)
+    pairs = drop ** 2 - (steps ** 2).sum(axis=-1)
+    lower = dac.mid + dac.msb - drop + dac.curvature * pairs
+
+    return np.where(msb == 1, upper, lower) + half * np.asarray(half_step)
 
 
 # ---------------------------------------------------------------------------
 # Search of refbuf_ctrl
 # ---------------------------------------------------------------------------
-def sar_search(offset_mid, weights, half_step, trip_low, trip_high, noise=None):
+def sar_search(dac, half_step, trip_low, trip_high, noise=None):
     """Kept code of the search for each die.
 
     The search starts at code 100000 with HALF set and decides one bit in
@@ -60,15 +109,14 @@ def sar_search(offset_mid, weights, half_step, trip_low, trip_high, noise=None):
     depends on the rail where the previous trial left VO: high after CMP was
     high. The first trial starts from the closed loop, between the two.
     """
-    offset_mid = np.atleast_1d(np.asarray(offset_mid, dtype=float))
-    dies = offset_mid.size
+    dies = np.size(dac.mid)
     if noise is None:
         noise = np.zeros((dies, BITS))
     code = np.full(dies, MID_CODE)
     mask = MID_CODE
     trip = (np.asarray(trip_low) + np.asarray(trip_high)) / 2
     for bit in range(BITS):
-        residual = offset_at(code, offset_mid, weights, 1, half_step)
+        residual = offset_at(code, dac, 1, half_step)
         cmp = residual + noise[:, bit] > trip
         code = np.where(cmp, code | (mask >> 1), (code & ~mask) | (mask >> 1))
         mask >>= 1
@@ -123,22 +171,30 @@ def latch_offset(differences, decisions):
 # ---------------------------------------------------------------------------
 # Spreads and synthetic dies
 # ---------------------------------------------------------------------------
-def fit_spreads(offset_mid, weights, half_step, trips):
-    """Means and spreads of the sampled dies.
+def fit_spreads(dac, half_step, trips, offsets):
+    """Means and spreads of the sampled dies, the pre-trim offset from its own
+    samples at code 32, which may outnumber the dies.
 
     Each bit's weight is read against the die's own mean step, so the unit
     spread follows from the variance of that ratio, sigma^2 (1/n - 1/63) for a
-    bit of n units.
+    bit of n units. The lower half is the upper half scaled by one ratio a die,
+    and its curvature is kept in units of 1/step.
     """
-    offset_mid = np.asarray(offset_mid, dtype=float)
-    weights = np.asarray(weights, dtype=float)
     half_step = np.asarray(half_step, dtype=float)
     trips = np.asarray(trips, dtype=float)
-    samples = offset_mid.size
-    if samples < 3 or weights.shape != (samples, BITS) or half_step.shape != (samples,) \
-            or trips.shape != (samples, 2):
+    offsets = np.asarray(offsets, dtype=float)
+    mid = np.asarray(dac.mid, dtype=float)
+    samples = mid.size
+    weights = np.concatenate((np.asarray(dac.upper, dtype=float), np.asarray(dac.msb, dtype=float)[:, None]), axis=1)
+    lower = np.asarray(dac.lower, dtype=float)
+    curvature = np.asarray(dac.curvature, dtype=float)
+    if samples < 3 or mid.shape != (samples,) or weights.shape != (samples, BITS) \
+            or lower.shape != (samples, LOW_BITS) or curvature.shape != (samples,) \
+            or half_step.shape != (samples,) or trips.shape != (samples, 2):
         raise MeasureError("the fit needs at least three dies with a full set of figures each")
-    if not all(np.all(np.isfinite(x)) for x in (offset_mid, weights, half_step, trips)):
+    if offsets.ndim != 1 or offsets.size < samples:
+        raise MeasureError("the pre-trim offset needs at least the sampled dies")
+    if not all(np.all(np.isfinite(x)) for x in (weights, lower, curvature, half_step, trips, offsets)):
         raise MeasureError("a sampled figure is not finite")
 
     step = weights.sum(axis=1) / (2 ** BITS - 1)
@@ -147,12 +203,19 @@ def fit_spreads(offset_mid, weights, half_step, trips):
     ratio = weights / (UNITS * step[:, None])
     unit_sigma = np.sqrt(np.mean((ratio - 1) ** 2 / (1 / UNITS - 1 / (2 ** BITS - 1))))
     half_ratio = half_step / step
+    lower_ratio = lower.sum(axis=1) / weights[:, :LOW_BITS].sum(axis=1)
+    bow = curvature * step
     return {
-        "offset_mean": float(offset_mid.mean()),
-        "offset_sigma": float(offset_mid.std(ddof=1)),
+        "offset_mean": float(offsets.mean()),
+        "offset_sigma": float(offsets.std(ddof=1)),
+        "offset_samples": int(offsets.size),
         "step_mean": float(step.mean()),
         "step_sigma": float(step.std(ddof=1) / step.mean()),
         "unit_sigma": float(unit_sigma),
+        "lower_mean": float(lower_ratio.mean()),
+        "lower_sigma": float(lower_ratio.std(ddof=1)),
+        "bow_mean": float(bow.mean()),
+        "bow_sigma": float(bow.std(ddof=1)),
         "half_mean": float(half_ratio.mean()),
         "half_sigma": float(half_ratio.std(ddof=1)),
         "trip_mean": trips.mean(axis=0).tolist(),
@@ -161,8 +224,8 @@ def fit_spreads(offset_mid, weights, half_step, trips):
 
 
 def synthesise(fit, dies, rng):
-    """Independent dies drawn from the fitted spreads: (offset at code 32,
-    bit weights, half step, trip point from the low rail, from the high rail)."""
+    """Independent dies drawn from the fitted spreads: (DAC, half step, trip
+    point from the low rail, from the high rail)."""
     offset_mid = fit["offset_mean"] + fit["offset_sigma"] * rng.standard_normal(dies)
     step = fit["step_mean"] * (1 + fit["step_sigma"] * rng.standard_normal(dies))
     units = step[:, None] * (1 + fit["unit_sigma"] * rng.standard_normal((dies, 2 ** BITS - 1)))
@@ -170,15 +233,21 @@ def synthesise(fit, dies, rng):
     weights = np.stack([units[:, edges[k]:edges[k + 1]].sum(axis=1) for k in range(BITS)], axis=1)
     half_step = step * (fit["half_mean"] + fit["half_sigma"] * rng.standard_normal(dies))
     trips = rng.multivariate_normal(fit["trip_mean"], fit["trip_cov"], dies, method="eigh")
-    return offset_mid, weights, half_step, trips[:, 0], trips[:, 1]
+
+    # lower half from the same units
+    lower_ratio = fit["lower_mean"] + fit["lower_sigma"] * rng.standard_normal(dies)
+    curvature = (fit["bow_mean"] + fit["bow_sigma"] * rng.standard_normal(dies)) / step
+    upper = weights[:, :LOW_BITS]
+    dac = Dac(offset_mid, upper, weights[:, LOW_BITS], upper * lower_ratio[:, None], curvature)
+    return dac, half_step, trips[:, 0], trips[:, 1]
 
 
 def calibrate(fit, noise_sigma, dies, rng):
     """(kept code, offset after calibration) of synthetic dies."""
-    offset_mid, weights, half_step, trip_low, trip_high = synthesise(fit, dies, rng)
+    dac, half_step, trip_low, trip_high = synthesise(fit, dies, rng)
     noise = noise_sigma * rng.standard_normal((dies, BITS))
-    code = sar_search(offset_mid, weights, half_step, trip_low, trip_high, noise)
-    return code, offset_at(code, offset_mid, weights)
+    code = sar_search(dac, half_step, trip_low, trip_high, noise)
+    return code, offset_at(code, dac)
 
 
 def p997(values):

@@ -16,6 +16,7 @@ from .measure import tian_loop_gain
 from .wrdata import MeasureError, read_columns, read_wrdata
 
 SEEDS = range(101, 109)       # mismatch samples of the die deck
+OFFSET_SEEDS = range(109, 131)  # further samples of the pre-trim offset
 LATCH_SEED = 201              # one draw per latch instance
 DIE_SEED = 1                  # synthetic dies
 DIES = 1000
@@ -90,30 +91,47 @@ class Runner:
 # ---------------------------------------------------------------------------
 # Readers
 # ---------------------------------------------------------------------------
+def read_dac(path, rows):
+    """Per input level: (DAC, half step, supply current at code 32)."""
+    dac = read_columns(path, 5, rows=rows)
+    figures = {}
+    for level in LEVELS:
+        mine = dac[np.isclose(dac[:, 0], level)]
+        codes, half = mine[:, 1].astype(int), mine[:, 2]
+        if len(mine) != len(model.DAC_CODES) + 1 or not np.all(np.isin(half, (0, 1))) or half.sum() != 1:
+            raise MeasureError(f"{path.name} holds {len(mine)} lines at VIN {level} V, "
+                               f"not one a code and one with HALF")
+        plain = {c: (v, s) for c, h, v, s in zip(codes, half, mine[:, 3], mine[:, 4]) if h == 0}
+        if sorted(plain) != sorted(model.DAC_CODES) or codes[half == 1][0] != model.MID_CODE:
+            raise MeasureError(f"{path.name} lacks a code at VIN {level} V")
+        dac_model = model.dac_from_offsets([plain[c][0] for c in model.DAC_CODES])
+        half_step = mine[half == 1, 3][0] - dac_model.mid
+        figures[level] = (dac_model, float(half_step), float(plain[model.MID_CODE][1]))
+    return figures
+
+
 def read_die(dac_path, trial_path):
-    """Per input level: offset at code 32, bit weights, half step, supply
-    current, and the three trials (residual, swing, start high)."""
-    dac = read_columns(dac_path, 5, rows=16)
+    """Per input level: DAC, half step, supply current, and the three trials
+    (residual, swing, start high)."""
+    dacs = read_dac(dac_path, 2 * (len(model.DAC_CODES) + 1))
     trials = read_columns(trial_path, 6, rows=6)
     figures = {}
     for level in LEVELS:
-        rows = dac[np.isclose(dac[:, 0], level)]
-        if len(rows) != 8:
-            raise MeasureError(f"dac.txt holds {len(rows)} lines at VIN {level} V, not 8")
-        codes, half = rows[:, 1].astype(int), rows[:, 2]
-        plain = {c: v for c, h, v in zip(codes, half, rows[:, 3]) if h == 0}
-        if sorted(plain) != sorted([model.MID_CODE, *model.FLIP_CODES]) or half.sum() != 1:
-            raise MeasureError(f"dac.txt lacks a code at VIN {level} V")
-        offset_mid = plain[model.MID_CODE]
-        weights = model.dac_weights(offset_mid, [plain[c] for c in model.FLIP_CODES])
-        half_step = rows[half == 1, 3][0] - offset_mid
+        dac, half_step, supply = dacs[level]
         mine = trials[np.isclose(trials[:, 0], level)]
         if len(mine) != 3:
             raise MeasureError(f"trial.txt holds {len(mine)} lines at VIN {level} V, not 3")
-        figures[level] = {"offset_mid": offset_mid, "weights": weights, "half_step": half_step,
-                          "supply": float(rows[0, 4]), "residuals": mine[:, 2], "swings": mine[:, 3],
-                          "start_high": mine[:, 1] == 0}
+        figures[level] = {"dac": dac, "half_step": half_step, "supply": supply, "residuals": mine[:, 2],
+                          "swings": mine[:, 3], "start_high": mine[:, 1] == 0}
     return figures
+
+
+def read_offsets(path):
+    """Per input level: the offset at code 32."""
+    table = read_columns(path, 2, rows=len(LEVELS))
+    if not np.allclose(table[:, 0], LEVELS):
+        raise MeasureError(f"{path.name} must hold one line at each input level")
+    return dict(zip(LEVELS, table[:, 1]))
 
 
 def read_latches(path, count):
@@ -206,6 +224,12 @@ def sample_dies(runner, log):
             os.replace(runner.folder / name, runner.folder / f"{Path(name).stem}_{seed}.txt")
         dies.append(read_die(runner.folder / f"dac_{seed}.txt", runner.folder / f"trial_{seed}.txt"))
 
+    extra = []
+    for seed in OFFSET_SEEDS:
+        runner.run("offset.sp", f"offset_{seed}", SEED=seed)
+        os.replace(runner.folder / "offset.txt", runner.folder / f"offset_{seed}.txt")
+        extra.append(read_offsets(runner.folder / f"offset_{seed}.txt"))
+
     fits = {}
     for level in LEVELS:
         rows = [die[level] for die in dies]
@@ -214,15 +238,20 @@ def sample_dies(runner, log):
             low, high, gain = model.trip_points(row["residuals"], row["swings"], row["start_high"], latch[level][k])
             trips.append((low, high))
             gains.append(gain)
-        fit = model.fit_spreads([r["offset_mid"] for r in rows], [r["weights"] for r in rows],
-                                [r["half_step"] for r in rows], trips)
+        dac = model.Dac(*(np.stack(field) for field in zip(*(r["dac"] for r in rows))))
+        offsets = np.concatenate((dac.mid, [e[level] for e in extra]))
+        fit = model.fit_spreads(dac, [r["half_step"] for r in rows], trips, offsets)
         fit["supply_mean"] = float(np.mean([r["supply"] for r in rows]))
         fit["supply_sigma"] = float(np.std([r["supply"] for r in rows], ddof=1))
         fits[level] = fit
         trips = np.array(trips)
-        log.append(f"VIN {level} V, {count} samples: pre-trim offset {1e3 * fit['offset_mean']:.3f} mV mean, "
-                   f"{1e3 * fit['offset_sigma']:.3f} mV sigma; step {1e3 * fit['step_mean']:.4f} mV, "
+        log.append(f"VIN {level} V, {offsets.size} samples: pre-trim offset {1e3 * fit['offset_mean']:.3f} mV mean, "
+                   f"{1e3 * fit['offset_sigma']:.3f} mV sigma ({1e3 * np.std(dac.mid, ddof=1):.3f} mV "
+                   f"from the {count} dies)")
+        log.append(f"VIN {level} V, {count} samples: step {1e3 * fit['step_mean']:.4f} mV, "
                    f"{100 * fit['step_sigma']:.2f}% sigma; unit {100 * fit['unit_sigma']:.2f}% sigma; "
+                   f"lower half {fit['lower_mean']:.4f} of the upper, {fit['lower_sigma']:.4f} sigma; "
+                   f"curvature {fit['bow_mean']:.3g} per step, {fit['bow_sigma']:.2g} sigma; "
                    f"half step {fit['half_mean']:.3f} steps")
         log.append(f"VIN {level} V: latch offsets {', '.join(f'{1e3 * v:.1f}' for v in latch[level])} mV; "
                    f"trial gains {', '.join(f'{g:.0f}' for g in gains)}")
@@ -299,26 +328,23 @@ SUPERPOSITION_SEEDS = (101, 102, 103)
 
 
 def superposition(runner, log):
-    """Largest difference in V between the DAC by superposition and the
-    full code sweep, over three samples and both input levels."""
+    """Largest difference in V between the DAC model, from its own sweep, and
+    an operating point at every code, over three samples and both input levels."""
     worst = 0.0
     codes = np.arange(2 ** model.BITS)
     for seed in SUPERPOSITION_SEEDS:
         runner.run("sweep.sp", f"sweep_{seed}", SEED=seed)
-        dac = read_columns(runner.folder / "dac.txt", 5, rows=16)
+        dacs = read_dac(runner.folder / "dac.txt", 2 * (len(model.DAC_CODES) + 1))
         sweep = read_columns(runner.folder / "sweep.txt", 3, rows=128)
         for level in LEVELS:
-            rows = dac[np.isclose(dac[:, 0], level) & (dac[:, 2] == 0)]
-            plain = dict(zip(rows[:, 1].astype(int), rows[:, 3]))
-            weights = model.dac_weights(plain[model.MID_CODE], [plain[c] for c in model.FLIP_CODES])
             mine = sweep[np.isclose(sweep[:, 0], level)]
             if sorted(mine[:, 1].astype(int).tolist()) != codes.tolist():
                 raise MeasureError(f"sweep.txt lacks a code at VIN {level} V")
             order = np.argsort(mine[:, 1])
-            error = model.offset_at(codes, plain[model.MID_CODE], weights) - mine[order, 2]
-            worst = max(worst, float(np.max(np.abs(error))))
-            log.append(f"seed {seed}, VIN {level} V: largest superposition error {1e3 * np.max(np.abs(error)):.4f} mV "
-                       f"at code {codes[np.argmax(np.abs(error))]}")
+            error = np.abs(model.offset_at(codes, dacs[level][0]) - mine[order, 2])
+            worst = max(worst, float(np.max(error)))
+            log.append(f"seed {seed}, VIN {level} V: largest superposition error {1e3 * np.max(error):.4f} mV "
+                       f"at code {codes[np.argmax(error)]}")
     return 1e3 * worst
 
 

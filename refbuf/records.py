@@ -19,13 +19,13 @@ def wakes(fit, noise_sigma, dies, count, rng):
     """(codes, offsets, supply currents) of count wakes of each die. A die
     keeps its mismatch over the record, and every decision of every wake
     draws its own noise."""
-    offset_mid, weights, half_step, trip_low, trip_high = model.synthesise(fit, dies, rng)
+    dac, half_step, trip_low, trip_high = model.synthesise(fit, dies, rng)
     supply = fit["supply_mean"] + fit["supply_sigma"] * rng.standard_normal(dies)
     codes = np.empty((dies, count), dtype=int)
     for wake in range(count):
         noise = noise_sigma * rng.standard_normal((dies, model.BITS))
-        codes[:, wake] = model.sar_search(offset_mid, weights, half_step, trip_low, trip_high, noise)
-    offsets = np.stack([model.offset_at(codes[:, k], offset_mid, weights) for k in range(count)], axis=1)
+        codes[:, wake] = model.sar_search(dac, half_step, trip_low, trip_high, noise)
+    offsets = np.stack([model.offset_at(codes[:, k], dac) for k in range(count)], axis=1)
     return codes, offsets, np.repeat(supply[:, None], count, axis=1)
 
 

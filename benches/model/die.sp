@@ -20,32 +20,32 @@ refbuf model, DAC weights and calibration trials of one mismatch sample
 
 .control
 shell rm -f dac.txt trial.txt
-save v(vo) v(vin) v(vout) v(cmp) v(vdda) i(vdda)
+save v(vo) v(vin) v(vout) v(cmp) v(vdda) i(vdda) v(code) v(hf_in) v(vddd)
 
 foreach level 0.3 0.75
   alterparam vin = $level
 
-* DAC: code 32, each bit flipped, code 32 with HALF
+* DAC: the codes of the model and code 32 with HALF, in one sweep
   alterparam calmode = 0
   alterparam xoff = 0
-  foreach code 32 33 34 36 40 48 0
-    alterparam test_code = $code
-    alterparam halfmode = 0
-    reset
-    op
-    let offset = v(vout) - v(vin)
-    let supply = -i(vdda)
-    echo "$level $code 0 $&offset $&supply" >> dac.txt
-    destroy all
-  end
-  alterparam test_code = 32
-  alterparam halfmode = 1
+  alterparam test_code = 0
+  alterparam halfmode = 0
   reset
-  op
+  dc vindex 0 13 1
   let offset = v(vout) - v(vin)
   let supply = -i(vdda)
-  set with_half = "$&offset"
-  echo "$level 32 1 $&offset $&supply" >> dac.txt
+  let point = 0
+  while point < length(offset)
+    let at_code = v(code)[point]
+    let at_half = v(hf_in)[point] / v(vddd)[point]
+    let at_offset = offset[point]
+    let at_supply = supply[point]
+    echo "$level $&at_code $&at_half $&at_offset $&at_supply" >> dac.txt
+    if at_half > 0.5
+      set with_half = "$&at_offset"
+    end
+    let point = point + 1
+  end
   destroy all
 
 * Trials at code 32 with HALF, the residual set by xoff: two from the low
@@ -53,6 +53,7 @@ foreach level 0.3 0.75
 * swing of VO at STROBE is read, and the latch's own offset comes from
 * latch.sp, so the default tolerances serve here.
   option reltol=1e-3
+  alterparam test_code = 32
   alterparam halfmode = 1
   alterparam calmode = 1
   foreach trial 1 2 3

@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 * The including deck sets cload, track, vin, calmode, halfmode, pre_code,
 * test_code, xoff and tp. calmode = 0 gives the closed loop at test_code,
-* calmode = 1 a trial at pre_code followed by one at test_code.
+* calmode = 1 a trial at pre_code followed by one at test_code. A DC sweep
+* of vindex from 0 to 13 steps through the operating points of the model,
+* with test_code = 0 and halfmode = 0. At index 0 it adds nothing.
 
 * First trial from a rail, then the test trial, as in the calpath bench
 .param c0={calmode*pre_code + (1-calmode)*test_code}
@@ -22,7 +24,7 @@ vddd vddd 0 {vddd}
 
 ven  en_in  0 {vddd}
 vcal cal_in 0 {calmode*vddd}
-vhf  hf_in  0 {halfmode*vddd}
+vhf  hf_set 0 {halfmode*vddd}
 vrst rst_in 0 pwl(0 {calmode*vddd} 20n {calmode*vddd} 21n 0 {tp} 0 {tp+1n} {calmode*vddd}
 +                 {tp+100n} {calmode*vddd} {tp+101n} 0)
 vstb stb_in 0 pwl(0 0 120n 0 121n {calmode*vddd} {tp} {calmode*vddd} {tp+1n} 0
@@ -38,12 +40,25 @@ xihf  hf_in  0 0 vddd vddd half_b sky130_fd_sc_hd__inv_1
 xbstb stb_in 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
 
 * code bits, first trial then test trial
-vd0 d0_in 0 pwl(0 {a0*vddd} {tp} {a0*vddd} {tp+1n} {b0*vddd})
-vd1 d1_in 0 pwl(0 {a1*vddd} {tp} {a1*vddd} {tp+1n} {b1*vddd})
-vd2 d2_in 0 pwl(0 {a2*vddd} {tp} {a2*vddd} {tp+1n} {b2*vddd})
-vd3 d3_in 0 pwl(0 {a3*vddd} {tp} {a3*vddd} {tp+1n} {b3*vddd})
-vd4 d4_in 0 pwl(0 {a4*vddd} {tp} {a4*vddd} {tp+1n} {b4*vddd})
-vd5 d5_in 0 pwl(0 {a5*vddd} {tp} {a5*vddd} {tp+1n} {b5*vddd})
+vd0 d0_set 0 pwl(0 {a0*vddd} {tp} {a0*vddd} {tp+1n} {b0*vddd})
+vd1 d1_set 0 pwl(0 {a1*vddd} {tp} {a1*vddd} {tp+1n} {b1*vddd})
+vd2 d2_set 0 pwl(0 {a2*vddd} {tp} {a2*vddd} {tp+1n} {b2*vddd})
+vd3 d3_set 0 pwl(0 {a3*vddd} {tp} {a3*vddd} {tp+1n} {b3*vddd})
+vd4 d4_set 0 pwl(0 {a4*vddd} {tp} {a4*vddd} {tp+1n} {b4*vddd})
+vd5 d5_set 0 pwl(0 {a5*vddd} {tp} {a5*vddd} {tp+1n} {b5*vddd})
+
+* Operating points of the model by index, each point starting from the last.
+* A sweep of the code itself would cost one point a code.
+vindex index 0 0
+bcode  code  0 v = pwl(v(index), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,31,
++                      7,32, 8,32, 9,33, 10,34, 11,36, 12,40, 13,48)
+bhalf  hf_in hf_set v = {vddd}*pwl(v(index), 0,0, 7,0, 8,1, 9,0, 13,0)
+bd0    d0_in d0_set v = {vddd}*(floor(v(code)/1+0.01)  - 2*floor(v(code)/2+0.01))
+bd1    d1_in d1_set v = {vddd}*(floor(v(code)/2+0.01)  - 2*floor(v(code)/4+0.01))
+bd2    d2_in d2_set v = {vddd}*(floor(v(code)/4+0.01)  - 2*floor(v(code)/8+0.01))
+bd3    d3_in d3_set v = {vddd}*(floor(v(code)/8+0.01)  - 2*floor(v(code)/16+0.01))
+bd4    d4_in d4_set v = {vddd}*(floor(v(code)/16+0.01) - 2*floor(v(code)/32+0.01))
+bd5    d5_in d5_set v = {vddd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))
 xbd0 d0_in 0 0 vddd vddd d0   sky130_fd_sc_hd__buf_2
 xid0 d0_in 0 0 vddd vddd d0_b sky130_fd_sc_hd__inv_1
 xbd1 d1_in 0 0 vddd vddd d1   sky130_fd_sc_hd__buf_2

@@ -1,6 +1,6 @@
 refbuf model, DAC superposition against the full code sweep
 * ---------------------------------------------------------------------------
-* sweep.sp -- DAC operating points and all 64 codes of one die
+* sweep.sp -- DAC model sweep and all 64 codes of one die
 * ---------------------------------------------------------------------------
 * The first seed option read is the one that counts, so it stands ahead of
 * the header, which carries one of its own.
@@ -20,30 +20,28 @@ refbuf model, DAC superposition against the full code sweep
 
 .control
 shell rm -f dac.txt sweep.txt
-save v(vout) v(vin) i(vdda)
+save v(vout) v(vin) i(vdda) v(code) v(hf_in) v(vddd)
 alterparam calmode = 0
 alterparam xoff = 0
 foreach level 0.3 0.75
   alterparam vin = $level
 
-* operating points of the model
+* operating points of the model, as die.sp sweeps them
+  alterparam test_code = 0
   alterparam halfmode = 0
-  foreach code 32 33 34 36 40 48 0
-    alterparam test_code = $code
-    reset
-    op
-    let offset = v(vout) - v(vin)
-    let supply = -i(vdda)
-    echo "$level $code 0 $&offset $&supply" >> dac.txt
-    destroy all
-  end
-  alterparam test_code = 32
-  alterparam halfmode = 1
   reset
-  op
+  dc vindex 0 13 1
   let offset = v(vout) - v(vin)
   let supply = -i(vdda)
-  echo "$level 32 1 $&offset $&supply" >> dac.txt
+  let point = 0
+  while point < length(offset)
+    let at_code = v(code)[point]
+    let at_half = v(hf_in)[point] / v(vddd)[point]
+    let at_offset = offset[point]
+    let at_supply = supply[point]
+    echo "$level $&at_code $&at_half $&at_offset $&at_supply" >> dac.txt
+    let point = point + 1
+  end
   destroy all
 
 * every code, as the trim bench sweeps it

@@ -109,40 +109,87 @@ def test_white_noise_of_one_trial():
 # ---------------------------------------------------------------------------
 # DAC and search
 # ---------------------------------------------------------------------------
+def bowed_dac(offset_mid=1e-3, bow=2e-4, lower_gain=1.01):
+    """Offsets at every code of a DAC whose lower half has a larger step and
+    a pairwise term, written out code by code."""
+    offsets = {}
+    lower = lower_gain * IDEAL[:5]
+    curvature = bow / STEP
+    for code in range(64):
+        bits = [(code >> k) & 1 for k in range(6)]
+        if bits[5]:
+            offsets[code] = offset_mid - sum(b * w for b, w in zip(bits, IDEAL[:5]))
+        else:
+            d = [-b * w for b, w in zip(bits, lower)]
+            pairs = sum(d[i] * d[j] for i in range(5) for j in range(i + 1, 5))
+            offsets[code] = offset_mid + IDEAL[5] + sum(d) + 2 * curvature * pairs
+    return offsets
+
+
 def test_superposition_round_trip():
-    flipped = model.offset_at(model.FLIP_CODES, 1e-3, IDEAL)
-    assert model.dac_weights(1e-3, flipped) == pytest.approx(IDEAL)
-    assert model.offset_at(np.arange(64), 1e-3, IDEAL) == pytest.approx(1e-3 + (32 - np.arange(64)) * STEP)
+    offsets = model.offset_at(np.arange(64), model.linear_dac(1e-3, IDEAL))
+    assert offsets == pytest.approx(1e-3 + (32 - np.arange(64)) * STEP)
+    dac = model.dac_from_offsets(offsets[list(model.DAC_CODES)])
+    assert dac.upper == pytest.approx(IDEAL[:5])
+    assert dac.lower == pytest.approx(IDEAL[:5])
+    assert dac.msb == pytest.approx(IDEAL[5])
+    assert dac.curvature == pytest.approx(0, abs=1e-9)
+
+
+def test_lower_half_with_curvature():
+    # 13 codes recover a DAC with a bowed lower half at all 64 codes
+    truth = bowed_dac()
+    dac = model.dac_from_offsets([truth[c] for c in model.DAC_CODES])
+    assert dac.curvature == pytest.approx(2e-4 / STEP)
+    assert dac.lower == pytest.approx(1.01 * IDEAL[:5])
+    assert model.offset_at(np.arange(64), dac) == pytest.approx([truth[c] for c in range(64)], abs=1e-12)
+    # one step near code 0 is longer than one near code 31
+    offsets = model.offset_at(np.arange(33), dac)
+    assert offsets[0] - offsets[1] > offsets[30] - offsets[31] > 0
+
+
+def test_dac_needs_every_code():
+    with pytest.raises(MeasureError):
+        model.dac_from_offsets(np.zeros(len(model.DAC_CODES) - 1))
 
 
 @pytest.mark.parametrize("offset, code", [(0.0, 32), (1e-3, 35), (-1e-3, 29), (20e-3, 63), (-20e-3, 0)])
 def test_search_with_ideal_weights(offset, code):
-    kept = model.sar_search([offset], IDEAL[None, :], STEP / 2, 0.0, 0.0)
+    kept = model.sar_search(model.linear_dac([offset], IDEAL[None, :]), STEP / 2, 0.0, 0.0)
     assert kept.tolist() == [code]
 
 
 def test_search_rounds_to_the_nearest_step():
     offsets = np.linspace(-10e-3, 10e-3, 2001)
-    weights = np.tile(IDEAL, (offsets.size, 1))
-    kept = model.sar_search(offsets, weights, STEP / 2, 0.0, 0.0)
-    assert np.max(np.abs(model.offset_at(kept, offsets, weights))) <= STEP / 2 + 1e-12
+    dac = model.linear_dac(offsets, np.tile(IDEAL, (offsets.size, 1)))
+    kept = model.sar_search(dac, STEP / 2, 0.0, 0.0)
+    assert np.max(np.abs(model.offset_at(kept, dac))) <= STEP / 2 + 1e-12
+
+
+def test_search_follows_the_lower_half():
+    # At -9.2 steps the linear DAC reaches zero at code 22.8, and one whose
+    # lower half takes 10% longer steps at 22.8 / 1.1 = 20.7.
+    linear = model.linear_dac([-9.2 * STEP], IDEAL[None, :])
+    longer = model.Dac(linear.mid, linear.upper, linear.msb, 1.1 * linear.lower, np.zeros(1))
+    assert model.sar_search(linear, STEP / 2, 0.0, 0.0).tolist() == [23]
+    assert model.sar_search(longer, STEP / 2, 0.0, 0.0).tolist() == [21]
 
 
 def test_trip_point_moves_the_code():
     # a trip point of 0.8 steps lies above the 0.28 mV that code 32 leaves
     # with HALF, so 0.1 mV of offset keeps code 31, which leaves 0.46 mV
-    weights = IDEAL[None, :]
-    assert model.sar_search([0.1e-3], weights, STEP / 2, 0.0, 0.0).tolist() == [32]
-    assert model.sar_search([0.1e-3], weights, STEP / 2, 0.8 * STEP, 0.8 * STEP).tolist() == [31]
+    dac = model.linear_dac([0.1e-3], IDEAL[None, :])
+    assert model.sar_search(dac, STEP / 2, 0.0, 0.0).tolist() == [32]
+    assert model.sar_search(dac, STEP / 2, 0.8 * STEP, 0.8 * STEP).tolist() == [31]
 
 
 def test_trip_from_the_rail_of_the_previous_trial():
     # The MSB trial uses the mean of the two trip points, and each later
     # trial the one of the rail that the previous decision left VO at. The
     # codes follow by hand from the residuals of an ideal DAC.
-    weights = IDEAL[None, :]
-    assert model.sar_search([0.0], weights, STEP / 2, 0.0, -6e-3).tolist() == [48]
-    assert model.sar_search([0.0], weights, STEP / 2, -6e-3, 0.0).tolist() == [42]
+    dac = model.linear_dac([0.0], IDEAL[None, :])
+    assert model.sar_search(dac, STEP / 2, 0.0, -6e-3).tolist() == [48]
+    assert model.sar_search(dac, STEP / 2, -6e-3, 0.0).tolist() == [42]
 
 
 # ---------------------------------------------------------------------------
@@ -187,11 +234,14 @@ def test_p997_of_unit_gaussians():
 
 def test_fit_recovers_the_spreads_it_draws():
     truth = {"offset_mean": 0.2e-3, "offset_sigma": 2.5e-3, "step_mean": STEP, "step_sigma": 0.02,
-             "unit_sigma": 0.03, "half_mean": 0.5, "half_sigma": 0.02,
+             "unit_sigma": 0.03, "lower_mean": 1.008, "lower_sigma": 0.001, "bow_mean": 1.5e-4,
+             "bow_sigma": 1e-5, "half_mean": 0.5, "half_sigma": 0.02,
              "trip_mean": [0.03e-3, 0.04e-3], "trip_cov": [[4e-9, 3e-9], [3e-9, 4e-9]]}
-    offset_mid, weights, half_step, low, high = model.synthesise(truth, 4000, np.random.default_rng(2))
-    fit = model.fit_spreads(offset_mid, weights, half_step, np.stack([low, high], axis=1))
+    dac, half_step, low, high = model.synthesise(truth, 4000, np.random.default_rng(2))
+    fit = model.fit_spreads(dac, half_step, np.stack([low, high], axis=1), dac.mid)
     assert fit["offset_sigma"] == pytest.approx(2.5e-3, rel=0.05)
+    assert fit["lower_mean"] == pytest.approx(1.008, abs=1e-4)
+    assert fit["bow_mean"] == pytest.approx(1.5e-4, rel=0.01)
     assert fit["unit_sigma"] == pytest.approx(0.03, rel=0.05)
     assert fit["step_mean"] == pytest.approx(STEP, rel=0.01)
     assert fit["trip_mean"] == pytest.approx([0.03e-3, 0.04e-3], abs=5e-6)
@@ -199,8 +249,8 @@ def test_fit_recovers_the_spreads_it_draws():
 
 def test_wider_units_raise_the_figure():
     base = {"offset_mean": 0.0, "offset_sigma": 2.5e-3, "step_mean": STEP, "step_sigma": 0.02,
-            "unit_sigma": 0.025, "half_mean": 0.5, "half_sigma": 0.02,
-            "trip_mean": [0.0, 0.0], "trip_cov": [[1e-10, 0], [0, 1e-10]]}
+            "unit_sigma": 0.025, "lower_mean": 1.0, "lower_sigma": 0.0, "bow_mean": 0.0, "bow_sigma": 0.0,
+            "half_mean": 0.5, "half_sigma": 0.02, "trip_mean": [0.0, 0.0], "trip_cov": [[1e-10, 0], [0, 1e-10]]}
     narrow = model.p997(model.calibrate(base, 0.0, 1000, np.random.default_rng(1))[1])
     wide = model.p997(model.calibrate({**base, "unit_sigma": 0.25}, 0.0, 1000, np.random.default_rng(1))[1])
     assert narrow < STEP / 2 + 0.1e-3 < wide
@@ -209,13 +259,28 @@ def test_wider_units_raise_the_figure():
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
+def test_offset_spread_from_more_samples_than_dies():
+    truth = {"offset_mean": 0.0, "offset_sigma": 2.5e-3, "step_mean": STEP, "step_sigma": 0.02,
+             "unit_sigma": 0.03, "lower_mean": 1.008, "lower_sigma": 0.001, "bow_mean": 1.5e-4,
+             "bow_sigma": 1e-5, "half_mean": 0.5, "half_sigma": 0.02,
+             "trip_mean": [0.0, 0.0], "trip_cov": [[1e-10, 0], [0, 1e-10]]}
+    dac, half_step, low, high = model.synthesise(truth, 8, np.random.default_rng(3))
+    offsets = np.concatenate((dac.mid, [-4e-3, 4e-3]))
+    fit = model.fit_spreads(dac, half_step, np.stack([low, high], axis=1), offsets)
+    assert fit["offset_sigma"] == pytest.approx(np.std(offsets, ddof=1))
+    assert fit["offset_samples"] == 10
+    with pytest.raises(MeasureError):
+        model.fit_spreads(dac, half_step, np.stack([low, high], axis=1), dac.mid[:5])
+
+
 def write_die(folder, dac_lines=None, trial_lines=None):
     if dac_lines is None:
+        truth = bowed_dac()
         dac_lines = []
         for level in (0.3, 0.75):
-            for code in (32, 33, 34, 36, 40, 48, 0):
-                dac_lines.append(f"{level} {code} 0 {model.offset_at(code, 1e-3, IDEAL):.9g} 2.5e-4")
-            dac_lines.append(f"{level} 32 1 {1e-3 + STEP / 2:.9g} 2.5e-4")
+            for code in model.DAC_CODES:
+                dac_lines.append(f"{level} {code} 0 {truth[code]:.12g} 2.5e-4")
+            dac_lines.append(f"{level} 32 1 {1e-3 + STEP / 2:.12g} 2.5e-4")
     if trial_lines is None:
         trial_lines = [f"{level} {pre} {r} {150 * r:.6g} 1.8 1.8"
                        for level in (0.3, 0.75) for pre, r in ((63, 1e-4), (63, -1e-4), (0, 1e-4))]
@@ -226,7 +291,9 @@ def write_die(folder, dac_lines=None, trial_lines=None):
 
 def test_die_files_are_read(tmp_path):
     figures = read_die(*write_die(tmp_path))
-    assert figures[0.3]["weights"] == pytest.approx(IDEAL)
+    assert figures[0.3]["dac"].upper == pytest.approx(IDEAL[:5])
+    assert figures[0.3]["dac"].lower == pytest.approx(1.01 * IDEAL[:5])
+    assert figures[0.3]["dac"].curvature == pytest.approx(2e-4 / STEP, rel=1e-6)
     assert figures[0.75]["half_step"] == pytest.approx(STEP / 2)
     assert figures[0.3]["start_high"].tolist() == [False, False, True]
 
@@ -241,6 +308,9 @@ def test_missing_or_garbled_die_files_fail(tmp_path):
     with pytest.raises(MeasureError):
         read_die(dac, trial)
     write_die(tmp_path, dac_lines=[line.replace(" 40 ", " 41 ") for line in lines])
+    with pytest.raises(MeasureError):
+        read_die(dac, trial)
+    write_die(tmp_path, dac_lines=[line.replace(" 31 ", " 30 ") for line in lines])
     with pytest.raises(MeasureError):
         read_die(dac, trial)
     write_die(tmp_path)
