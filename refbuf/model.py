@@ -28,7 +28,7 @@ P997 = 0.997
 
 
 # ---------------------------------------------------------------------------
-# Trim DAC by superposition
+# Trim DAC
 # ---------------------------------------------------------------------------
 def code_bits(codes):
     codes = np.asarray(codes, dtype=int)
@@ -78,11 +78,14 @@ def linear_dac(offset_mid, weights):
 def offset_at(codes, dac, half=0, half_step=0.0):
     """Closed-loop offset at each code, with the half-step cell steered by half.
 
-    Codes 32 to 63 add their low bits to code 32 by superposition. Below code
-    32, with bit 5 clear, the low units interact and a unit's step grows by
-    about 1% from code 31 down to code 0, so the lower half starts from code 0
-    with one pairwise term: offset(0) + sum b_k d_k + 2 q sum_{i<j} b_i b_j d_i d_j
-    (d_k = -lower_k, q = curvature).
+    Codes 32 to 63 are code 32 less the upper weights of their set bits. With
+    bit 5 clear the low units interact and a unit's step grows by nearly 1%
+    from code 31 down to code 0, so the lower half starts from code 0 and
+    carries one pairwise term, fitted at code 31:
+
+        offset(c) = offset(0) + sum_k b_k d_k + 2 q sum_{i<j} b_i b_j d_i d_j
+
+    with d_k = -lower_k and q = curvature.
     """
     bits = code_bits(codes)
     low, msb = bits[..., :LOW_BITS], bits[..., LOW_BITS]

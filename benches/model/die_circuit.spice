@@ -47,8 +47,8 @@ vd3 d3_set 0 pwl(0 {a3*vddd} {tp} {a3*vddd} {tp+1n} {b3*vddd})
 vd4 d4_set 0 pwl(0 {a4*vddd} {tp} {a4*vddd} {tp+1n} {b4*vddd})
 vd5 d5_set 0 pwl(0 {a5*vddd} {tp} {a5*vddd} {tp+1n} {b5*vddd})
 
-* Operating points of the model by index, each point starting from the last.
-* A sweep of the code itself would cost one point a code.
+* Operating points of the model by index. Each point of a DC sweep starts
+* from the last, which costs far less than an op after reset.
 vindex index 0 0
 bcode  code  0 v = pwl(v(index), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,31,
 +                      7,32, 8,32, 9,33, 10,34, 11,36, 12,40, 13,48)
