@@ -15,13 +15,13 @@ from . import model
 from .measure import tian_loop_gain
 from .wrdata import MeasureError, read_columns, read_wrdata
 
-SEEDS = range(101, 109)       # mismatch samples of the die deck
+SEEDS = range(101, 109)         # mismatch samples of the die deck
 OFFSET_SEEDS = range(109, 131)  # further samples of the pre-trim offset
-LATCH_SEED = 201              # one draw per latch instance
-DIE_SEED = 1                  # synthetic dies
+LATCH_SEED = 201                # one draw per latch instance
+DIE_SEED = 1                    # synthetic dies
 DIES = 1000
 LEVELS = (0.3, 0.75)
-TRIAL_WINDOW = 100e-9         # RST low to STROBE
+TRIAL_WINDOW = 100e-9           # RST low to STROBE
 STEP_START = 100e-9
 STEP_STOP = 1.1e-6
 FALL_STOP = 2.1e-6
@@ -91,16 +91,16 @@ class Runner:
 # ---------------------------------------------------------------------------
 # Readers
 # ---------------------------------------------------------------------------
-def read_dac(path, rows):
+def read_dac(path):
     """Per input level: (DAC, half step, supply current at code 32)."""
-    dac = read_columns(path, 5, rows=rows)
+    dac = read_columns(path, 5, rows=len(LEVELS) * (len(model.DAC_CODES) + 1))
     figures = {}
     for level in LEVELS:
         mine = dac[np.isclose(dac[:, 0], level)]
         codes, half = mine[:, 1].astype(int), mine[:, 2]
         if len(mine) != len(model.DAC_CODES) + 1 or not np.all(np.isin(half, (0, 1))) or half.sum() != 1:
             raise MeasureError(f"{path.name} holds {len(mine)} lines at VIN {level} V, "
-                               f"not one a code and one with HALF")
+                               f"not one a code and code 32 with HALF")
         plain = {c: (v, s) for c, h, v, s in zip(codes, half, mine[:, 3], mine[:, 4]) if h == 0}
         if sorted(plain) != sorted(model.DAC_CODES) or codes[half == 1][0] != model.MID_CODE:
             raise MeasureError(f"{path.name} lacks a code at VIN {level} V")
@@ -113,7 +113,7 @@ def read_dac(path, rows):
 def read_die(dac_path, trial_path):
     """Per input level: DAC, half step, supply current, and the three trials
     (residual, swing, start high)."""
-    dacs = read_dac(dac_path, 2 * (len(model.DAC_CODES) + 1))
+    dacs = read_dac(dac_path)
     trials = read_columns(trial_path, 6, rows=6)
     figures = {}
     for level in LEVELS:
@@ -334,7 +334,7 @@ def superposition(runner, log):
     codes = np.arange(2 ** model.BITS)
     for seed in SUPERPOSITION_SEEDS:
         runner.run("sweep.sp", f"sweep_{seed}", SEED=seed)
-        dacs = read_dac(runner.folder / "dac.txt", 2 * (len(model.DAC_CODES) + 1))
+        dacs = read_dac(runner.folder / "dac.txt")
         sweep = read_columns(runner.folder / "sweep.txt", 3, rows=128)
         for level in LEVELS:
             mine = sweep[np.isclose(sweep[:, 0], level)]
