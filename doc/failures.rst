@@ -587,3 +587,40 @@ to 1.3 over the corners), fitted down to a loop gain of 0.2.
 The unity-gain input-referred spectrum rises above the loop's crossover and
 gave 117 uV rms for one trial at tt. The trial noise is now taken from the
 output noise in unity gain, 57 uV rms (estimate from .noise).
+
+10.5 DAC superposition below code 32
+------------------------------------
+
+Superposition of single-bit flips from code 32 fell 0.026 to 0.055 mV from
+an operating point at every code, always worst at code 31, against the
+0.02 mV that the check allows (make dac_superposition: tt, three samples,
+both input levels). Above code 32 the steps are flat within 0.0035 mV. With
+bit 5 clear the low units interact, and a unit's step grows by nearly 1% from
+code 31 down to code 0. A second base at code 0 alone still left 0.033 mV,
+and one quadratic term in the total trim current did not fit.
+
+The model now takes codes 32 to 63 from code 32 with bits 0 to 4 set, as
+before. Codes 0 to 31 start from code 0 with each of bits 0 to 4 set alone
+(codes 1, 2, 4, 8 and 16) and carry one pairwise term in the bit weights,
+fitted at code 31. Bit 5 is still code 0 against code 32. The model bench
+reads these 13 codes and code 32 with HALF from one DC sweep of an index,
+which matches an operating point at each code to the printed digits. The
+pre-trim offset is now fitted over 30 samples (the eight dies and 22 seeds
+that run only the operating point at code 32). The check now gives at most
+0.011 mV, worst at code 63. The table gives the largest error in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - VIN 0.3 V
+     - VIN 0.75 V
+   * - 101
+     - 0.0092
+     - 0.0086
+   * - 102
+     - 0.0110
+     - 0.0107
+   * - 103
+     - 0.0035
+     - 0.0023
