@@ -86,9 +86,7 @@ within the operating range.
      - output
      - Trim code, TRIM0 the least significant bit, VDDD levels. During the
        search they carry the trial code, and from READY on the kept code,
-       which is to be held through sleep until the next search. **Not yet in
-       the design of the CI run of commit fe87bad**, where the code returns
-       to 100000 while EN is low.
+       which is held through sleep until the next wake (Table 3).
    * - READY
      - output
      - High once calibration has ended and VOUT has settled. Low in sleep.
@@ -102,9 +100,9 @@ within the operating range.
 While EN is low the kit buffer holds ON low. The beta multiplier and the DAC
 reference are off, with their bias lines pulled to the off rails, and a
 small NMOS pulls VOUT to VSSA. The sequencer is held in reset, so CAL, RST,
-STROBE, HALF and READY are low. In the design of Table 6 the reset also sets
-the code to 100000 (TRIM5 high), and the change that holds the last code
-through sleep is marked in Table 1. The analog supply draws 0.55 uA in sleep
+STROBE, HALF and READY are low. The trim code of the last calibration stays
+on TRIM0..TRIM5, because the code register is cleared only while EN is high
+and OK is low (Table 3). The analog supply draws 0.55 uA in sleep
 at ff_hot, where leakage is largest. The current of VDDD in sleep is not
 measured.
 
@@ -158,8 +156,34 @@ other way afterwards, so the kept code rounds to the nearest step. VOUT
 keeps its closed-loop level through the search, so after CAL falls it moves
 only by the change in offset.
 
+The trim pins read as in Table 3 in each phase.
+
+.. list-table:: Table 3. Trim pins TRIM5..TRIM0
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Phase
+     - TRIM5..TRIM0
+   * - After a power-up with EN low, before EN first rises
+     - undefined
+   * - EN high and OK low (bias start of a wake or a supply ramp)
+     - 100000
+   * - Settling and power-up hold
+     - 100000, or the previous code after an EN low too short for OK to fall
+   * - Search
+     - the trial codes
+   * - Recovery, READY and the sleep that follows
+     - the code of the last calibration
+
+The logic cannot tell a power-up with EN low from sleep, so nothing sets the
+code until EN first rises. In the ngspice testbenches that unknown code reads
+000000, because d_cosim starts its outputs at 0. If EN falls during a
+calibration, CAL, RST, STROBE, HALF and READY are cleared at once, and the
+pins keep the trial code at which the search stopped until the next wake.
+READY low marks that code as incomplete.
+
 Enable to ready was 3.45 us at tt and ff_hot and 3.65 us, two clock cycles
-more, at ss_cold (Table 6). Figure 2 shows a wake at ss_cold.
+more, at ss_cold (Table 7). Figure 2 shows a wake at ss_cold.
 
 4.3 Active
 ----------
@@ -182,14 +206,14 @@ only while EN is low. The startup testbench ramps VDDA and VDDD in 1 us and
 100 us with EN high and then wakes the buffer three times. READY never rose
 before VDDA was in range, and the bias and DAC-reference currents were at
 least 98.97% of their operating values at every search and every READY
-(Table 6).
+(Table 7).
 
 5. Operating conditions
 =======================
 
-The buffer is specified over the conditions in Table 3.
+The buffer is specified over the conditions in Table 4.
 
-.. list-table:: Table 3. Operating conditions
+.. list-table:: Table 4. Operating conditions
    :header-rows: 1
    :widths: 40 60
 
@@ -210,13 +234,13 @@ The buffer is specified over the conditions in Table 3.
    * - Supply ramp with EN high
      - 1 us and 100 us simulated
 
-The figures in section 6 were simulated at the corners of Table 4 that
+The figures in section 6 were simulated at the corners of Table 5 that
 each row names. The corners that cross these (ss at 125 C, ff at -40 C and 1.62 V, and tt
 with the resistors and capacitors high and low) were run once outside CI on
 the circuits of commit a5be085 and met every row that their benches feed
 (refbuf crossings, section 2).
 
-.. list-table:: Table 4. Sign-off corners
+.. list-table:: Table 5. Sign-off corners
    :header-rows: 1
 
    * - Corner
@@ -249,11 +273,11 @@ the circuits of commit a5be085 and met every row that their benches feed
 Each figure below is the worst over every corner and condition that its row
 names, and states where it was met and from which netlist. The figures come
 from the CI run of commit fe87bad, which ran `signoff run` on every
-configuration in signoff/ at the corners of Table 4. Rows whose benches are
+configuration in signoff/ at the corners of Table 5. Rows whose benches are
 not built yet read "not yet run", and their figures will come from the CI
-run in which those benches first land. Table 5 defines the sources.
+run in which those benches first land. Table 6 defines the sources.
 
-.. list-table:: Table 5. Sources of the figures
+.. list-table:: Table 6. Sources of the figures
    :header-rows: 1
    :widths: 18 82
 
@@ -288,11 +312,11 @@ the tables below.
 6.2 Specification rows
 ----------------------
 
-Table 6 gives every row of the specification. A row is met at every corner
+Table 7 gives every row of the specification. A row is met at every corner
 that it names, and the worst figure is given with the place where it
 occurred. Mismatch rows use fixed seeds.
 
-.. list-table:: Table 6. Specification rows
+.. list-table:: Table 7. Specification rows
    :header-rows: 1
    :widths: 13 27 11 11 20 10 8
 
@@ -464,11 +488,11 @@ circuit.
 6.3 Project rows
 ----------------
 
-The rows in Table 7 are the project's own. They hold the calibration path,
+The rows in Table 8 are the project's own. They hold the calibration path,
 the loop gain and the power-up behaviour to the levels that the
 specification's rows depend on.
 
-.. list-table:: Table 7. Project rows
+.. list-table:: Table 8. Project rows
    :header-rows: 1
    :widths: 14 28 11 10 19 10 8
 
@@ -559,12 +583,12 @@ stays within 0.30 mV at every corner with and without forced pre-trim
 offset.
 
 The stretch rows are printed and gate nothing. The pre-trim sigma (2.49 to
-2.55 mV) is above the 2 mV of the offset budget, and Table 8 holds it
+2.55 mV) is above the 2 mV of the offset budget, and Table 9 holds it
 against the trim range at each corner. The noise (26.57 nV/rtHz at worst)
 and the single-step error of the DAC (0.198 mV at worst) are within their
 stretch limits.
 
-.. list-table:: Table 8. Pre-trim spread against the trim range
+.. list-table:: Table 9. Pre-trim spread against the trim range
    :header-rows: 1
 
    * - Corner
@@ -591,10 +615,10 @@ A sigma from 30 samples carries about 13% of sampling error.
 
 refbuf_ota and refbuf_bias each have a configuration of kind analog, which
 runs DRC, LVS and capacitance extraction and simulates the extracted block.
-Table 9 gives their rows and checks from the same CI run. Density and
+Table 10 gives their rows and checks from the same CI run. Density and
 antenna rules were not run.
 
-.. list-table:: Table 9. Drawn blocks
+.. list-table:: Table 10. Drawn blocks
    :header-rows: 1
    :widths: 14 30 14 14 14 14
 
@@ -646,12 +670,12 @@ antenna rules were not run.
 6.6 Device figures
 ------------------
 
-The figures in Table 10 probe devices by their schematic names, which
+The figures in Table 11 probe devices by their schematic names, which
 extraction renumbers, so they come from the configuration refbuf_devices,
 where every block is schematic, in the same CI run. All but ugb_hand are
 stretch rows.
 
-.. list-table:: Table 10. Device figures, schematic
+.. list-table:: Table 11. Device figures, schematic
    :header-rows: 1
    :widths: 16 36 14 12 22
 
