@@ -44,7 +44,10 @@ ven_src en_src 0 pwl(0 0 {tramp} {vddd}
 +                    {twake + 2*tcycle + tlow + 1n} {vddd})
 * A sine drives the clock buffer, which gives the edges. A pulse source would
 * put four breakpoints in every cycle and take the run over its time budget.
+* Gear integration, because the trapezoidal rule rang on the buffer's slow
+* edge after a long step and clocked the logic twice at ss_cold.
 vclk_src clk_src 0 sin({vddd/2} {vddd/2} 10meg 25n)
+.option method=gear
 xen_buf  en_src  0 0 vddd vddd en  sky130_fd_sc_hd__buf_2
 xclk_buf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 

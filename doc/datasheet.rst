@@ -101,8 +101,8 @@ While EN is low the kit buffer holds ON low. The beta multiplier and the DAC
 reference are off, with their bias lines pulled to the off rails, and a
 small NMOS pulls VOUT to VSSA. The sequencer is held in reset, so CAL, RST,
 STROBE, HALF and READY are low. The trim code of the last calibration stays
-on TRIM0..TRIM5, because the code register is cleared only while EN is high
-and OK is low (Table 3). The analog supply draws 0.55 uA in sleep
+on TRIM0..TRIM5, because the code returns to 100000 only when EN rises
+(Table 3). The analog supply draws 0.55 uA in sleep
 at ff_hot, where leakage is largest. The current of VDDD in sleep is not
 measured.
 
@@ -166,10 +166,9 @@ The trim pins read as in Table 3 in each phase.
      - TRIM5..TRIM0
    * - After a power-up with EN low, before EN first rises
      - undefined
-   * - EN high and OK low (bias start of a wake or a supply ramp)
+   * - From the rising edge of EN through the bias start, the reset release,
+       the settling phase and the power-up hold
      - 100000
-   * - Settling and power-up hold
-     - 100000, or the previous code after an EN low too short for OK to fall
    * - Search
      - the trial codes
    * - Recovery, READY and the sleep that follows

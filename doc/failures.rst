@@ -175,6 +175,37 @@ In Icarus, $isunknown of a concatenation returned 1 for known values, so the
 behavioural comparator drove CMP to x and every search ended at 000000. Both
 testbenches now test for unknowns with the reduction XOR (^{...} === 1'bx).
 
+4.8 Clock edge stepped over at ss_cold
+--------------------------------------
+
+In the supply-ramp run at ss_cold, 100 us ramp and VIN 0.75 V, the third
+wake kept code 15 instead of 31 and its READY gave 6.29 mV of offset (CI run
+of commit 4565591). The solver had taken a 6 ns step across a slow edge of
+the clock buffer, which the bench drove from a sine. The buffer's output
+overshot to 1.04 V, fell back through the logic threshold and rose again, so
+the logic saw two edges 3.5 ns apart, and the second read CMP before the
+latch had decided. Only the timing of the logic's outputs had changed since
+the CI run of commit fe87bad, which met the row, so the step sequence moved
+onto the edge. The overshoot and its fall back are the ringing of the
+trapezoidal rule after a long step, so the bench now integrates with Gear's
+method. A clock squared by tanh, tried first, met every ss_cold and tt run
+but stopped one ff_hot run with a time reversal in the Icarus link. With Gear
+the 18 runs met every row (0.106 mV worst), and a 100 us ramp run now takes
+up to about 7 minutes beside eight others, against 4 minutes before and the
+5 minutes planned for it.
+
+4.9 Code at calibration entry
+-----------------------------
+
+With the code held through sleep (4.6), D returned to 100000 only while the
+bias started. After a sleep too short for OK to fall, the code changed at
+calibration entry, one cycle before the first trial, while the DAC's gate
+line needs the settling phase to recover from a change of code (2.6). D now
+returns to 100000 at the rising edge of EN and stays there until the logic
+leaves reset, as the DAC saw it before the change. The sequencer testbench
+checks that the code has stood at 100000 for the whole settling phase when
+CAL rises, which the earlier logic missed 28 times.
+
 5. Bias and amplifier
 =====================
 

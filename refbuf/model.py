@@ -59,9 +59,12 @@ def dac_from_offsets(offsets):
     lower = at[0][..., None] - np.stack([at[c] for c in LOWER_CODES], axis=-1)
     drop = lower.sum(axis=-1)
     pairs = drop ** 2 - (lower ** 2).sum(axis=-1)
-    if np.any(pairs == 0):
-        raise MeasureError("the lower half of the DAC does not move the offset")
-    curvature = (at[TOP_LOWER] - at[0] + drop) / pairs
+
+    # A first stage driven into its rail leaves some low bits without effect,
+    # and a lower half with one moving bit or none has no pair to fit, so it
+    # gets no pairwise term.
+    bend = at[TOP_LOWER] - at[0] + drop
+    curvature = np.divide(bend, pairs, out=np.zeros_like(bend), where=pairs != 0)
     return Dac(at[MID_CODE], upper, at[0] - at[MID_CODE], lower, curvature)
 
 

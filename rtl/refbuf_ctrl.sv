@@ -38,7 +38,7 @@ module refbuf_ctrl (
     } state_t;
 
     logic                      awake;
-    logic                      bias_start;
+    logic                      code_clear;
     logic [1:0]                sync;
     logic [COLD_CYCLES-1:0]    cold_fill;
     logic                      cold;
@@ -51,7 +51,7 @@ module refbuf_ctrl (
     logic                      search_next;
 
     assign awake      = EN & OK;
-    assign bias_start = EN & ~OK;
+    assign code_clear = EN & ~sync[1];
     assign cold       = &cold_fill;
 
     // -----------------------------------------------------------------------
@@ -167,19 +167,16 @@ module refbuf_ctrl (
     // -----------------------------------------------------------------------
     // Trim code
     // -----------------------------------------------------------------------
-    // D is cleared only while EN is high and OK is low, which is the bias
-    // start of a wake or a supply ramp. In sleep OK falls with EN, so the
-    // code of the last calibration stays on TRIM0..TRIM5 until the next wake.
-    always_ff @(posedge CLK or posedge bias_start) begin
-        if (bias_start) begin
+    // D returns to the middle code as soon as EN rises and stays there until
+    // the logic leaves reset, so the DAC and its gate line have the bias
+    // start and the settling phase to recover before the first trial. With
+    // EN low the code of the last calibration stays on TRIM0..TRIM5.
+    always_ff @(posedge CLK or posedge code_clear) begin
+        if (code_clear) begin
             D <= MID_CODE;
-        end else if (sync[1]) begin
-            if (search_next) begin
-                D <= MID_CODE;
-            end else if (state == SEARCH && phase == 2'd2) begin
-                if (CMP) D <= D | (mask >> 1);
-                else     D <= (D & ~mask) | (mask >> 1);
-            end
+        end else if (state == SEARCH && phase == 2'd2) begin
+            if (CMP) D <= D | (mask >> 1);
+            else     D <= (D & ~mask) | (mask >> 1);
         end
     end
 

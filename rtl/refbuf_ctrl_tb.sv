@@ -120,6 +120,18 @@ module refbuf_ctrl_tb;
 
     always @(posedge RST) check(CAL === 1'b1, "RST outside calibration");
 
+    // The DAC's gate line takes the settling phase to recover from a change
+    // of code, so the search must start from a code that has stood that long.
+    int code_changed = 0;
+
+    always @(D) code_changed = cycle;
+
+    always @(posedge CAL) begin
+        #1;
+        check(D === MID_CODE && cycle - code_changed >= SETTLE_CYCLES,
+              $sformatf("calibration entered %0d cycles after the code became %b", cycle - code_changed, D));
+    end
+
     // Read 1 ns after the edge, once the monitor's own counts have settled
     always @(posedge READY) begin
         #1;

@@ -15,20 +15,20 @@ compensation and tracking, section 2, gives Rc, the zero and the poles).
 
 ## 1. Block diagram
 
-The signal path and the switches are shown below, with the level of CAL at
-which each switch is closed.
+The signal path and the switches are shown below, with the level of CAL or
+RST at which each switch is closed. The refbuf datasheet (doc/datasheet.rst)
+gives the pins, the modes and every figure with its source.
 
 ```
- VIN (10k) ──┬───────────────────────────────────► INP
-             │                  refbuf_ota: M1/M2 pfet_01v8_lvt (n-well on VDDA), NMOS mirror
-             ├─ sw_cal (CAL=1) ─┐                v1 ── M5 ── v2 ── sw_out (CAL=0) ── VOUT ── sampling switch ── CL
-             │                  ├──────────────► INN        ├─ Rc ─ Cc ─ sw_cc (CAL=0) to v1
- VOUT ─────────── sw_fb (CAL=0) ┘                           └─ Cs ── VO (to INN while RST=1, to v2 while CAL=0)
-                  refbuf_cal        sw_rst (RST=1): v1 to v2, the output stage closed on itself
-                                    TRIMA, TRIMB ◄── refbuf_trim (6 bits, half-step cell)
- refbuf_bias: beta multiplier, start-up, OK ── PB ──► tail, M6, DAC reference
+ VIN ──┬────────────────────────────────► INP   refbuf_ota: M1/M2 pfet_01v8_lvt (n-well on VDDA), NMOS mirror
+       ├─ sw_cal (CAL=1) ─┐                     v1 ── M5 ── v2 ── sw_out (CAL=0) ──► VOUT (sampling switch and CL)
+       │                  ├─────────────► INN         ├─ Rc ─ Cc ─ sw_cc (CAL=0) to v1
+ VOUT ──── sw_fb (CAL=0) ─┘                           └─ Cs ── VO (to INN while RST=1, to v2 while CAL=0)
+           refbuf_cal                   sw_rst (RST=1): v1 to v2, the output stage closed on itself
+                                        TRIMA, TRIMB ◄── refbuf_trim (6 bits, half-step cell, own reference)
+ EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► tail, M6, DAC reference
  refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, VIN ── CMP
- refbuf_ctrl (SystemVerilog): EN, OK, CLK, CMP ──► CAL, RST, STROBE, D[5:0], HALF, READY
+ refbuf_ctrl: EN, OK, CLK, CMP ──► CAL, RST, STROBE, HALF, READY, D[5:0] ──► TRIM5..TRIM0
 ```
 
 During calibration the amplifier runs open loop with both inputs on VIN.
@@ -66,8 +66,9 @@ what `signoff run` found for each in the CI run named in section 3.
 | signoff/refbuf_bias.toml | refbuf_bias | 6053 um2 | core current 1 us after ON, 95 to 105% of its operating point | 99.86%, tt | SIGNOFF PASS |
 
 Both pass zero DRC errors in KLayout's deck and Magic's full rules, an LVS
-match and extraction (capacitance only). refbuf_bias carries the planted
-layout fault (RB's ends strapped together), which LVS catches.
+match and extraction (capacitance only). Density and antenna rules were not
+run. refbuf_bias carries the planted layout fault (RB's ends strapped
+together), which LVS catches.
 
 ## 3. Results
 
