@@ -167,11 +167,13 @@ module refbuf_ctrl (
     // -----------------------------------------------------------------------
     // Trim code
     // -----------------------------------------------------------------------
-    // D returns to the middle code as soon as EN rises and stays there until
-    // the logic leaves reset, so the DAC and its gate line have the bias
-    // start and the settling phase to recover before the first trial. With
-    // EN low the code of the last calibration stays on TRIM0..TRIM5.
-    always_ff @(posedge CLK or posedge code_clear) begin
+    // D returns to the middle code at the first clock edge after EN rises
+    // and stays there until the logic leaves reset, so the DAC and its gate
+    // line have the bias start and the settling phase to recover before the
+    // first trial. With EN low the code of the last calibration stays on
+    // TRIM0..TRIM5. The clear is synchronous, because an asynchronous one
+    // from the synchroniser left hold paths that the flow could not repair.
+    always_ff @(posedge CLK) begin
         if (code_clear) begin
             D <= MID_CODE;
         end else if (state == SEARCH && phase == 2'd2) begin
