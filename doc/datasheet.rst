@@ -101,7 +101,7 @@ While EN is low the kit buffer holds ON low. The beta multiplier and the DAC
 reference are off, with their bias lines pulled to the off rails, and a
 small NMOS pulls VOUT to VSSA. The sequencer is held in reset, so CAL, RST,
 STROBE, HALF and READY are low. The trim code of the last calibration stays
-on TRIM0..TRIM5, because the code returns to 100000 only when EN rises
+on TRIM0..TRIM5, because the code returns to 100000 only after EN rises
 (Table 3). The analog supply draws 0.55 uA in sleep
 at ff_hot, where leakage is largest. The current of VDDD in sleep is not
 measured.
@@ -166,8 +166,8 @@ The trim pins read as in Table 3 in each phase.
      - TRIM5..TRIM0
    * - After a power-up with EN low, before EN first rises
      - undefined
-   * - From the rising edge of EN through the bias start, the reset release,
-       the settling phase and the power-up hold
+   * - From the first clock edge after EN rises through the bias start, the
+       reset release, the settling phase and the power-up hold
      - 100000
    * - Search
      - the trial codes
@@ -271,10 +271,9 @@ the circuits of commit a5be085 and met every row that their benches feed
 
 Each figure below is the worst over every corner and condition that its row
 names, and states where it was met and from which netlist. The figures come
-from the CI run of commit fe87bad, which ran `signoff run` on every
-configuration in signoff/ at the corners of Table 5. Rows whose benches are
-not built yet read "not yet run", and their figures will come from the CI
-run in which those benches first land. Table 6 defines the sources.
+from the CI run of commit 1c7dda3, which ran `signoff run` on every
+configuration in signoff/ at the corners of Table 5. Table 6 defines the
+sources.
 
 .. list-table:: Table 6. Sources of the figures
    :header-rows: 1
@@ -332,35 +331,35 @@ occurred. Mismatch rows use fixed seeds.
      - 71.62 deg
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - pm_unloaded
      - Phase margin, sampling switch open, VIN 0.3 and 0.75 V
      - at least 45 deg
      - 92.30 deg
      - ff_hot, VIN 0.75 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - ugb
      - Unity-gain bandwidth, 6 pF, VIN 0.3 and 0.75 V
      - at least 8 MHz
      - 9.83 MHz
      - ss_cold, VIN 0.75 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - wake_time
      - Enable to ready, 4 and 6 pF, VIN 0.3 and 0.75 V, whole circuit
      - at most 5 us
      - 3.652 us
      - ss_cold, 4 pF, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - wake_settled
      - Output error when READY rises, against the value 1 us later
      - at most 0.1 %
      - 2.8e-5 %
      - ff_hot, 4 pF, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - function_typ
      - Offset after the transistor wake at tt, 4 mismatch samples at each
        VIN
@@ -368,7 +367,7 @@ occurred. Mismatch rows use fixed seeds.
      - 0.272 mV
      - tt, VIN 0.75 V, sample 4
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - offset_wake
      - Offset after the transistor wake, 4 mismatch samples at each corner
        and VIN
@@ -376,58 +375,58 @@ occurred. Mismatch rows use fixed seeds.
      - 0.275 mV
      - ff_hot, VIN 0.3 V, sample 1
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - offset_model
      - Offset after calibration, 99.7% of 1000 model dies, VIN 0.3 and
        0.75 V (figure model.offset_p997_mv)
      - at most 1.5 mV
-     - not yet run
-     -
+     - 0.471 mV
+     - tt
      - model
-     -
+     - CI 1c7dda3
    * - offset_pretrim
      - Offset before trim, one sigma of 30 mismatch samples, tt (stretch)
      - no limit
      - 2.533 mV
      - tt
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - settle_agree
      - 0.1% settling time of a 0.3 to 0.75 V step into 6 pF, model against
        transistors (figure model.settle_err_pct)
      - at most 15 %
-     - not yet run
-     -
+     - 8.12 %
+     - ff_hot
      - model
-     -
+     - CI 1c7dda3
    * - trim_range
      - Trim range from code 32, smaller side, VIN 0.3 and 0.75 V
      - at least 9 mV
      - 10.45 mV
      - ss_cold, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - trim_lsb
      - Trim step, full span over 63, VIN 0.3 and 0.75 V
      - at most 0.45 mV
      - 0.389 mV
      - ss_cold, VIN 0.75 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - iactive
      - Active supply current of VDDA, tt, 6 pF
      - at most 500 uA
      - 223.9 uA
      - tt, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - ipd
      - Power-down current of VDDA, ff_hot
      - at most 3 uA
      - 0.548 uA
      - ff_hot
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - startup
      - Bias and DAC-reference current after 1 us and 100 us supply ramps
        and after each wake, against their operating values
@@ -435,49 +434,49 @@ occurred. Mismatch rows use fixed seeds.
      - 98.97 %
      - ff_hot, 100 us ramp
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - noise
      - Input-referred noise at 100 kHz, .noise in unity gain (stretch)
      - at most 30 nV/rtHz
      - 26.57 nV/rtHz
      - ff_hot
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - logic_bench
      - Self-checking sequencer testbench, failures
      - at most 0
-     - not yet run
-     -
+     - 0
+     - no corner
      - RTL
-     -
+     - CI 1c7dda3
    * - logic_reset
      - Reset test in Icarus, unknown outputs
      - at most 0
-     - not yet run
-     -
+     - 0
+     - no corner
      - RTL
-     -
+     - CI 1c7dda3
    * - flow_violations
      - Routed sequencer, DRC and routing violations
      - at most 0
-     - not yet run
-     -
+     - 0
+     - no corner
      - routed
-     -
+     - CI 1c7dda3
    * - flow_setup
      - Worst setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - not yet run
-     -
+     - 47.02 ns
+     - slow
      - routed
-     -
+     - CI 1c7dda3
    * - flow_hold
      - Worst hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - not yet run
-     -
+     - 0.113 ns
+     - fast
      - routed
-     -
+     - CI 1c7dda3
 
 The noise figure is an estimate. ngspice's devices are silent in transient,
 so the noise of the buffer is taken from a .noise analysis of the amplifier
@@ -509,21 +508,21 @@ specification's rows depend on.
      - 0.134 mV
      - ff_hot, VIN 0.75 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - decide_spread
      - As decide, 3-sigma figure over 10 mismatch samples at tt
      - at most 0.15 mV
      - **0.211 mV, not met**
      - tt, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - loop_gain
      - DC loop gain in unity gain, VIN 0.3 and 0.75 V
      - at least 60 dB
      - 64.64 dB
      - ff_hot, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - offset_forced
      - Offset after a wake with about 8 mV of forced pre-trim offset, either
        sign, VIN 0.3 and 0.75 V
@@ -531,7 +530,7 @@ specification's rows depend on.
      - 0.296 mV
      - ff_hot, +1.07 uA, VIN 0.75 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - ready_early
      - READY rising before VDDA is in range, 1 us and 100 us ramps with EN
        high
@@ -539,28 +538,28 @@ specification's rows depend on.
      - 0
      - every corner and ramp
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - startup_offset
      - Offset after each READY of the supply-ramp run
      - at most 1.5 mV
      - 0.106 mV
      - ss_cold, 1 us ramp, VIN 0.3 V
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - offset_pretrim_cold
      - Offset before trim, one sigma of 30 samples, ss_cold (stretch)
      - no limit
      - 2.545 mV
      - ss_cold
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - offset_pretrim_hot
      - Offset before trim, one sigma of 30 samples, ff_hot (stretch)
      - no limit
      - 2.491 mV
      - ff_hot
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
    * - trim_step_error
      - Worst single trim step against the mean step, 30 samples at tt
        (stretch)
@@ -568,7 +567,7 @@ specification's rows depend on.
      - 0.198 mV
      - tt, sample 17
      - extracted
-     - CI fe87bad
+     - CI 1c7dda3
 
 6.4 Unmet and stretch rows
 --------------------------
@@ -720,9 +719,8 @@ stretch rows.
 The figures below are drawn by `make plots` from the folder that `signoff
 run signoff/refbuf.toml` leaves. Each plot reads the run of its row's worst
 figure. Figures 1 to 3 are drawn only if the plot's own reading of the run's
-files gives the figure in that run's table. They were drawn from a `signoff
-run` on the circuits of commit a5be085, whose figures equal those of the CI
-run of commit fe87bad, and will be drawn again from the final CI run.
+files gives the figure in that run's table. All four were drawn from the CI
+run of commit 1c7dda3.
 
 .. figure:: loop_gain.png
 
@@ -742,10 +740,11 @@ run of commit fe87bad, and will be drawn again from the final CI run.
    corners, without mismatch. ss_cold has the smallest range from code 32.
    Source: extracted.
 
-Figure 4 (offset after calibration over the model's 1000 dies at each input,
-at the corner of the largest 99.7% figure) is **not yet run**. It will be
-drawn as offset_model.png from the model's dies in the final CI run. Source:
-model.
+.. figure:: offset_model.png
+
+   Figure 4. Offset after calibration of the model's 1000 dies at each
+   input, at tt, the corner of the largest 99.7% figure (0.471 mV at
+   VIN 0.75 V). Source: model.
 
 8. Layout
 =========

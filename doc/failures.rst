@@ -201,10 +201,15 @@ With the code held through sleep (4.6), D returned to 100000 only while the
 bias started. After a sleep too short for OK to fall, the code changed at
 calibration entry, one cycle before the first trial, while the DAC's gate
 line needs the settling phase to recover from a change of code (2.6). D now
-returns to 100000 at the rising edge of EN and stays there until the logic
-leaves reset, as the DAC saw it before the change. The sequencer testbench
-checks that the code has stood at 100000 for the whole settling phase when
-CAL rises, which the earlier logic missed 28 times.
+returns to 100000 at the first clock edge after EN rises and stays there
+until the logic leaves reset, so the DAC sits at mid-code through the bias
+start and the settling phase, as it did before the change. The sequencer
+testbench checks that the code has stood at 100000 for the whole settling
+phase when CAL rises, which the earlier logic missed 28 times. A first
+version cleared D asynchronously from EN and the synchroniser. The flow's
+hold repair at the fast corner then stopped at its buffer limit with
+-0.108 ns left (RSZ-0060, CI run of commit 9d8946f), so the clear is now
+synchronous.
 
 5. Bias and amplifier
 =====================

@@ -412,7 +412,7 @@ def plot_offset(run, out, config):
     axes.set_ylabel(f"Dies of {DIES_PER_INPUT}")
     axes.legend(loc="upper left")
     axes.set_title(f"Offset after calibration, model, {corner} "
-                   f"(the corner of the largest 99.7% figure), limit {limit:g} mV dashed")
+                   f"(largest 99.7% figure)\nlimit {limit:g} mV dashed, source: model")
     figure.tight_layout()
     return _save(figure, Path(out) / "offset_model.png")
 

@@ -73,23 +73,22 @@ together), which LVS catches.
 ## 3. Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit
-fe87bad on 2026-12-25, which ran `signoff run` on each configuration in
+1c7dda3 on 2026-12-25, which ran `signoff run` on each configuration in
 signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
-refbuf, with every failing item on signoff/pending, and SIGNOFF PASS for
-refbuf_bias, refbuf_devices and refbuf_ota, and took 19 minutes on 8 cores.
-The CI run of commit fc907cc (23 minutes) and a `signoff run` on commit
-a5be085, with the same circuits, gave the same table. In
-signoff/refbuf.toml, refbuf_ota and refbuf_bias are simulated from their
-extracted layouts and refbuf_cal, refbuf_trim, refbuf_latch and the kit's
-logic cells from their schematics; signoff's table labels every row of this
-configuration "on the schematic" because it holds schematic cells, while its
-notes list which cells were extracted. The sequencer runs in Icarus through
-d_cosim. Rows marked "not measured" are not met: their benches (the model,
-the sequencer's logic bench and reset test, and its OpenROAD flow) are not
-built yet, and they stand in signoff/pending with decide_spread. The noise
-figure is the .noise analysis of the buffer in unity gain at 100 kHz,
-input-referred; ngspice's devices are silent in transient, so it is an
-estimate.
+refbuf, with decide_spread as its only failing item, which is on
+signoff/pending, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
+refbuf_ota, and took 42 minutes on 8 cores, against the 30 minutes that CI
+aims at (section 7). Every planted fault (five in
+refbuf, one in refbuf_bias) failed its row. In signoff/refbuf.toml,
+refbuf_ota and refbuf_bias are simulated from their extracted layouts and
+refbuf_cal, refbuf_trim, refbuf_latch and the kit's logic cells from their
+schematics; signoff's table labels every row of this configuration "on the
+schematic" because it holds schematic cells, while its notes list which
+cells were extracted. The sequencer runs in Icarus through d_cosim. The
+model rows come from the model bench (section 5) and the logic and flow rows
+from the sequencer's benches (section 6). The noise figure is the .noise
+analysis of the buffer in unity gain at 100 kHz, input-referred; ngspice's
+devices are silent in transient, so it is an estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,20 +99,20 @@ estimate.
 | Output error when ready rises | at most 0.1 | 2.7986e-05 | % | ff_hot cload=4e-12 vin=0.3 | 4.0669e-06 | 2.7986e-05 | met |
 | Offset after the transistor wake, typical | at most 1.5 | 0.27201 | mV | tt vin=0.75 sample 4 | 0.049908 | 0.27201 | met |
 | Offset after the transistor wake | at most 1.5 | 0.27461 | mV | ff_hot vin=0.3 sample 1 | 0.0018672 | 0.27461 | met |
-| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 |  | mV |  |  |  | not measured: bench not built |
+| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.47139 | mV | tt | 0.41249 | 0.47139 | met |
 | Offset before trim, one sigma | no limit | 2.5331 | mV | tt, sigma of 30 samples | 2.5331 | 2.5331 | measured (stretch) |
-| Settling time, model against transistors | at most 15 |  | % |  |  |  | not measured: bench not built |
+| Settling time, model against transistors | at most 15 | 8.1224 | % | ff_hot | 4.8909 | 8.1224 | met |
 | Trim range from mid-code, smaller side | at least 9 | 10.454 | mV | ss_cold vin=0.3 | 10.454 | 12.003 | met |
 | Trim step, full span over 63 | at most 0.45 | 0.38898 | mV | ss_cold vin=0.75 | 0.33759 | 0.38898 | met |
 | Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
-| Power-down current of the analog supply | at most 3 | 0.5484 | uA | ff_hot | 0.5484 | 0.5484 | met |
-| Bias current after supply ramps and wakes | at least 95 | 98.971 | % | ff_hot tramp=0.0001 | 98.971 | 100 | met |
+| Power-down current of the analog supply | at most 3 | 0.54838 | uA | ff_hot | 0.54838 | 0.54838 | met |
+| Bias current after supply ramps and wakes | at least 95 | 98.972 | % | ff_hot tramp=0.0001 | 98.972 | 100 | met |
 | Input noise at 100 kHz | at most 30 | 26.572 | nV/rtHz | ff_hot | 22.045 | 26.572 | met (stretch) |
-| Self-checking sequencer bench, failures | at most 0 |  |  |  |  |  | not measured: bench not built |
-| Reset test, unknown outputs | at most 0 |  |  |  |  |  | not measured: bench not built |
-| Routed sequencer, DRC and routing violations | at most 0 |  |  |  |  |  | not measured: bench not built |
-| Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured: bench not built |
-| Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured: bench not built |
+| Self-checking sequencer bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed sequencer, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 47.019 | ns | tt | 47.019 | 47.019 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1133 | ns | tt | 0.1133 | 0.1133 | met |
 | Smallest residual decided correctly, calibration path | at most 0.15 | 0.13436 | mV | ff_hot vin=0.75 | 0.037535 | 0.13436 | met |
 | DC loop gain, unity gain | at least 60 | 64.644 | dB | ff_hot vin=0.3 | 64.644 | 72.521 | met |
 | Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2955 | mV | ff_hot iforce=1.07e-06 vin=0.75 | 0.0091885 | 0.2955 | met |
@@ -161,22 +160,108 @@ The sigma is still above the architecture's 2 mV budget; the mirror, which
 set most of it, is now four units a side (refbuf design failures, section
 8.1). A sigma from 30 samples carries about 13% of sampling error.
 
-## 5. Running
+## 5. Model
 
-The project needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, Python 3
-with numpy, scipy, pytest and the klayout module, and the sign-off command
-`signoff`, which judges every figure against the specification. Only
-SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
-means that every failing item is on the list of open items in
-signoff/pending.
+The model (refbuf/model.py) runs as the command bench `model`
+(refbuf/model_bench.py) at each corner on the netlists that the sign-off
+simulates, with refbuf_ota and refbuf_bias extracted. It takes every
+parameter from its own ngspice runs at that corner: a loop-gain run, a
+.noise run, a 0.3 to 0.75 V step into 6 pF, eight mismatch samples of the
+DAC (13 codes and the half-step cell from one DC sweep) with three short
+calibration trials each, a latch-offset ramp of eight latches, and 22 more
+samples of the offset at code 32, so the pre-trim sigma comes from 30
+samples. It fits the spreads and draws 1000 independent dies at VIN 0.3 V
+and 1000 at VIN 0.75 V with a fixed seed, runs the search of refbuf_ctrl on
+each, and prints the worse 99.7% offset. Settling is a two-pole response
+with the Rc zero, the third pole of the Rc-Cc branch and a slew limit,
+compared with the transistor step at the same corner. The noise of a trial
+is an estimate from .noise.
+
+The table gives the model's figures and its CPU time (from model.log) in the
+CI run named in section 3.
+
+| Corner | offset_p997_mv | settle_err_pct | Pre-trim sigma, 30 samples (VIN 0.3 / 0.75 V) | CPU |
+|---|---|---|---|---|
+| tt | 0.471 | 4.89 | 2.096 / 2.149 mV | 213.6 s |
+| ss_cold | 0.440 | 7.81 | 2.119 / 2.199 mV | 224.9 s |
+| ff_hot | 0.412 | 8.12 | 2.056 / 2.082 mV | 193.4 s |
+
+The pre-trim sigma of the model's 30 samples is below the 2.49 to 2.55 mV of
+the mismatch bench's 30 samples. The two sets draw different dies, and each
+sigma carries about 13% of sampling error.
+
+`make dac_superposition` compares the DAC taken from the 13 codes with an
+operating point at each of the 64 codes, on three samples at tt and both
+inputs. On commit fde63c5 it gave at most 0.011 mV against the 0.02 mV
+allowed (refbuf design failures, section 10.5).
+
+`make long_records` draws 20 model dies and 2000 wakes each at tt, with new
+decision noise at every wake, into build/records. On commit 4565591 it gave
+a 99.7% offset over all wakes of 0.361 mV at VIN 0.3 V and 0.364 mV at
+0.75 V (worst wake 0.535 mV). The kept code moved by up to two codes within
+a die, and 13.9% and 17.1% of wakes kept another code than the wake before.
+The supply current per die is the active current of its sample (220.5 and
+216.8 uA mean).
+
+Two planted faults move the model's figure in CI. Without sw_rst
+(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to
+18.5 to 20.1 mV. With the DAC unit typed at l=1.3 instead of 13 (fault_dac_unit),
+the first stage runs into its rail at the lowest codes, far outside the
+range that the model describes, so its figure (19.6 mV at ff_hot, tens of volts
+at tt and ss_cold) only marks the failure.
+
+## 6. Sequencer
+
+The sequencer (rtl/refbuf_ctrl.sv) is checked in Icarus by the command bench
+`logic`. The self-checking testbench (rtl/refbuf_ctrl_tb.sv) drives it with a
+behavioural comparator of known offset and step and makes 8512 checks:
+the kept code against round(offset/step) over both range ends, half-step
+points and 40 fixed-seed offsets, the power-up hold, EN dropped at every
+cycle of a calibration after a short and a full sleep, READY never before
+the search and the recovery have ended, the code held through sleep, and the
+search starting from a code that has stood at 100000 for the settling phase.
+The reset test (rtl/refbuf_ctrl_reset_tb.sv) holds EN high from time zero,
+raises OK late as on a supply ramp and counts unknown outputs once OK is
+high. The planted fault fault_logic (READY one cycle early) fails the
+testbench. TRIM0..TRIM5 keep the code of the last calibration through sleep,
+and the code returns to 100000 at the first clock edge after EN rises
+(refbuf datasheet, section 4).
+
+The command bench `flow` (flow/run.sh) takes refbuf_ctrl through the stock
+OpenROAD flow on sky130hd with CORNERS = slow fast (ss 100 C 1.60 V and
+ff -40 C 1.95 V) and a 5% derate set in flow/constraint.sdc. EN and OK are
+asynchronous inputs behind the synchroniser and are not timed. The routed
+block has no routing DRC or antenna violation, a worst setup slack of
+47.02 ns (slow) and a worst hold slack of 0.113 ns (fast), and the flow took
+78 s in the CI run named in section 3.
+
+## 7. Running
+
+The project needs ngspice, Icarus Verilog, Yosys (with read_slang), OpenROAD
+and OpenROAD-flow-scripts (in $FLOW_HOME), Magic, Netgen, KLayout, Python 3
+with numpy, scipy, pytest, matplotlib and the klayout module, and the
+sign-off command `signoff`, which judges every figure against the
+specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed
+off; SIGNOFF OPEN means that every failing item is on the list of open items
+in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws refbuf_ota and refbuf_bias into build/gds |
 | `make snapshots` | redraws the layout pictures in doc/ |
 | `make wake` | builds the sequencer from source and runs the whole-circuit wake at tt, printing its figures |
+| `make logic` | runs the sequencer testbench and the reset test in Icarus |
+| `make flow` | takes refbuf_ctrl through the stock OpenROAD flow on sky130hd and prints violations and slack |
+| `make plots` | draws the datasheet's plots into doc/ from a sign-off run (PLOT_RUN, default build/signoff/refbuf) |
+| `make dac_superposition` | compares the model's DAC with the 64-code sweep on three samples at tt, outside CI |
+| `make long_records` | writes long duty-cycled wake records of the model at tt into build/records, outside CI |
 | `make crossings` | runs each block's shortest bench at the corners that cross the ranges, outside CI (refbuf crossings) |
 | `make test` | runs the pytest cases, prints signoff/pending, draws the layouts and runs `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what these need on a fresh machine and then runs
-`make test`.
+`make test`. It took 42 minutes on 8 cores in the run named in section 3,
+longer than the 30 minutes aimed at: the main configuration's rows took
+18 minutes and its five planted faults 23. The supply-ramp bench, which the
+startup fault reruns at every corner, now integrates with Gear's method and
+its 100 us ramp runs take up to about 7 minutes (refbuf design failures,
+section 4.8). This stands as an open item.
