@@ -660,3 +660,20 @@ that run only the operating point at code 32). The check now gives at most
    * - 103
      - 0.0035
      - 0.0023
+
+10.6 Model stopped by a railed DAC
+----------------------------------
+
+In the CI run of commit 4565591 the planted fault fault_dac_unit was not
+caught: at ss_cold the model bench stopped with "the lower half of the DAC
+does not move the offset", because the faulty units drive the first stage
+into its rail at codes 0 to 4 (and at 8 and 16 in one sample), so no pair of
+low bits moved the offset and the pairwise term had nothing to divide by. A
+run that gives no value is not a caught fault. The model now fits no
+pairwise term where at most one low bit moves the offset, and the fault
+fails offset_model at every corner (19.6 mV at ff_hot, tens of volts at tt
+and ss_cold, where the fitted DAC lies far outside what the model
+describes). A unit of minimum width (w = 0.42 um) was tried first as the
+slip, but its narrow-width threshold raised the step to 0.80 to 0.92 mV at
+ss_cold and the figure stayed at 0.91 mV, within the limit, so the shorter
+unit was kept.

@@ -192,10 +192,10 @@ sigma carries about 13% of sampling error.
 
 `make dac_superposition` compares the DAC taken from the 13 codes with an
 operating point at each of the 64 codes, on three samples at tt and both
-inputs. On commit fde63c5 it gave at most 0.011 mV against the 0.02 mV
+inputs, with refbuf_ota and refbuf_bias extracted. On commit fde63c5 it gave at most 0.011 mV against the 0.02 mV
 allowed (refbuf design failures, section 10.5).
 
-`make long_records` draws 20 model dies and 2000 wakes each at tt, with new
+`make long_records` draws 20 model dies, from the model bench's fit at tt, and 2000 wakes each at tt, with new
 decision noise at every wake, into build/records. On commit 4565591 it gave
 a 99.7% offset over all wakes of 0.361 mV at VIN 0.3 V and 0.364 mV at
 0.75 V (worst wake 0.535 mV). The kept code moved by up to two codes within
