@@ -40,7 +40,7 @@ snapshots: layout
 	done
 
 # Whole-circuit wake at the typical corner
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 
 # Sequencer testbench and reset test, then its OpenROAD flow
@@ -90,4 +90,6 @@ PLOTS    ?=
 
 .PHONY: plots
 plots:
+	@test -f $(PLOT_RUN)/spec/values.csv || \
+		{ echo "error: $(PLOT_RUN) holds no sign-off run; make signoff writes one" >&2; exit 1; }
 	$(PYTHON) -m refbuf.plots --run $(PLOT_RUN) --out doc $(PLOTS)
