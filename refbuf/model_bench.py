@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +16,11 @@ from . import model
 from .measure import tian_loop_gain
 from .wrdata import MeasureError, read_columns, read_wrdata
 
-SEEDS = range(101, 109)         # mismatch samples of the die deck
-OFFSET_SEEDS = range(109, 131)  # further samples of the pre-trim offset
+CONFIG = "signoff/refbuf.toml"
+MISMATCH_DECK = "benches/mismatch.sp"
+MISMATCH_FIGURE = "mismatch.vos_mv"
+SAMPLED_DIES = 8                # first seeds of the mismatch rows
+SAME_DIE_TOLERANCE = 5e-6
 LATCH_SEED = 201                # one draw per latch instance
 DIE_SEED = 1                    # synthetic dies
 DIES = 1000
@@ -89,6 +93,71 @@ class Runner:
 
 
 # ---------------------------------------------------------------------------
+# Mismatch bench
+# ---------------------------------------------------------------------------
+def mismatch_seeds(root, config=CONFIG):
+    """Seeds 1 to N of the rows on the mismatch bench's offset, N being
+    their common sample count. Included files are read too."""
+    root = Path(root)
+    counts, pending, read = set(), [root / config], set()
+    while pending:
+        path = pending.pop()
+        if path in read:
+            continue
+        read.add(path)
+        try:
+            table = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MeasureError(f"{path}: {error}") from error
+        include = table.get("include", [])
+        pending += [root / name for name in ([include] if isinstance(include, str) else include)]
+        counts |= {row.get("samples") for row in table.get("spec", []) if row.get("figure") == MISMATCH_FIGURE}
+    if len(counts) != 1 or not isinstance(min(counts), int) or min(counts) < 3:
+        raise MeasureError(f"the rows on {MISMATCH_FIGURE} in {config} must share one sample count "
+                           f"of three or more, not {sorted(counts, key=str) or 'none'}")
+    return list(range(1, min(counts) + 1))
+
+
+def mismatch_circuit(path):
+    """Lines of a deck between its title line and its control section."""
+    lines = Path(path).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".control")]
+    if len(lines) < 2 or not starts:
+        raise MeasureError(f"{path} has no circuit ahead of a control section")
+    body = lines[1:starts[0]]
+    if not any(line.strip() and not line.lstrip().startswith("*") for line in body):
+        raise MeasureError(f"{path} has no circuit ahead of a control section")
+    return "\n".join(body)
+
+
+def pretrim_offsets(runner, seeds, known, circuit):
+    """Per input level: the offset at code 32 for every seed, in seed order.
+    A seed in known is taken from there, every other one is simulated on the
+    mismatch bench's circuit."""
+    samples = [known[seed] if seed in known else run_pretrim(runner, seed, circuit, f"pretrim_{seed}")
+               for seed in seeds]
+    return {level: np.array([sample[level] for sample in samples]) for level in LEVELS}
+
+
+def same_die(seed, die, circuit):
+    """Fails unless the die deck and the mismatch bench's circuit give one
+    offset at each input level."""
+    for level in LEVELS:
+        if not abs(die[level] - circuit[level]) <= SAME_DIE_TOLERANCE:
+            raise MeasureError(f"seed {seed} gives another die on the die deck than on {MISMATCH_DECK} "
+                               f"at VIN {level} V")
+
+
+def run_pretrim(runner, seed, circuit, name):
+    runner.run("pretrim.sp", name, SEED=seed, CIRCUIT=circuit)
+    written, path = runner.folder / "pretrim.txt", runner.folder / f"{name}.txt"
+    if not written.is_file():
+        raise MeasureError(f"{name} wrote no pretrim.txt")
+    os.replace(written, path)
+    return read_offsets(path)
+
+
+# ---------------------------------------------------------------------------
 # Readers
 # ---------------------------------------------------------------------------
 def read_dac(path):
@@ -114,7 +183,7 @@ def read_die(dac_path, trial_path):
     """Per input level: DAC, half step, supply current, and the three trials
     (residual, swing, start high)."""
     dacs = read_dac(dac_path)
-    trials = read_columns(trial_path, 6, rows=6)
+    trials = read_columns(trial_path, 4, rows=6)
     figures = {}
     for level in LEVELS:
         dac, half_step, supply = dacs[level]
@@ -127,7 +196,7 @@ def read_die(dac_path, trial_path):
 
 
 def read_offsets(path):
-    """Per input level: the offset at code 32."""
+    """Per input level: the offset at code 32 with HALF low."""
     table = read_columns(path, 2, rows=len(LEVELS))
     if not np.allclose(table[:, 0], LEVELS):
         raise MeasureError(f"{path.name} must hold one line at each input level")
@@ -209,7 +278,10 @@ def settling(runner, log):
 
 def sample_dies(runner, log):
     """Per input level: the fitted spreads and the supply currents."""
-    count = len(SEEDS)
+    seeds = mismatch_seeds(runner.root)
+    if len(seeds) < SAMPLED_DIES:
+        raise MeasureError(f"the mismatch rows hold {len(seeds)} samples, fewer than the {SAMPLED_DIES} dies")
+    count = SAMPLED_DIES
     latches = "\n".join(f"rp{k} inp_src inp{k} 10k\nrn{k} inn_src inn{k} 10k\n"
                         f"xl{k} vdda 0 inp{k} inn{k} strobe cmp{k} refbuf_latch" for k in range(count))
     vectors = " ".join(["v(strobe)", "v(inp_src)", "v(inn_src)"] + [f"v(cmp{k})" for k in range(count)])
@@ -218,17 +290,23 @@ def sample_dies(runner, log):
              LEVELS[1]: read_latches(runner.folder / "latch_high.txt", count)}
 
     dies = []
-    for seed in SEEDS:
+    for seed in seeds[:count]:
         runner.run("die.sp", f"die_{seed}", SEED=seed)
         for name in ("dac.txt", "trial.txt"):
             os.replace(runner.folder / name, runner.folder / f"{Path(name).stem}_{seed}.txt")
         dies.append(read_die(runner.folder / f"dac_{seed}.txt", runner.folder / f"trial_{seed}.txt"))
 
-    extra = []
-    for seed in OFFSET_SEEDS:
-        runner.run("offset.sp", f"offset_{seed}", SEED=seed)
-        os.replace(runner.folder / "offset.txt", runner.folder / f"offset_{seed}.txt")
-        extra.append(read_offsets(runner.folder / f"offset_{seed}.txt"))
+    # The dies stand in for the first mismatch samples. One run of the
+    # mismatch bench's circuit on the first seed confirms that they are the
+    # same dies, which holds only while both decks draw in the same order.
+    circuit = mismatch_circuit(runner.root / MISMATCH_DECK)
+    known = {seed: {level: float(die[level]["dac"].mid) for level in LEVELS} for seed, die in zip(seeds, dies)}
+    check = run_pretrim(runner, seeds[0], circuit, f"same_die_{seeds[0]}")
+    for level in LEVELS:
+        log.append(f"VIN {level} V, seed {seeds[0]}: offset at code 32 {1e3 * known[seeds[0]][level]:.4f} mV "
+                   f"on the die deck, {1e3 * check[level]:.4f} mV on the mismatch bench's circuit")
+    same_die(seeds[0], known[seeds[0]], check)
+    pretrim = pretrim_offsets(runner, seeds, known, circuit)
 
     fits = {}
     for level in LEVELS:
@@ -239,15 +317,16 @@ def sample_dies(runner, log):
             trips.append((low, high))
             gains.append(gain)
         dac = model.Dac(*(np.stack(field) for field in zip(*(r["dac"] for r in rows))))
-        offsets = np.concatenate((dac.mid, [e[level] for e in extra]))
+        offsets = pretrim[level]
         fit = model.fit_spreads(dac, [r["half_step"] for r in rows], trips, offsets)
         fit["supply_mean"] = float(np.mean([r["supply"] for r in rows]))
         fit["supply_sigma"] = float(np.std([r["supply"] for r in rows], ddof=1))
         fits[level] = fit
         trips = np.array(trips)
-        log.append(f"VIN {level} V, {offsets.size} samples: pre-trim offset {1e3 * fit['offset_mean']:.3f} mV mean, "
-                   f"{1e3 * fit['offset_sigma']:.3f} mV sigma ({1e3 * np.std(dac.mid, ddof=1):.3f} mV "
-                   f"from the {count} dies)")
+        log.append(f"VIN {level} V, {offsets.size} samples (seeds {seeds[0]} to {seeds[-1]}): pre-trim offset "
+                   f"{1e3 * fit['offset_mean']:.4f} mV mean, {1e3 * fit['offset_sigma']:.4f} mV sigma "
+                   f"({1e3 * np.std(dac.mid, ddof=1):.3f} mV from the {count} dies)")
+        log.append(f"VIN {level} V: pre-trim offsets {', '.join(f'{1e3 * v:.4f}' for v in offsets)} mV")
         log.append(f"VIN {level} V, {count} samples: step {1e3 * fit['step_mean']:.4f} mV, "
                    f"{100 * fit['step_sigma']:.2f}% sigma; unit {100 * fit['unit_sigma']:.2f}% sigma; "
                    f"lower half {fit['lower_mean']:.4f} of the upper, {fit['lower_sigma']:.4f} sigma; "
@@ -324,7 +403,7 @@ def main(argv):
 # ---------------------------------------------------------------------------
 # Superposition check
 # ---------------------------------------------------------------------------
-SUPERPOSITION_SEEDS = (101, 102, 103)
+SUPERPOSITION_SEEDS = (1, 2, 3)
 
 
 def superposition(runner, log):

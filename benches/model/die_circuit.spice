@@ -6,6 +6,11 @@
 * calmode = 1 a trial at pre_code followed by one at test_code. A DC sweep
 * of vindex from 0 to 13 steps through the operating points of the model,
 * with test_code = 0 and halfmode = 0. At index 0 it adds nothing.
+*
+* Each instance draws its mismatch in netlist order. The instances up to
+* xtrim follow the mismatch bench's order, with the buffers of D0 and D5 in
+* the place of that bench's LOW and D5 buffers, and every other instance
+* comes after them, so a seed gives that bench's die.
 
 * First trial from a rail, then the test trial, as in the calpath bench
 .param c0={calmode*pre_code + (1-calmode)*test_code}
@@ -35,9 +40,6 @@ xbcal cal_in 0 0 vddd vddd cal    sky130_fd_sc_hd__buf_2
 xical cal    0 0 vddd vddd cal_b  sky130_fd_sc_hd__inv_1
 xbrst rst_in 0 0 vddd vddd rst    sky130_fd_sc_hd__buf_2
 xirst rst    0 0 vddd vddd rst_b  sky130_fd_sc_hd__inv_1
-xbhf  hf_in  0 0 vddd vddd half   sky130_fd_sc_hd__buf_2
-xihf  hf_in  0 0 vddd vddd half_b sky130_fd_sc_hd__inv_1
-xbstb stb_in 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
 
 * code bits, first trial then test trial
 vd0 d0_set 0 pwl(0 {a0*vddd} {tp} {a0*vddd} {tp+1n} {b0*vddd})
@@ -61,14 +63,6 @@ bd4    d4_in d4_set v = {vddd}*(floor(v(code)/16+0.01) - 2*floor(v(code)/32+0.01
 bd5    d5_in d5_set v = {vddd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))
 xbd0 d0_in 0 0 vddd vddd d0   sky130_fd_sc_hd__buf_2
 xid0 d0_in 0 0 vddd vddd d0_b sky130_fd_sc_hd__inv_1
-xbd1 d1_in 0 0 vddd vddd d1   sky130_fd_sc_hd__buf_2
-xid1 d1_in 0 0 vddd vddd d1_b sky130_fd_sc_hd__inv_1
-xbd2 d2_in 0 0 vddd vddd d2   sky130_fd_sc_hd__buf_2
-xid2 d2_in 0 0 vddd vddd d2_b sky130_fd_sc_hd__inv_1
-xbd3 d3_in 0 0 vddd vddd d3   sky130_fd_sc_hd__buf_2
-xid3 d3_in 0 0 vddd vddd d3_b sky130_fd_sc_hd__inv_1
-xbd4 d4_in 0 0 vddd vddd d4   sky130_fd_sc_hd__buf_2
-xid4 d4_in 0 0 vddd vddd d4_b sky130_fd_sc_hd__inv_1
 xbd5 d5_in 0 0 vddd vddd d5   sky130_fd_sc_hd__buf_2
 xid5 d5_in 0 0 vddd vddd d5_b sky130_fd_sc_hd__inv_1
 
@@ -91,5 +85,21 @@ xota   vdda 0 inp inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_
 xcal   vdda 0 vin vout inn cal cal_b refbuf_cal
 xtrim  vdda 0 pb on on_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
 +      half half_b trima trimb refbuf_trim
+
+* ---------------------------------------------------------------------------
+* Logic and latch beyond the mismatch bench
+* ---------------------------------------------------------------------------
+xbd1  d1_in  0 0 vddd vddd d1     sky130_fd_sc_hd__buf_2
+xid1  d1_in  0 0 vddd vddd d1_b   sky130_fd_sc_hd__inv_1
+xbd2  d2_in  0 0 vddd vddd d2     sky130_fd_sc_hd__buf_2
+xid2  d2_in  0 0 vddd vddd d2_b   sky130_fd_sc_hd__inv_1
+xbd3  d3_in  0 0 vddd vddd d3     sky130_fd_sc_hd__buf_2
+xid3  d3_in  0 0 vddd vddd d3_b   sky130_fd_sc_hd__inv_1
+xbd4  d4_in  0 0 vddd vddd d4     sky130_fd_sc_hd__buf_2
+xid4  d4_in  0 0 vddd vddd d4_b   sky130_fd_sc_hd__inv_1
+xbhf  hf_in  0 0 vddd vddd half   sky130_fd_sc_hd__buf_2
+xihf  hf_in  0 0 vddd vddd half_b sky130_fd_sc_hd__inv_1
+xbstb stb_in 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
+
 xlatch vdda 0 vo vin strobe cmp refbuf_latch
 xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from refbuf import model
+from refbuf import model_bench as bench
 from refbuf.model_bench import read_die
 from refbuf.wrdata import MeasureError
 
@@ -282,7 +283,7 @@ def write_die(folder, dac_lines=None, trial_lines=None):
                 dac_lines.append(f"{level} {code} 0 {truth[code]:.12g} 2.5e-4")
             dac_lines.append(f"{level} 32 1 {1e-3 + STEP / 2:.12g} 2.5e-4")
     if trial_lines is None:
-        trial_lines = [f"{level} {pre} {r} {150 * r:.6g} 1.8 1.8"
+        trial_lines = [f"{level} {pre} {r} {150 * r:.6g}"
                        for level in (0.3, 0.75) for pre, r in ((63, 1e-4), (63, -1e-4), (0, 1e-4))]
     (folder / "dac.txt").write_text("\n".join(dac_lines) + "\n")
     (folder / "trial.txt").write_text("\n".join(trial_lines) + "\n")
@@ -317,3 +318,101 @@ def test_missing_or_garbled_die_files_fail(tmp_path):
     trial.unlink()
     with pytest.raises(MeasureError):
         read_die(dac, trial)
+
+
+# ---------------------------------------------------------------------------
+# Pre-trim samples
+# ---------------------------------------------------------------------------
+class StandIn:
+    """Runner that writes a fixed offset for each seed in place of ngspice."""
+
+    def __init__(self, folder, offsets):
+        self.folder, self.offsets, self.seeds = folder, offsets, []
+
+    def run(self, deck, name, SEED, CIRCUIT):
+        assert deck == "pretrim.sp" and CIRCUIT == "circuit"
+        self.seeds.append(SEED)
+        if SEED in self.offsets:
+            low = self.offsets[SEED]
+            (self.folder / "pretrim.txt").write_text(f"0.3 {low:.9g}\n0.75 {2 * low:.9g}\n")
+
+
+def test_pretrim_follows_the_seed_list(tmp_path):
+    offsets = {seed: 1e-3 * (seed % 7 - 3) for seed in range(1, 41)}
+    runner = StandIn(tmp_path, offsets)
+    first = bench.pretrim_offsets(runner, range(1, 31), {}, "circuit")
+    assert runner.seeds == list(range(1, 31))
+    assert first[0.3] == pytest.approx([offsets[s] for s in range(1, 31)])
+    assert first[0.75] == pytest.approx([2 * offsets[s] for s in range(1, 31)])
+    # four of each value from -3 to 3 mV, then -2 and -1 mV for seeds 29 and
+    # 30, or 3 and -3 mV for seeds 34 and 35
+    assert np.std(first[0.3], ddof=1) == pytest.approx(np.sqrt((117 - 30 * 0.1 ** 2) / 29) * 1e-3)
+    shifted = bench.pretrim_offsets(StandIn(tmp_path, offsets), range(6, 36), {}, "circuit")
+    assert np.std(shifted[0.3], ddof=1) == pytest.approx(np.sqrt(130 / 29) * 1e-3)
+
+
+def test_pretrim_takes_the_dies_it_is_given(tmp_path):
+    runner = StandIn(tmp_path, {3: 1e-3, 4: -1e-3})
+    dies = {1: {0.3: 5e-3, 0.75: 6e-3}, 2: {0.3: -5e-3, 0.75: -6e-3}}
+    offsets = bench.pretrim_offsets(runner, [1, 2, 3, 4], dies, "circuit")
+    assert runner.seeds == [3, 4]
+    assert offsets[0.3] == pytest.approx([5e-3, -5e-3, 1e-3, -1e-3])
+    assert offsets[0.75] == pytest.approx([6e-3, -6e-3, 2e-3, -2e-3])
+
+
+def test_pretrim_without_output_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.pretrim_offsets(StandIn(tmp_path, {1: 1e-3}), [1, 2], {}, "circuit")
+    (tmp_path / "pretrim.txt").write_text("0.3 1e-3\n0.5 1e-3\n")
+    with pytest.raises(MeasureError):
+        bench.read_offsets(tmp_path / "pretrim.txt")
+
+
+def test_same_die_within_its_tolerance():
+    die = {0.3: 4.88594e-3, 0.75: 4.93047e-3}
+    bench.same_die(1, die, {0.3: 4.88593e-3, 0.75: 4.93049e-3})
+    for near, far in ((die[0.3], die[0.3] + 0.2e-3), (die[0.3] + 0.2e-3, die[0.3])):
+        with pytest.raises(MeasureError):
+            bench.same_die(1, {**die, 0.3: near}, {**die, 0.3: far})
+    with pytest.raises(MeasureError):
+        bench.same_die(1, die, {0.3: die[0.3], 0.75: float("nan")})
+
+
+def write_config(folder, samples, included=30):
+    (folder / "signoff").mkdir(exist_ok=True)
+    (folder / "signoff/refbuf.toml").write_text(
+        'include = "signoff/limits.toml"\n'
+        + "".join(f'[[spec]]\nname = "row{k}"\nfigure = "mismatch.vos_mv"\nsamples = {n}\n'
+                  for k, n in enumerate(samples))
+        + '[[spec]]\nname = "other"\nfigure = "trim.step_err_mv"\nsamples = 12\n')
+    (folder / "signoff/limits.toml").write_text(
+        f'[[spec]]\nname = "locked"\nfigure = "mismatch.vos_mv"\nsamples = {included}\n')
+
+
+def test_seeds_follow_the_mismatch_rows(tmp_path):
+    write_config(tmp_path, [30, 30])
+    assert bench.mismatch_seeds(tmp_path) == list(range(1, 31))
+    write_config(tmp_path, [20], included=20)
+    assert bench.mismatch_seeds(tmp_path) == list(range(1, 21))
+    write_config(tmp_path, [30, 20])
+    with pytest.raises(MeasureError):
+        bench.mismatch_seeds(tmp_path)
+    write_config(tmp_path, [], included=30)
+    (tmp_path / "signoff/limits.toml").write_text("")
+    with pytest.raises(MeasureError):
+        bench.mismatch_seeds(tmp_path)
+    (tmp_path / "signoff/refbuf.toml").write_text('include = "signoff/missing.toml"\n')
+    with pytest.raises(MeasureError):
+        bench.mismatch_seeds(tmp_path)
+
+
+def test_circuit_of_a_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n* note\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    assert bench.mismatch_circuit(deck) == "* note\nr1 a 0 1k"
+    deck.write_text("title line\nr1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        bench.mismatch_circuit(deck)
+    deck.write_text("title line\n* note\n.control\nop\n.endc\n")
+    with pytest.raises(MeasureError):
+        bench.mismatch_circuit(deck)

@@ -1,6 +1,6 @@
 refbuf model, pre-trim offset of one mismatch sample
 * ---------------------------------------------------------------------------
-* offset.sp -- closed-loop offset at code 32 of one die
+* pretrim.sp -- mismatch bench circuit at both input levels
 * ---------------------------------------------------------------------------
 * The first seed option read is the one that counts, so it stands ahead of
 * the header, which carries one of its own.
@@ -8,28 +8,24 @@ refbuf model, pre-trim offset of one mismatch sample
 .include @HEADER@
 .include @NETLIST@
 .include logic_cells.spice
-.include benches/load.spice
 .param MC_MM_SWITCH=1
 
-.param cload=6e-12 track=1 vin=0.3
-.param calmode=0 halfmode=0 pre_code=63 test_code=32 xoff=0
-.param tp=220n
-.include benches/model/die_circuit.spice
-
-.option reltol=1e-4
+* The mismatch bench's circuit is pasted here unchanged, and no option is
+* added, so each seed draws and solves the die of that bench's sample.
+@CIRCUIT@
 
 .control
-shell rm -f offset.txt
+shell rm -f pretrim.txt
 save v(vin_src) v(vin) v(vout)
 
-* both input levels in one sweep, the second starting from the first
+* both input levels in one sweep, each point a full operating point
 dc vsrc 0.3 0.75 0.45
 let offset = v(vout) - v(vin)
 let point = 0
 while point < length(offset)
   let level = v(vin_src)[point]
   let at_offset = offset[point]
-  echo "$&level $&at_offset" >> offset.txt
+  echo "$&level $&at_offset" >> pretrim.txt
   let point = point + 1
 end
 .endc
