@@ -98,9 +98,14 @@ xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2
 * up to 40 uV.
 .option reltol=1e-4 trtol=1
 
+* STROBE of the test trial rises at 421 ns and the latch has resolved about
+* 4 ns later, so each run stops at 440 ns and reads CMP at 439 ns. The SR
+* latch holds the first trial's decision until the StrongARM resolves, so
+* both StrongARM outputs are read with CMP and the measurement checks them.
+
 .control
 shell rm -f calpath.txt
-save v(vo) v(vin) v(vout) v(cmp) v(vdda)
+save v(vo) v(vin) v(vout) v(cmp) v(vdda) v(xlatch.oa) v(xlatch.ob)
 
 * highest code that still leaves a positive residual, HALF high
 alterparam calmode = 0
@@ -156,56 +161,118 @@ foreach shift -15 -3 4 16
   alterparam pre_code = $pre
   alterparam calmode = 1
   reset
-  tran 0.2n 520n 0 1n
+  tran 0.2n 440n 0 1n
   meas tran vo_start find v(vo) at=219n
-  meas tran cmp_end find v(cmp) at=519n
-  meas tran vdda_end find v(vdda) at=519n
+  meas tran cmp_end find v(cmp) at=439n
+  meas tran vdda_end find v(vdda) at=439n
+  meas tran oa_end find v(xlatch.oa) at=439n
+  meas tran ob_end find v(xlatch.ob) at=439n
   set rail = -1
   if vo_start > vdda_end/2
     set rail = 1
   end
-  echo "$res $rail $&cmp_end $&vdda_end" >> calpath.txt
+  echo "$res $rail $&cmp_end $&vdda_end $&oa_end $&ob_end" >> calpath.txt
   destroy all
 end
 
-* Trip point from each rail, by bisection of the residual over +-0.4 mV in
-* eight trials to 3 uV. Code 63 leaves VO at the low rail, code 0 at the
-* high rail.
+* Search grid
+* Targets are 3.125 uV apart over +-0.4 mV (index 0 to 256). The residual is
+* linear in the bench offset to well below 1 nV over the grid, so it is
+* measured in closed loop at both ends and interpolated between them.
+foreach end 0 256
+  let target = -4e-4 + $end * 8e-4 / 256
+  let offset = target - ($top_res)
+  set xoff = "$&offset"
+  alterparam calmode = 0
+  alterparam test_code = $top
+  alterparam xoff = $xoff
+  reset
+  op
+  let res = v(vout) - v(vin)
+  set res_$end = "$&res"
+  destroy all
+end
+
+* Trip point from each rail, to one grid step. Code 63 leaves VO at the low
+* rail, code 0 at the high rail. The low-rail search starts over +-0.2 mV and
+* the high-rail search over 16 steps either side of the low-rail trip point.
+* An end of a start bracket is only assumed, so the search tries it when the
+* trip point lands next to it and carries on beyond it if needed. The ends of
+* the grid are never tried, and a trip point beyond them fails the row.
+set last = 128
 foreach pre 63 0
-  set low = -4e-4
-  set high = 4e-4
-  repeat 8
-    let target = ($low + $high) / 2
+  let low = 64
+  let high = 192
+  if $pre = 0
+    let low = $last - 16
+    let high = $last + 16
+  end
+  if low < 0
+    let low = 0
+  end
+  if high > 256
+    let high = 256
+  end
+  set low_known = 0
+  set high_known = 0
+  if low = 0
+    set low_known = 1
+  end
+  if high = 256
+    set high_known = 1
+  end
+  set low = "$&low"
+  set high = "$&high"
+  while ($high - $low gt 1) or ($low_known eq 0) or ($high_known eq 0)
+    let index = floor(($low + $high) / 2)
+    if $high - $low = 1
+      let index = $high
+      if $low_known = 0
+        let index = $low
+      end
+    end
+    set index = "$&index"
+    let target = -4e-4 + $index * 8e-4 / 256
     let offset = target - ($top_res)
-    set target = "$&target"
+    let res = ($res_0) + $index * (($res_256) - ($res_0)) / 256
     set xoff = "$&offset"
-    alterparam calmode = 0
+    set res = "$&res"
+    alterparam pre_code = $pre
+    alterparam calmode = 1
     alterparam test_code = $top
     alterparam xoff = $xoff
     reset
-    op
-    let res = v(vout) - v(vin)
-    set res = "$&res"
-    destroy all
-    alterparam pre_code = $pre
-    alterparam calmode = 1
-    reset
-    tran 0.2n 520n 0 1n
+    tran 0.2n 440n 0 1n
     meas tran vo_start find v(vo) at=219n
-    meas tran cmp_end find v(cmp) at=519n
-    meas tran vdda_end find v(vdda) at=519n
+    meas tran cmp_end find v(cmp) at=439n
+    meas tran vdda_end find v(vdda) at=439n
+    meas tran oa_end find v(xlatch.oa) at=439n
+    meas tran ob_end find v(xlatch.ob) at=439n
     set rail = -1
     if vo_start > vdda_end/2
       set rail = 1
     end
-    echo "$res $rail $&cmp_end $&vdda_end" >> calpath.txt
+    echo "$res $rail $&cmp_end $&vdda_end $&oa_end $&ob_end" >> calpath.txt
+
+    * a decision at an assumed end moves the bracket past it
     if cmp_end > vdda_end/2
-      set high = $target
+      if $index = $low
+        set low = 0
+        set low_known = 1
+      end
+      set high = $index
+      set high_known = 1
     else
-      set low = $target
+      if $index = $high
+        set high = 256
+        set high_known = 1
+      end
+      set low = $index
+      set low_known = 1
     end
     destroy all
   end
+  set last = $low
 end
 .endc
 .end

@@ -95,28 +95,46 @@ def trim_figures(codes, offsets, middle=32):
 # Calibration path
 # ---------------------------------------------------------------------------
 RAILS = {-1.0: "low", 1.0: "high"}
+RAIL_MARGIN = 0.1         # resolved output, fraction of the supply from a rail
 
 
-def decision_figures(residuals, start_rails, cmp_volts, supply):
+def decision_figures(residuals, start_rails, cmp_volts, latch_a, latch_b, supply):
     """(decision threshold, trip point from the low rail, trip point from the
     high rail), in the unit of the residuals.
+
+    latch_a and latch_b are the StrongARM outputs (oa, ob) when CMP is read.
+    The SR latch holds the previous decision until one of them rises, so CMP
+    alone cannot show that a trial has resolved. Each trial must have one
+    output within the margin of either rail and CMP at the rail set by ob.
 
     Taken by rail, the decisions must turn from low to high once as the
     residual rises. A trip point is the middle of that gap, and the threshold
     is the largest magnitude at the ends of the two gaps.
     """
     residuals = np.asarray(residuals, dtype=float)
-    cmp_volts = np.asarray(cmp_volts, dtype=float)
     start_rails = np.asarray(start_rails, dtype=float)
+    cmp_volts = np.asarray(cmp_volts, dtype=float)
+    latch_a = np.asarray(latch_a, dtype=float)
+    latch_b = np.asarray(latch_b, dtype=float)
     supply = np.broadcast_to(np.asarray(supply, dtype=float), residuals.shape)
-    if not (residuals.shape == cmp_volts.shape == start_rails.shape) or residuals.size == 0:
-        raise MeasureError("residuals, start rails and CMP levels must have one length")
+    arrays = (residuals, start_rails, cmp_volts, latch_a, latch_b)
+    if len({array.shape for array in arrays}) != 1 or residuals.size == 0:
+        raise MeasureError("residuals, start rails, CMP and latch levels must have one length")
     if not set(np.unique(start_rails)) <= set(RAILS):
         raise MeasureError("a start rail must be +1 or -1")
-    if not (np.all(np.isfinite(residuals)) and np.all(np.isfinite(cmp_volts)) and np.all(supply > 0)):
+    if not (all(np.all(np.isfinite(array)) for array in arrays) and np.all(supply > 0)):
         raise MeasureError("a calibration trial holds a value that is not finite")
 
-    high = cmp_volts > supply / 2
+    # Resolved trials only
+    low_level, high_level = RAIL_MARGIN * supply, (1 - RAIL_MARGIN) * supply
+    high = cmp_volts >= high_level
+    set_b = (latch_b >= high_level) & (latch_a <= low_level)
+    set_a = (latch_a >= high_level) & (latch_b <= low_level)
+    resolved = (high | (cmp_volts <= low_level)) & (set_a | set_b) & (high == set_b)
+    if not np.all(resolved):
+        residual = residuals[np.argmin(resolved)]
+        raise MeasureError(f"the trial at {1e3 * residual:.4g} mV had not resolved when CMP was read")
+
     trips, ends = [], []
     for rail, name in RAILS.items():
         mine = start_rails == rail

@@ -40,8 +40,9 @@ def trim(folder, supply):
 
 
 def calpath(folder, supply):
-    table = read_columns(folder / "calpath.txt", 4)
-    decide, trip_low, trip_high = measure.decision_figures(table[:, 0], table[:, 1], table[:, 2], table[:, 3])
+    table = read_columns(folder / "calpath.txt", 6)
+    residuals, rails, cmp_volts, vdda, latch_a, latch_b = table.T
+    decide, trip_low, trip_high = measure.decision_figures(residuals, rails, cmp_volts, latch_a, latch_b, vdda)
     return {"decide_mv": 1e3 * decide, "trip_low_mv": 1e3 * trip_low, "trip_high_mv": 1e3 * trip_high}
 
 
