@@ -9,11 +9,16 @@ refbuf start-up, supply ramp with EN high, then three wakes
 * ---------------------------------------------------------------------------
 * The first wake waits for the power-up hold of the sequencer, which ends
 * about 34 us after OK rises on a slow ramp.
-.param twake  = {1.3*tramp + 7u}
+.param twake  = {1.32*tramp + 5u}
 .param tlow   = 1u
 .param tcycle = 7u
 
-.csparam tstop       = {twake + 3*tcycle}
+* The run ends 1.2 us after the 4 us that the wake sequence allows to READY,
+* because the last figure is the offset 1 us after the last READY. A later
+* READY leaves its sample outside the run, which voids the run.
+.param tlast  = 5.2u
+
+.csparam tstop       = {twake + 2*tcycle + tlow + tlast}
 .csparam ready_level = {vddd/2}
 
 .include ../cells/refbuf_top.spice
@@ -48,6 +53,7 @@ ven_src en_src 0 pwl(0 0 {tramp} {vddd}
 * edge after a long step and clocked the logic twice at ss_cold.
 vclk_src clk_src 0 sin({vddd/2} {vddd/2} 10meg 25n)
 .option method=gear
+.option klu
 xen_buf  en_src  0 0 vddd vddd en  sky130_fd_sc_hd__buf_2
 xclk_buf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
@@ -99,9 +105,9 @@ xtrim_ref vdda_ref 0 pb_ref on_ref off_ref
 .control
 set wr_vecnames
 set wr_singlescale
-save vdda en ready vout vin xdut.strobe xdut.xbias.rb_hi xdut.xbias.rb_lo xdut.xtrim.rctat_hi xdut.xtrim.rctat_lo xbias_ref.rb_hi xbias_ref.rb_lo xtrim_ref.rctat_hi xtrim_ref.rctat_lo
+save vdda ready vout vin xdut.strobe xdut.xbias.rb_hi xdut.xbias.rb_lo xdut.xtrim.rctat_hi xdut.xtrim.rctat_lo xbias_ref.rb_hi xbias_ref.rb_lo xtrim_ref.rctat_hi xtrim_ref.rctat_lo
 tran 20n $&tstop
-wrdata startup.txt v(vdda) v(en) v(ready) v(vout) v(vin)
+wrdata startup.txt v(vdda) v(ready) v(vout) v(vin)
 
 * Lowest bias and DAC reference at the first STROBE of each search and
 * where READY rises, against the copy

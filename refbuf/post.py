@@ -60,7 +60,7 @@ def wake(folder, supply):
 
 def startup(folder, supply):
     vectors = read_wrdata(folder / "startup.txt")
-    names = ["v(vdda)", "v(en)", "v(ready)", "v(vout)", "v(vin)"]
+    names = ["v(vdda)", "v(ready)", "v(vout)", "v(vin)"]
     if list(vectors)[1:] != names:
         raise MeasureError(f"startup.txt must hold {', '.join(names)} in this order")
     early, offset = measure.startup_figures(

@@ -130,3 +130,10 @@ def test_startup_without_ready_fails():
     vdda, _, vout, vin = startup_waves(95e-6, [0, 0])
     with pytest.raises(MeasureError):
         startup_figures(LONG, vdda, np.zeros(LONG.shape), vout, vin, SUPPLY)
+
+
+def test_startup_ending_before_the_last_sample_fails():
+    vdda, ready, vout, vin = startup_waves(95e-6, [0.5e-3, 0.5e-3])
+    short = LONG <= 120.5e-6
+    with pytest.raises(MeasureError):
+        startup_figures(LONG[short], vdda[short], ready[short], vout[short], vin[short], SUPPLY)
