@@ -51,8 +51,10 @@ cw_on_b on_b 0 20f
 * Bias, trim DAC and amplifier
 * ---------------------------------------------------------------------------
 * middle code, as the sequencer sets it at every wake
-vcode_hi code_hi 0 {vddd}
-vcode_lo code_lo 0 0
+vcode_hi code_in_hi 0 {vddd}
+vcode_lo code_in_lo 0 0
+xbhi code_in_hi 0 0 vddd vddd code_hi sky130_fd_sc_hd__buf_2
+xblo code_in_lo 0 0 vddd vddd code_lo sky130_fd_sc_hd__buf_2
 
 xbias vdda 0 on on_b pb ok refbuf_bias
 xtrim vdda 0 pb on on_b
@@ -64,8 +66,9 @@ xtrim vdda 0 pb on on_b
 * with CAL and RST high and both inputs on VIN.
 vtap   tap   0 {vin}
 rtap   tap   vin 10k
-vcal   cal   0 {vddd}
-vcal_b cal_b 0 0
+vcal   cal_in 0 {vddd}
+xbcal  cal_in 0 0 vddd vddd cal   sky130_fd_sc_hd__buf_2
+xical  cal_in 0 0 vddd vddd cal_b sky130_fd_sc_hd__inv_1
 xota vdda 0 vin vin vo vout pb cal cal_b cal cal_b on on_b trima trimb refbuf_ota
 
 cvo      vo    0 5f

@@ -286,3 +286,83 @@ severity, the fix and the test or run that covers it.
      - Every sample is simulated at both inputs and 1000 dies are drawn at
        each. The worse 99.7% figure is printed.
      - Row offset_model at every corner.
+
+5. Findings on the sign-off cost, the second load range and the model
+=====================================================================
+
+The plan for the second load range, the drawn periphery and the sign-off
+cost was read against the landed cells and the logs of a clean-clone CI
+run, and the drawn core, the model and the make targets were read as they
+stood. The table gives each case with its severity, the fix and the test or
+run that covers it. L2 to L4 and M4 belong to the second load range, which
+is not built yet, so their tests do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The sign-off took 198 CPU-minutes and 43.6 minutes on 8 cores, and
+       the second load range and the drawn periphery would take it past
+       CI's 120 minutes on a machine of 2 cores.
+     - serious
+     - Each planted fault aims at the shortest bench that its slip moves:
+       the DAC start-up fault at a short DAC-reference row after wakes,
+       the DAC unit fault at the trim step, and only the sw_rst fault
+       reruns the model. Rows whose conditions are written alike share
+       their runs. The supply-ramp, calibration-path and model benches
+       run fewer or shorter simulations at the same time step.
+     - The README's cost table and its three recorded figures (CPU
+       minutes, 8 cores, pinned to two cores).
+   * - L2
+     - RANGE taken at the first clock edge after ON would switch the extra
+       M6 gates onto PB while the bias starts and drop the beta
+       multiplier into its zero-current state.
+     - minor
+     - RNG follows RANGE while EN is low and freezes when EN rises.
+     - Not built yet: wakes with RANGE changed between them, both
+       directions, at ss_cold and ff_hot (second load range).
+   * - L3
+     - The extra M5 gates on v1 lower the trial gain from about 230 to
+       about 130, which nearly doubles the latch's share of the decision.
+     - minor
+     - Park the extra units during the search, or carry the larger term.
+     - Not built yet: decide in range 1 at both ends of VIN and every
+       corner (second load range).
+   * - L4
+     - The two-pole formulas read range 0 up to 12 degrees high at
+       ff_hot, more than range 1's margin.
+     - minor
+     - Rc for range 1 from a loop-bench sweep of its length at 8 and
+       12 pF, with the third pole and gm1·Rc beside the phase margin.
+     - Not built yet: the range-1 pole and zero table in refbuf
+       compensation and tracking, and the range-1 pm and ugb rows.
+   * - M4
+     - The model's loop fit returns a zero of 45 MHz to 2.8e17 Hz where
+       the circuit's Rc zero is 19 to 32 MHz.
+     - minor
+     - Take the zero from the circuit at the corner and fit the rest.
+     - Not built yet: the model log's zero beside the compensation
+       note's, and settle_agree in range 1 (second load range).
+   * - M5
+     - The model's 30 pre-trim samples gave 2.06 to 2.20 mV of sigma
+       against 2.49 to 2.55 mV from the mismatch bench, because they were
+       other dies.
+     - minor
+     - The model simulates the mismatch bench's own circuit with the
+       seeds of its samples (1 to 30, read from the mismatch rows), and
+       its eight calibration dies are the first eight of them.
+     - The model log's sigma beside the mismatch rows' figure at every
+       corner (README, section 5), and the pytest case on the seed list.
+   * - N1
+     - `make wake` on a fresh clone stopped with no GDS, because the
+       target built the sequencer but not the layouts.
+     - serious
+     - Every target that simulates builds the sequencer and the layouts
+       it needs. `make plots` names the sign-off run that it reads.
+     - Each README command run once on a fresh clone (README, section 8).
