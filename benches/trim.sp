@@ -3,10 +3,6 @@ refbuf trim DAC sweep in unity gain
 * trim.sp -- closed-loop offset at every trim code
 * ---------------------------------------------------------------------------
 .param cload=6e-12 track=1 vin=0.3
-.param code=32
-.param b0={floor(code/1)-2*floor(code/2)}   b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)-2*floor(code/8)}   b3={floor(code/8)-2*floor(code/16)}
-.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 * ---------------------------------------------------------------------------
 * Supplies and controls
@@ -24,13 +20,18 @@ xical cal    0 0 vddd vddd cal_b sky130_fd_sc_hd__inv_1
 xbrst rst_in 0 0 vddd vddd rst   sky130_fd_sc_hd__buf_2
 xirst rst    0 0 vddd vddd rst_b sky130_fd_sc_hd__inv_1
 
-* code bits, HALF low
-vd0 d0_in 0 {b0*vddd}
-vd1 d1_in 0 {b1*vddd}
-vd2 d2_in 0 {b2*vddd}
-vd3 d3_in 0 {b3*vddd}
-vd4 d4_in 0 {b4*vddd}
-vd5 d5_in 0 {b5*vddd}
+* code bits from the sweep index in Gray order, HALF low
+* Consecutive points differ in one bit, so each operating point of the sweep
+* starts from a neighbouring state.
+.func bit(x, weight) {floor(x/weight + 1e-3) - 2*floor(x/(2*weight) + 1e-3)}
+.func gray(x, weight) {bit(x, weight) + bit(x, 2*weight) - 2*bit(x, weight)*bit(x, 2*weight)}
+vindex index 0 0
+bd0 d0_in 0 v = {vddd} * gray(v(index), 1)
+bd1 d1_in 0 v = {vddd} * gray(v(index), 2)
+bd2 d2_in 0 v = {vddd} * gray(v(index), 4)
+bd3 d3_in 0 v = {vddd} * gray(v(index), 8)
+bd4 d4_in 0 v = {vddd} * gray(v(index), 16)
+bd5 d5_in 0 v = {vddd} * gray(v(index), 32)
 vhf hf_in 0 0
 xbd0 d0_in 0 0 vddd vddd d0   sky130_fd_sc_hd__buf_2
 xid0 d0_in 0 0 vddd vddd d0_b sky130_fd_sc_hd__inv_1
@@ -70,19 +71,19 @@ xtrim vdda 0 pb on on_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
 * ---------------------------------------------------------------------------
 * Code sweep
 * ---------------------------------------------------------------------------
-* Each code is a fresh operating point of the same circuit, so a mismatch
-* sample keeps its draw over the whole sweep.
+* One DC sweep keeps the mismatch sample's draw over every code. The code of
+* each point is read back from the bit inputs.
 .control
 shell rm -f trim.txt
-set code = 0
-repeat 64
-  alterparam code = $code
-  reset
-  op
-  let offset = v(vout) - v(vin)
-  echo "$code $&offset" >> trim.txt
-  let next = $code + 1
-  set code = "$&next"
+dc vindex 0 63 1
+let offset = v(vout) - v(vin)
+let code = (32*v(d5_in) + 16*v(d4_in) + 8*v(d3_in) + 4*v(d2_in) + 2*v(d1_in) + v(d0_in)) / v(vddd)
+let point = 0
+while point < length(offset)
+  let at_code = floor(code[point] + 0.5)
+  let at_offset = offset[point]
+  echo "$&at_code $&at_offset" >> trim.txt
+  let point = point + 1
 end
 .endc
 .end
