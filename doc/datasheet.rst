@@ -205,7 +205,10 @@ only while EN is low. The startup testbench ramps VDDA and VDDD in 1 us and
 100 us with EN high and then wakes the buffer three times. READY never rose
 before VDDA was in range, and the bias and DAC-reference currents were at
 least 98.97% of their operating values at every search and every READY
-(Table 7).
+(Table 7). A shorter testbench wakes the bias, the trim DAC and
+the amplifier three times, from sleep and after 1 us and 0.2 us of sleep,
+and the DAC-reference current 0.8 us after each EN edge was at least 99.99%
+of its operating value (row dacref_wake).
 
 5. Operating conditions
 =======================
@@ -271,9 +274,10 @@ the circuits of commit a5be085 and met every row that their benches feed
 
 Each figure below is the worst over every corner and condition that its row
 names, and states where it was met and from which netlist. The figures come
-from the CI run of commit 1c7dda3, which ran `signoff run` on every
-configuration in signoff/ at the corners of Table 5. Table 6 defines the
-sources.
+from CI runs, which ran `signoff run` on every configuration in signoff/ at
+the corners of Table 5, and the Run column names the commit of each. The
+rows that name commit 1c7dda3 gave the same figures, to the digits given,
+in the run of commit fdc1247. Table 6 defines the sources.
 
 .. list-table:: Table 6. Sources of the figures
    :header-rows: 1
@@ -380,10 +384,10 @@ occurred. Mismatch rows use fixed seeds.
      - Offset after calibration, 99.7% of 1000 model dies, VIN 0.3 and
        0.75 V (figure model.offset_p997_mv)
      - at most 1.5 mV
-     - 0.471 mV
-     - tt
+     - 0.438 mV
+     - ss_cold, VIN 0.75 V
      - model
-     - CI 1c7dda3
+     - CI fdc1247
    * - offset_pretrim
      - Offset before trim, one sigma of 30 mismatch samples, tt (stretch)
      - no limit
@@ -533,19 +537,41 @@ specification's rows depend on.
      - CI 1c7dda3
    * - ready_early
      - READY rising before VDDA is in range, 1 us and 100 us ramps with EN
-       high
+       high, VIN 0.3 V
      - at most 0
      - 0
      - every corner and ramp
      - extracted
-     - CI 1c7dda3
+     - CI fdc1247
+   * - ready_early_high
+     - The same, VIN 0.75 V
+     - at most 0
+     - 0
+     - every corner and ramp
+     - extracted
+     - CI fdc1247
    * - startup_offset
-     - Offset after each READY of the supply-ramp run
+     - Offset after each READY of the supply-ramp run, VIN 0.3 V
      - at most 1.5 mV
      - 0.106 mV
-     - ss_cold, 1 us ramp, VIN 0.3 V
+     - ss_cold, 1 us ramp
      - extracted
-     - CI 1c7dda3
+     - CI fdc1247
+   * - startup_offset_high
+     - The same, VIN 0.75 V
+     - at most 1.5 mV
+     - 0.069 mV
+     - ss_cold, 1 us ramp
+     - extracted
+     - CI fdc1247
+   * - dacref_wake
+     - DAC-reference current 0.8 us after EN rises, three wakes (from sleep,
+       after 1 us and after 0.2 us of sleep), against its operating value
+     - at least 95 %
+     - 99.99 %
+     - tt
+     - extracted
+     - CI fdc1247
    * - offset_pretrim_cold
      - Offset before trim, one sigma of 30 samples, ss_cold (stretch)
      - no limit
@@ -720,7 +746,7 @@ The figures below are drawn by `make plots` from the folder that `signoff
 run signoff/refbuf.toml` leaves. Each plot reads the run of its row's worst
 figure. Figures 1 to 3 are drawn only if the plot's own reading of the run's
 files gives the figure in that run's table. All four were drawn from the CI
-run of commit 1c7dda3.
+run of commit fdc1247.
 
 .. figure:: loop_gain.png
 
@@ -743,7 +769,7 @@ run of commit 1c7dda3.
 .. figure:: offset_model.png
 
    Figure 4. Offset after calibration of the model's 1000 dies at each
-   input, at tt, the corner of the largest 99.7% figure (0.471 mV at
+   input, at ss_cold, the corner of the largest 99.7% figure (0.438 mV at
    VIN 0.75 V). Source: model.
 
 8. Layout

@@ -85,7 +85,8 @@ it, with whether that test exists in the project yet.
      - The DAC reference has its own start-up.
      - startup prints ib_pct as the lower of the beta-multiplier and
        DAC-reference currents. The planted fault fault_dac_startup removes
-       the start-up and must fail the startup row.
+       the start-up and must fail the project row dacref_wake, three short
+       wakes of the bias, DAC and amplifier (refbuf design failures, 11.4).
      - yes
    * - R7
      - At ss_cold and 6 pF the bandwidth margin is 2 to 17%, not 20%, and

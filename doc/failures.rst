@@ -677,3 +677,120 @@ describes). A unit of minimum width (w = 0.42 um) was tried first as the
 slip, but its narrow-width threshold raised the step to 0.80 to 0.92 mV at
 ss_cold and the figure stayed at 0.91 mV, within the limit, so the shorter
 unit was kept.
+
+11. Sign-off cost
+=================
+
+11.1 Runs repeated under two names
+----------------------------------
+
+signoff shares a run between rows only when their conditions are written
+alike. The locked startup row names tramp alone, so its runs took the
+deck's default VIN of 0.3 V, while the project rows ready_early and
+startup_offset named tramp and VIN. Each corner ran the two supply-ramp runs
+at VIN 0.3 V twice, one of them a 100 us ramp of about 5 CPU-minutes. The
+loop_gain row repeated the two 6 pF loop runs at each corner in the same
+way. The project rows are now split by VIN, with the VIN 0.3 V rows written
+as the locked row is (ready_early, startup_offset, and ready_early_high and
+startup_offset_high at 0.75 V), and loop_gain names the 6 pF load of the ugb
+row. No condition was dropped.
+
+11.2 Supply-ramp runs cut off by the time limit
+-----------------------------------------------
+
+In a clean-clone run of commit 59a1de5 on this machine, with three other
+jobs of three simulations each beside it, every 100 us supply-ramp run at tt
+was stopped by the bench's 10 minutes of wall time and gave no value, so the
+startup rows failed. Each of these runs needed about 5.7 CPU-minutes, so two
+runs sharing a core reach the limit. The runs are now cheaper (11.3) and a
+corner runs two 100 us ramps instead of three, but a run still needs about
+5 CPU-minutes, and a CI machine running more simulations than it has cores
+would meet the same limit. The limit is left at 10 minutes.
+
+11.3 Supply-ramp run time
+-------------------------
+
+Saving fewer nodes changed little. The KLU solver took 18% off the 100 us
+run (359.7 s to 295.3 s of CPU at tt) with the same figures at tt and
+ss_cold, and the first sleep and the end of the run, brought up to the
+last sample that a figure reads, took 24% off the 1 us run (109.2 s to
+82.7 s). Gear's method, the 20 ns step and the three wakes after the ramp
+are kept (4.8). The run now ends 5.2 us after the last wake's EN edge, so a
+READY later than about 4.2 us after EN leaves its offset sample outside the
+run and voids the run instead of passing it.
+
+11.4 The DAC start-up fault on a 100 us ramp
+--------------------------------------------
+
+fault_dac_startup reran the startup row, six supply-ramp runs of up to
+6 CPU-minutes. It now fails the project row dacref_wake, a 4.4 us run of
+the bias, the trim DAC at mid-code and the amplifier held as in the first
+trial, over three wakes (the first from sleep, the second after 1 us of
+sleep and the third after 0.2 us), read 0.8 us after each EN edge against
+a copy held working. A first cut at a 2 ns step took about 40 CPU-seconds,
+most of it in loading the matrix of the extracted blocks and the two bias
+and DAC copies. At a 10 ns step it takes about 5 s. Without the start-up the
+reference stays in its zero-current state and the row reads -0.006%.
+
+11.5 Split rows and the unit-prefix check
+-----------------------------------------
+
+Once the supply-ramp offset at VIN 0.75 V formed a row of its own, signoff
+took its 0.0031 mV at tt against the 1.5 mV limit for a missing unit
+prefix and failed the row. The figure is in mV, as the other offsets are,
+so the startup bench lists offset_mv in as_printed.
+
+11.6 Trim sweep by operating points
+-----------------------------------
+
+The trim bench ran 64 fresh operating points, and 60 of them needed gmin
+stepping after a failed Newton start (28.3 s of CPU a run at tt). One DC
+sweep in binary order took 19.9 s, and in Gray order, where neighbouring
+points differ in one bit, 17.6 s, with the offsets within 0.1 uV of the
+operating points (nominal tt and two mismatch samples). Skipping the first
+Newton start (noopiter) saved 7%, a larger itl2 made the sweep slower, and a
+sweep with each bit ramped over four sub-steps fell back to gmin stepping at
+almost every point and took 74 s.
+
+11.7 Late latch decision hidden by the SR latch
+-----------------------------------------------
+
+The calpath trials now end at 440 ns and read CMP 18 ns after the test
+trial's STROBE, against 519 ns before. The latch resolves in about 3.5 ns at
+tt and 7 ns at ss_cold with VIN 0.75 V. CMP alone cannot show a trial that
+has not resolved, because the SR latch holds the first trial's decision
+until the StrongARM resolves, so a trial decided low reads low either way.
+Both StrongARM outputs are now read with CMP, and a trial fails unless they
+stand within 10% of opposite rails and agree with CMP. The probe names the
+latch's internal nodes, so it holds while refbuf_latch is simulated from
+its schematic and fails the run, rather than passing it, once the latch is
+drawn and its nodes are renamed.
+
+11.8 Calibration-path search
+----------------------------
+
+The bisection from each rail ran eight trials over +-0.4 mV. The trials
+now stay on the same 3.125 uV grid, the low-rail search starts over
++-0.2 mV and the high-rail search 16 steps either side of the low-rail trip
+point, and a trip point beyond a start bracket is still found because an
+assumed end is tried before it is taken. The residual of each trial is
+interpolated between closed-loop operating points at the two ends of the
+grid, which were linear to within 0.1 nV. A run takes 16 transients
+instead of 20, and decide_mv, trip_low_mv and trip_high_mv agreed with the
+old search to 1 nV at three corners and on three mismatch samples at tt
+(about 70% of the CPU time of a run).
+
+11.9 Pre-trim dies of the model
+-------------------------------
+
+The model's 30 pre-trim samples (seeds 101 to 130) gave a sigma of 2.06 to
+2.20 mV against 2.49 to 2.55 mV from the mismatch bench. ngspice gives each
+device its mismatch draw in netlist order, and the die deck placed its code
+buffers ahead of the amplifier, so even a common seed would have drawn
+another die. The model now runs the mismatch bench's own circuit, taken
+from its deck at run time, with the seeds of the mismatch rows (1 to 30),
+and the die deck follows the same order up to the trim DAC, so its eight
+dies are samples 1 to 8. Every run checks seed 1 on both decks within
+5 uV. With these dies the model's step spread at tt rose from 1.96% to
+5.57% sigma, which shows how little eight dies fix that spread, and
+offset_p997_mv at tt moved from 0.471 to 0.398 mV.

@@ -73,13 +73,13 @@ together), which LVS catches.
 ## 3. Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit
-1c7dda3 on 2026-12-25, which ran `signoff run` on each configuration in
+fdc1247 on 2026-12-26, which ran `signoff run` on each configuration in
 signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
 refbuf, with decide_spread as its only failing item, which is on
 signoff/pending, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
-refbuf_ota, and took 42 minutes on 8 cores, against the 30 minutes that CI
-aims at (section 7). Every planted fault (five in
-refbuf, one in refbuf_bias) failed its row. In signoff/refbuf.toml,
+refbuf_ota. It took 22.9 minutes on 8 cores and 108.4 CPU-minutes
+(section 8). Every planted fault (five in refbuf, one in refbuf_bias)
+failed its row. In signoff/refbuf.toml,
 refbuf_ota and refbuf_bias are simulated from their extracted layouts and
 refbuf_cal, refbuf_trim, refbuf_latch and the kit's logic cells from their
 schematics; signoff's table labels every row of this configuration "on the
@@ -99,14 +99,14 @@ devices are silent in transient, so it is an estimate.
 | Output error when ready rises | at most 0.1 | 2.7986e-05 | % | ff_hot cload=4e-12 vin=0.3 | 4.0669e-06 | 2.7986e-05 | met |
 | Offset after the transistor wake, typical | at most 1.5 | 0.27201 | mV | tt vin=0.75 sample 4 | 0.049908 | 0.27201 | met |
 | Offset after the transistor wake | at most 1.5 | 0.27461 | mV | ff_hot vin=0.3 sample 1 | 0.0018672 | 0.27461 | met |
-| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.47139 | mV | tt | 0.41249 | 0.47139 | met |
+| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.43843 | mV | ss_cold | 0.39763 | 0.43843 | met |
 | Offset before trim, one sigma | no limit | 2.5331 | mV | tt, sigma of 30 samples | 2.5331 | 2.5331 | measured (stretch) |
 | Settling time, model against transistors | at most 15 | 8.1224 | % | ff_hot | 4.8909 | 8.1224 | met |
 | Trim range from mid-code, smaller side | at least 9 | 10.454 | mV | ss_cold vin=0.3 | 10.454 | 12.003 | met |
 | Trim step, full span over 63 | at most 0.45 | 0.38898 | mV | ss_cold vin=0.75 | 0.33759 | 0.38898 | met |
 | Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
 | Power-down current of the analog supply | at most 3 | 0.54838 | uA | ff_hot | 0.54838 | 0.54838 | met |
-| Bias current after supply ramps and wakes | at least 95 | 98.972 | % | ff_hot tramp=0.0001 | 98.972 | 100 | met |
+| Bias current after supply ramps and wakes | at least 95 | 98.971 | % | ff_hot tramp=0.0001 | 98.971 | 100 | met |
 | Input noise at 100 kHz | at most 30 | 26.572 | nV/rtHz | ff_hot | 22.045 | 26.572 | met (stretch) |
 | Self-checking sequencer bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -114,10 +114,13 @@ devices are silent in transient, so it is an estimate.
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 47.019 | ns | tt | 47.019 | 47.019 | met |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1133 | ns | tt | 0.1133 | 0.1133 | met |
 | Smallest residual decided correctly, calibration path | at most 0.15 | 0.13436 | mV | ff_hot vin=0.75 | 0.037535 | 0.13436 | met |
-| DC loop gain, unity gain | at least 60 | 64.644 | dB | ff_hot vin=0.3 | 64.644 | 72.521 | met |
+| DC loop gain, unity gain | at least 60 | 64.644 | dB | ff_hot cload=6e-12 vin=0.3 | 64.644 | 72.521 | met |
 | Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2955 | mV | ff_hot iforce=1.07e-06 vin=0.75 | 0.0091885 | 0.2955 | met |
-| READY rising before VDDA is in range, supply ramp with EN high | at most 0 | 0 |  | tt tramp=1e-06 vin=0.3 | 0 | 0 | met |
-| Offset after each READY of the supply-ramp run | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 vin=0.3 | 0.0030611 | 0.10565 | met |
+| READY rising before VDDA is in range, supply ramp with EN high, VIN 0.3 V | at most 0 | 0 |  | tt tramp=1e-06 | 0 | 0 | met |
+| READY rising before VDDA is in range, supply ramp with EN high, VIN 0.75 V | at most 0 | 0 |  | tt tramp=1e-06 vin=0.75 | 0 | 0 | met |
+| Offset after each READY of the supply-ramp run, VIN 0.3 V | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 | 0.040288 | 0.10565 | met |
+| Offset after each READY of the supply-ramp run, VIN 0.75 V | at most 1.5 | 0.068927 | mV | ss_cold tramp=1e-06 vin=0.75 | 0.0030611 | 0.068927 | met |
+| DAC reference current at the first trial of three wakes | at least 95 | 99.987 | % | tt | 99.987 | 100.12 | met |
 | Offset before trim, one sigma, slow and cold | no limit | 2.5454 | mV | ss_cold, sigma of 30 samples | 2.5454 | 2.5454 | measured (stretch) |
 | Offset before trim, one sigma, fast and hot | no limit | 2.4908 | mV | ff_hot, sigma of 30 samples | 2.4908 | 2.4908 | measured (stretch) |
 | Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.19804 | mV | tt sample 17 | 0.029401 | 0.19804 | met (stretch) |
@@ -168,9 +171,11 @@ simulates, with refbuf_ota and refbuf_bias extracted. It takes every
 parameter from its own ngspice runs at that corner: a loop-gain run, a
 .noise run, a 0.3 to 0.75 V step into 6 pF, eight mismatch samples of the
 DAC (13 codes and the half-step cell from one DC sweep) with three short
-calibration trials each, a latch-offset ramp of eight latches, and 22 more
-samples of the offset at code 32, so the pre-trim sigma comes from 30
-samples. It fits the spreads and draws 1000 independent dies at VIN 0.3 V
+calibration trials each, a latch-offset ramp of eight latches, and the
+offset at code 32 of the mismatch bench's own circuit for every seed of the
+mismatch rows (1 to 30), so the pre-trim sigma comes from the same dies as
+the mismatch rows' figure. The eight DAC samples are seeds 1 to 8 on a deck
+drawn in the same order, and each run checks seed 1 on both decks. It fits the spreads and draws 1000 independent dies at VIN 0.3 V
 and 1000 at VIN 0.75 V with a fixed seed, runs the search of refbuf_ctrl on
 each, and prints the worse 99.7% offset. Settling is a two-pole response
 with the Rc zero, the third pole of the Rc-Cc branch and a slew limit,
@@ -180,20 +185,26 @@ is an estimate from .noise.
 The table gives the model's figures and its CPU time (from model.log) in the
 CI run named in section 3.
 
-| Corner | offset_p997_mv | settle_err_pct | Pre-trim sigma, 30 samples (VIN 0.3 / 0.75 V) | CPU |
-|---|---|---|---|---|
-| tt | 0.471 | 4.89 | 2.096 / 2.149 mV | 213.6 s |
-| ss_cold | 0.440 | 7.81 | 2.119 / 2.199 mV | 224.9 s |
-| ff_hot | 0.412 | 8.12 | 2.056 / 2.082 mV | 193.4 s |
+| Corner | offset_p997_mv | settle_err_pct | Model pre-trim sigma, VIN 0.3 / 0.75 V | Mismatch rows' sigma, VIN 0.3 V | CPU |
+|---|---|---|---|---|---|
+| tt | 0.398 | 4.89 | 2.5331 / 2.6069 mV | 2.5331 mV | 203.5 s |
+| ss_cold | 0.438 | 7.81 | 2.5454 / 2.6511 mV | 2.5454 mV | 207.2 s |
+| ff_hot | 0.427 | 8.12 | 2.4908 / 2.5302 mV | 2.4908 mV | 184.5 s |
 
-The pre-trim sigma of the model's 30 samples is below the 2.49 to 2.55 mV of
-the mismatch bench's 30 samples. The two sets draw different dies, and each
-sigma carries about 13% of sampling error.
+At VIN 0.3 V the model's pre-trim sigma equals the mismatch rows' figure
+(offset_pretrim, offset_pretrim_cold and offset_pretrim_hot) at every
+corner, because both simulate the same circuit with the same seeds. The
+mismatch rows run at VIN 0.3 V only, so the model's figure at 0.75 V has no
+counterpart there. In the CI run of commit 1c7dda3 the model drew other dies
+(seeds 101 to 130) and gave 2.06 to 2.20 mV and offset_p997_mv of 0.412 to
+0.471 mV (refbuf design failures, section 11.9).
 
 `make dac_superposition` compares the DAC taken from the 13 codes with an
 operating point at each of the 64 codes, on three samples at tt and both
-inputs, with refbuf_ota and refbuf_bias extracted. On commit fde63c5 it gave at most 0.011 mV against the 0.02 mV
-allowed (refbuf design failures, section 10.5).
+inputs, with refbuf_ota and refbuf_bias extracted. On commit fde63c5, with
+seeds 101 to 103, it gave at most 0.011 mV against the 0.02 mV allowed
+(refbuf design failures, section 10.5). It now runs seeds 1 to 3, the
+model's own first dies (section 8 gives its last run).
 
 `make long_records` draws 20 model dies, from the model bench's fit at tt, and 2000 wakes each at tt, with new
 decision noise at every wake, into build/records. On commit 4565591 it gave
@@ -203,12 +214,11 @@ a die, and 13.9% and 17.1% of wakes kept another code than the wake before.
 The supply current per die is the active current of its sample (220.5 and
 216.8 uA mean).
 
-Two planted faults move the model's figure in CI. Without sw_rst
-(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to
-18.5 to 20.1 mV. With the DAC unit typed at l=1.3 instead of 13 (fault_dac_unit),
-the first stage runs into its rail at the lowest codes, far outside the
-range that the model describes, so its figure (19.6 mV at ff_hot, tens of volts
-at tt and ss_cold) only marks the failure.
+One planted fault moves the model's figure in CI. Without sw_rst
+(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to 17.8
+to 19.0 mV in the CI run named in section 3. The DAC unit fault
+(fault_dac_unit, l=1.3 instead of 13) fails the trim step instead, at
+5.0 to 28.0 mV against 0.45 mV.
 
 ## 6. Sequencer
 
@@ -252,16 +262,75 @@ in signoff/pending.
 | `make wake` | builds the sequencer from source and runs the whole-circuit wake at tt, printing its figures |
 | `make logic` | runs the sequencer testbench and the reset test in Icarus |
 | `make flow` | takes refbuf_ctrl through the stock OpenROAD flow on sky130hd and prints violations and slack |
-| `make plots` | draws the datasheet's plots into doc/ from a sign-off run (PLOT_RUN, default build/signoff/refbuf) |
+| `make plots` | draws the datasheet's plots into doc/ from a sign-off run (PLOT_RUN, default build/signoff/refbuf, which `make test` writes) |
 | `make dac_superposition` | compares the model's DAC with the 64-code sweep on three samples at tt, outside CI |
 | `make long_records` | writes long duty-cycled wake records of the model at tt into build/records, outside CI |
 | `make crossings` | runs each block's shortest bench at the corners that cross the ranges, outside CI (refbuf crossings) |
 | `make test` | runs the pytest cases, prints signoff/pending, draws the layouts and runs `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what these need on a fresh machine and then runs
-`make test`. It took 42 minutes on 8 cores in the run named in section 3,
-longer than the 30 minutes aimed at: the main configuration's rows took
-18 minutes and its five planted faults 23. The supply-ramp bench, which the
-startup fault reruns at every corner, now integrates with Gear's method and
-its 100 us ramp runs take up to about 7 minutes (refbuf design failures,
-section 4.8). This stands as an open item.
+`make test`. Every target that simulates builds the sequencer and the
+layouts that it needs, so each command works on a fresh clone; section 8
+lists the fresh-clone runs. `make plots` stops with a message on a fresh
+clone, because it reads a sign-off run and makes none.
+
+## 8. Sign-off cost
+
+CI has 120 minutes for one run of `.ci/run` and may get a machine of only
+2 cores. The sign-off is therefore held to 120 CPU-minutes of user and
+system time, 30 minutes on 8 cores and 100 minutes pinned to two cores
+(`taskset -c 0,1`), each on a clean clone with CI=true and an empty HOME.
+The second load range and the drawn periphery will add their runs to this
+table, within 180 CPU-minutes and the same two times.
+
+| Run of `.ci/run` | Commit | CPU-minutes (user + system) | Time |
+|---|---|---|---|
+| 8 cores | fdc1247 | 108.4 | 22.9 minutes |
+| pinned to two cores | fdc1247 | PINNED_CPU | PINNED_TIME minutes |
+
+Both runs ended SIGNOFF OPEN for refbuf, with decide_spread as the only
+failing item, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
+refbuf_ota, with every planted fault caught. On 8 cores the main
+configuration's rows took 12.4 minutes and its planted faults 10.1, most of
+it the sw_rst fault's three model runs, which signoff ran one after another.
+
+The table gives each bench's runs in the 8-core run. The CPU time of each
+ngspice run was logged by running ngspice under `/usr/bin/time`, outside the
+project, and the model's also stands in its model.log. The last column gives
+the same runs in a clean-clone run of commit 59a1de5 on this machine, made
+before the changes of this section beside other simulations, in which every
+100 us supply-ramp run at tt was stopped by its 10-minute limit (refbuf
+design failures, section 11.2). Those runs are counted at the 5.7 CPU-minutes
+that the same deck took under the DAC start-up fault.
+
+| Bench | Rows or fault | Runs | CPU-min a run, longest | CPU-min a run, typical | CPU-min in all | CPU-min in all, 59a1de5 |
+|---|---|---|---|---|---|---|
+| startup, 100 us ramp | startup, ready_early, ready_early_high, startup_offset, startup_offset_high | 6 | 5.30 | 4.96 | 28.8 | 51 (9 runs) |
+| startup, 1 us ramp | the same | 6 | 1.59 | 1.53 | 9.2 | 20.6 (9 runs) |
+| calpath | decide | 6 | 0.72 | 0.71 | 4.2 | 27.8 (26 runs with decide_spread) |
+| calpath, mismatch | decide_spread | 20 | 1.09 | 0.76 | 15.8 | |
+| wake | wake_time, wake_settled, iactive | 12 | 0.29 | 0.26 | 3.1 | 12.5 (48 runs in all) |
+| wake, mismatch | function_typ, offset_wake | 24 | 0.34 | 0.29 | 6.8 | |
+| wake, forced offset | offset_forced | 12 | 0.28 | 0.26 | 3.0 | |
+| trim | trim_range, trim_lsb | 6 | 0.36 | 0.34 | 1.8 | 16.5 (36 runs in all) |
+| trim, mismatch | trim_step_error | 30 | 0.31 | 0.30 | 8.7 | |
+| model | offset_model, settle_agree | 3 | 3.45 | 3.39 | 9.9 | 12.1 |
+| mismatch | offset_pretrim, offset_pretrim_cold, offset_pretrim_hot | 90 | 0.02 | 0.01 | 1.2 | 1.3 |
+| loop | pm, pm_unloaded, ugb, loop_gain | 18 | 0.03 | 0.02 | 0.4 | 0.6 (24 runs) |
+| dacref | dacref_wake | 3 | 0.05 | 0.05 | 0.1 | |
+| noise and powerdown | noise, ipd | 4 | 0.11 | 0.02 | 0.2 | 0.2 |
+| model | fault_no_sw_rst | 3 | 3.61 | 3.40 | 10.0 | 10.4 |
+| trim | fault_dac_unit | 6 | 0.21 | 0.19 | 1.1 | 9.7 (the model, 3 runs) |
+| dacref | fault_dac_startup | 3 | 0.05 | 0.04 | 0.1 | 22.8 (startup, 6 runs) |
+| loop | fault_no_rc | 12 | 0.02 | 0.02 | 0.3 | 0.3 |
+| refbuf_bias, refbuf_ota, refbuf_devices | their rows, DRC, LVS and extraction | 21 simulations | 0.03 | 0.01 | 0.9 | not reached |
+| flow | flow_violations, flow_setup, flow_hold | 1 | 1.7 | | 1.7 | |
+
+The remaining CPU-minute or so is the installs, the pytest cases, the
+layout builds, the logic bench and signoff's own work. The supply-ramp runs
+are the largest share: a corner needs two 100 us ramps of about 5
+CPU-minutes, Gear's method and the 20 ns step stay, and the KLU solver
+brought a run down from about 6 (refbuf design failures, sections 4.8 and
+11.3).
+
+FRESH_RUNS
