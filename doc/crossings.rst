@@ -54,6 +54,9 @@ runs. The run was `make crossings` on commit a5be085, with refbuf_ota and
 refbuf_bias simulated from their extracted layouts and the other blocks from
 their schematics, without mismatch samples. Every row that these benches
 feed was met at every crossing; the table gives the worst figure of each.
+`make crossings` ran again on a fresh clone of commit fdc1247, after the
+trim sweep and the calibration-path search were made cheaper, and every row
+was met again.
 
 .. list-table::
    :header-rows: 1

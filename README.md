@@ -204,15 +204,17 @@ operating point at each of the 64 codes, on three samples at tt and both
 inputs, with refbuf_ota and refbuf_bias extracted. On commit fde63c5, with
 seeds 101 to 103, it gave at most 0.011 mV against the 0.02 mV allowed
 (refbuf design failures, section 10.5). It now runs seeds 1 to 3, the
-model's own first dies (section 8 gives its last run).
+model's own first dies, and on a fresh clone of commit fdc1247 it gave at
+most 0.0065 mV (seed 3, VIN 0.3 V, code 63) in 201 s of CPU.
 
-`make long_records` draws 20 model dies, from the model bench's fit at tt, and 2000 wakes each at tt, with new
-decision noise at every wake, into build/records. On commit 4565591 it gave
-a 99.7% offset over all wakes of 0.361 mV at VIN 0.3 V and 0.364 mV at
-0.75 V (worst wake 0.535 mV). The kept code moved by up to two codes within
-a die, and 13.9% and 17.1% of wakes kept another code than the wake before.
-The supply current per die is the active current of its sample (220.5 and
-216.8 uA mean).
+`make long_records` draws 20 model dies, from the model bench's fit at tt,
+and 2000 wakes each at tt, with new decision noise at every wake, into
+build/records. On a fresh clone of commit fdc1247 it gave a 99.7% offset
+over all wakes of 0.388 mV at VIN 0.3 V and 0.397 mV at 0.75 V (worst wake
+0.469 mV). The kept code moved by up to two codes within a die, and 17.8%
+and 15.1% of wakes kept another code than the wake before. The supply
+current per die is the active current of its sample (225.5 and 222.5 uA
+mean).
 
 One planted fault moves the model's figure in CI. Without sw_rst
 (fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to 17.8
@@ -333,4 +335,11 @@ CPU-minutes, Gear's method and the 20 ns step stay, and the KLU solver
 brought a run down from about 6 (refbuf design failures, sections 4.8 and
 11.3).
 
-FRESH_RUNS
+Each README command was run once on a fresh clone with an empty HOME, and
+each worked: `make layout`, `make logic` and `make plots` on commit 832a243
+(plots stopped with its message, as it must there, and drew the datasheet's
+plots from the 8-core run's folder with PLOT_RUN), `make wake`, `make flow`
+and `make snapshots` on commit 4f1d5b9 (wake 4.8 CPU-minutes, flow 1.7),
+`make dac_superposition`, `make long_records` and `make crossings` on commit
+fdc1247 (3.4, 3.3 and 18.5 CPU-minutes, every row met), and `make test`
+through `.ci/run` in the two runs above.
