@@ -245,7 +245,7 @@ ff -40 C 1.95 V) and a 5% derate set in flow/constraint.sdc. EN and OK are
 asynchronous inputs behind the synchroniser and are not timed. The routed
 block has no routing DRC or antenna violation, a worst setup slack of
 47.02 ns (slow) and a worst hold slack of 0.113 ns (fast), and the flow took
-78 s in the CI run named in section 3.
+76 s in the CI run named in section 3.
 
 ## 7. Running
 
