@@ -318,8 +318,10 @@ is not built yet, so their tests do not exist yet.
        reruns the model. Rows whose conditions are written alike share
        their runs. The supply-ramp, calibration-path and model benches
        run fewer or shorter simulations at the same time step.
-     - The README's cost table and its three recorded figures (CPU
-       minutes, 8 cores, pinned to two cores).
+     - The README's cost table and its three recorded figures: .ci/run on
+       a clean clone of commit fdc1247 took 108.4 CPU-minutes and 22.9
+       minutes on 8 cores, and 57.9 minutes (106.7 CPU-minutes) pinned to
+       two cores.
    * - L2
      - RANGE taken at the first clock edge after ON would switch the extra
        M6 gates onto PB while the bias starts and drop the beta
