@@ -300,7 +300,8 @@ the faults 9.8. All three figures are within the budget.
 
 The table gives each bench's runs in the 8-core run. The CPU time of each
 ngspice run was logged by running ngspice under `/usr/bin/time`, outside the
-project, and the model's also stands in its model.log. The last column gives
+project. The model's figures are its command's CPU time from model.log, but
+in the last column its ngspice runs alone. The last column gives
 the same runs in a clean-clone run of commit 59a1de5 on this machine, made
 before the changes of this section beside other simulations, in which every
 100 us supply-ramp run at tt was stopped by its 10-minute limit (refbuf
@@ -339,8 +340,9 @@ brought a run down from about 6 (refbuf design failures, sections 4.8 and
 
 Each README command was run once on a fresh clone with an empty HOME, and
 each worked: `make layout`, `make logic` and `make plots` on commit 832a243
-(plots stopped with its message, as it must there, and drew the datasheet's
-plots from the 8-core run's folder with PLOT_RUN), `make wake`, `make flow`
+(plots stopped with its message, as it must where no sign-off has run, and
+in the working tree it drew the datasheet's plots from the 8-core run's
+folder, given as PLOT_RUN), `make wake`, `make flow`
 and `make snapshots` on commit 4f1d5b9 (wake 4.8 CPU-minutes, flow 1.7),
 `make dac_superposition`, `make long_records` and `make crossings` on commit
 fdc1247 (3.4, 3.3 and 18.5 CPU-minutes, every row met), and `make test`
