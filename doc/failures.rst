@@ -793,4 +793,8 @@ and the die deck follows the same order up to the trim DAC, so its eight
 dies are samples 1 to 8. Every run checks seed 1 on both decks within
 5 uV. With these dies the model's step spread at tt rose from 1.96% to
 5.57% sigma, which shows how little eight dies fix that spread, and
-offset_p997_mv at tt moved from 0.471 to 0.398 mV.
+offset_p997_mv at tt moved from 0.471 to 0.398 mV. The calibration trials of the
+die deck now stop at 420 ns, because the last 100 ns only fed a second
+latch decision that no fit read. A corner of the model bench takes about
+200 s of CPU (184.5 to 207.2 s in the CI run of commit fdc1247), against
+193 to 225 s before.
