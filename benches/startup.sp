@@ -8,7 +8,11 @@ refbuf start-up, supply ramp with EN high, then three wakes
 * Schedule
 * ---------------------------------------------------------------------------
 * The first wake waits for the power-up hold of the sequencer, which ends
-* about 34 us after OK rises on a slow ramp.
+* about 34 us after OK rises on a slow ramp. The first READY came at 99 to
+* 127 us on the 100 us ramp and at 4.1 to 4.4 us on the 1 us ramp over the
+* corners (CI run of commit fdc1247), so the first sleep leaves at least
+* 0.9 us after its offset sample, and the measurement fails a READY that
+* falls before its sample.
 .param twake  = {1.32*tramp + 5u}
 .param tlow   = 1u
 .param tcycle = 7u

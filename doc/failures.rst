@@ -717,7 +717,11 @@ last sample that a figure reads, took 24% off the 1 us run (109.2 s to
 82.7 s). Gear's method, the 20 ns step and the three wakes after the ramp
 are kept (4.8). The run now ends 5.2 us after the last wake's EN edge, so a
 READY later than about 4.2 us after EN leaves its offset sample outside the
-run and voids the run instead of passing it.
+run and voids the run instead of passing it. On the 1 us ramp the first
+sleep now comes 0.9 us after the first offset sample at ss_cold, against
+2.9 us before, and the measurement did not check that READY was still high
+at its sample, so a READY that came later would have been sampled in
+sleep. The measurement now fails such a READY.
 
 11.4 The DAC start-up fault on a 100 us ramp
 --------------------------------------------
@@ -730,7 +734,10 @@ sleep and the third after 0.2 us), read 0.8 us after each EN edge against
 a copy held working. A first cut at a 2 ns step took about 40 CPU-seconds,
 most of it in loading the matrix of the extracted blocks and the two bias
 and DAC copies. At a 10 ns step it takes about 5 s. Without the start-up the
-reference stays in its zero-current state and the row reads -0.006%.
+reference stays in its zero-current state and the row reads -0.006%. The
+first cut also drove CAL and the code lines of the DAC from ideal sources;
+they now pass through kit cells as in the other benches, with the same
+figure at tt (99.987%).
 
 11.5 Split rows and the unit-prefix check
 -----------------------------------------

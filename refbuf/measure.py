@@ -239,6 +239,14 @@ def startup_figures(time, vdda, ready, vout, vin, supply):
     if readies.size == 0:
         raise MeasureError("READY never rises")
     early = int(np.sum(readies < t_reached))
+
+    # READY must still be high where its offset is sampled, or the sample
+    # would read the buffer in sleep
+    for t_ready in readies:
+        start, stop = t_ready + SAMPLE_DELAY - OFFSET_WINDOW, t_ready + SAMPLE_DELAY
+        inside = (time >= start) & (time <= stop)
+        if np.any(level[inside] <= 0) or np.interp(stop, time, level) <= 0:
+            raise MeasureError(f"READY of {1e6 * t_ready:.3f} us fell before its offset sample")
     offsets = [abs(window_mean(time, vout - vin, t + SAMPLE_DELAY - OFFSET_WINDOW, t + SAMPLE_DELAY))
                for t in readies]
     return early, max(offsets)

@@ -137,3 +137,10 @@ def test_startup_ending_before_the_last_sample_fails():
     short = LONG <= 120.5e-6
     with pytest.raises(MeasureError):
         startup_figures(LONG[short], vdda[short], ready[short], vout[short], vin[short], SUPPLY)
+
+
+def test_ready_falling_before_its_sample_fails():
+    vdda, ready, vout, vin = startup_waves(95e-6, [0.5e-3, 0.5e-3])
+    ready = np.where((LONG > 95.5e-6) & (LONG < 110e-6), 0.0, ready)
+    with pytest.raises(MeasureError):
+        startup_figures(LONG, vdda, ready, vout, vin, SUPPLY)
