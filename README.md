@@ -289,6 +289,7 @@ table, within 180 CPU-minutes and the same two times.
 |---|---|---|---|
 | 8 cores | fdc1247 | 108.4 | 22.9 minutes |
 | pinned to two cores | fdc1247 | 106.7 | 57.9 minutes |
+| 8 cores, last code change | bb15dda | 108.3 | 22.9 minutes |
 
 Both runs ended SIGNOFF OPEN for refbuf, with decide_spread as the only
 failing item, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
@@ -296,7 +297,10 @@ refbuf_ota, with every planted fault caught and the same table of figures.
 On 8 cores the main configuration's rows took 12.4 minutes and its planted
 faults 10.1, most of it the sw_rst fault's three model runs, which signoff
 ran one after another. Pinned to two cores the rows took 47.4 minutes and
-the faults 9.8. All three figures are within the budget.
+the faults 9.8. All three figures are within the budget. The run of
+bb15dda, after the supply-ramp measurement gained its check that READY is
+still high at each offset sample, gave the same verdicts and the same table;
+it was not repeated pinned to two cores.
 
 The table gives each bench's runs in the 8-core run. The CPU time of each
 ngspice run was logged by running ngspice under `/usr/bin/time`, outside the
