@@ -14,7 +14,7 @@ RTL_IMAGE   := build/rtl/refbuf_ctrl.vvp
 
 LAYOUT_SCRIPTS := $(wildcard layout/refbuf_*.py)
 
-.PHONY: rtl layout snapshots wake logic flow test pytest signoff crossings dac_superposition long_records
+.PHONY: rtl layout snapshots wake logic flow test pytest signoff crossings dac_superposition long_records tap_events
 
 # Sequencer image for d_cosim
 rtl: $(RTL_IMAGE)
@@ -83,6 +83,10 @@ dac_superposition: rtl layout
 long_records: rtl layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 3 --out build/records/sim
 	$(PYTHON) -m refbuf.records build/records/sim/spec/model/tt/model.json build/records
+
+# Tap during a wake cut short by EN and a sleep entry at ss_cold, outside CI
+tap_events: rtl layout
+	$(SIGNOFF) sim signoff/extra/tap_events.toml wake_cut --corner ss_cold --samples 0 --out build/tap_events
 
 # Datasheet plots from a sign-off run, all when PLOTS is empty
 PLOT_RUN ?= build/signoff/refbuf

@@ -44,7 +44,7 @@ xload vout vdda 0 track_g track_gb refbuf_load
 * ---------------------------------------------------------------------------
 xbias vdda 0 on on_b pb ok refbuf_bias
 xota  vdda 0 vin inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_ota
-xcal  vdda 0 vin vout inn cal cal_b refbuf_cal
+xcal  vdda 0 vin vout inn cal_b cal cal cal_b refbuf_cal
 xtrim vdda 0 pb on on_b low low low low low d5 low_b low_b low_b low_b low_b d5_b
 +     low low_b trima trimb refbuf_trim
 

@@ -9,8 +9,8 @@
 * Input stage
 * ---------------------------------------------------------------------------
 * tail, two bias units for 2 I_B, 0.11 V of VSD left at VIN 0.75 V and ss_cold
-xt1   tail  PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
-xt2   tail  PB    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xt1   tail  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xt2   tail  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * pair, four units a side, 112 um2 for a 1 mV spread per side; n-well on VDDA
 * keeps 0.36 V across the pair at VIN 0.3 V and ff_hot
@@ -109,21 +109,21 @@ xoup  v2    CAL   VOUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=40   l=0.35 ad=11.6  
 * ---------------------------------------------------------------------------
 * Latch tap
 * ---------------------------------------------------------------------------
-* The output stage drives v2; VO is the latch's input. During calibration VO
-* follows v2 through Cs, and RST holds VO at INN, which is VIN then, so the
-* latch decides on how far v2 moves after the reset and not on where the
-* reset leaves it. With VO wired to v2 (the first cut) the reset left v2
-* 0.14 V from VIN at the second stage's low gain, and decide_mv was 0.68 mV.
+* The output stage drives v2; VO is the latch's input. RST ties VO to v2
+* while the output stage is closed on itself, and the latch's reference
+* capacitor to VO, so both hold v2's reset level when RST falls and the
+* latch decides on how far v2 moves after the reset. VO swings with v2 and
+* stays inside the rails. Tied to INN (VIN then), as in the earlier cut, VO
+* swung up to 0.5 V beyond a rail at the ends of the input range and put the
+* charge of Cs into the reference tap at every reset, up to 0.32 V.
 * Cs, 0.39 pF, about 30 times the tap's own capacitance, so VO sees 0.97 of
-* the step on v2; its kT/C of 0.1 mV rms is divided by the gain to v2.
+* the step on v2 between resets.
 xcs   VO    v2    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* VO to INN while RST is high, LVT devices: at ss_cold, 1.62 V and VIN 0.75 V
-* a regular minimum switch had 0.87 V of VGS against its threshold and left
-* VO 156 mV from VIN at the end of RST. W = 2 um gives about 1 kOhm there,
-* 0.4 ns on Cs, and its charge moves VO by about 3 mV, which is divided by
-* the gain from the input to v2 over the trial.
-xsin  VO    RST   INN   VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-xsip  VO    RST_B INN   VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+* VO to v2 while RST is high, LVT devices, about 1 kOhm over the whole swing
+* of v2, 0.4 ns on Cs. Its charge at turn-off is matched by the reference
+* capacitor's switch in the latch.
+xsin  VO    RST   v2    VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsip  VO    RST_B v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 * VO to v2 while CAL is low, minimum LVT size: it only gives the tap a DC
 * level in normal operation and shorts Cs out of the loop
 xstn  VO    CAL_B v2    VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,5 +131,27 @@ xstp  VO    CAL   v2    VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218
 
 * VOUT to VSSA in sleep, minimum size
 xpdo  VOUT  ON_B  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ---------------------------------------------------------------------------
+* Tail bias filter
+* ---------------------------------------------------------------------------
+* The tail takes PB through 100 kOhm against 1 pF to VDDA, so it turns on
+* over about 0.3 us at each wake and the pair draws its channel charge from
+* the tap slowly. Driven straight from PB the tail rose by 1 V in 10 ns and
+* kicked VIN by 0.17 V at VIN 0.3 V and tt. M6 stays on PB itself: its gate
+* behind the filter took up each trial's swing of v2 through Cgd and held
+* it into the next trial. Placed last, so the devices above keep the order
+* of their mismatch draws.
+xrpb  PB    pbt   VSSA sky130_fd_pr__res_high_po w=0.35 l=100
+* gate capacitor, three units of 40 um2, inverted over the whole range of PB
+xcpa  VDDA  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10   l=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
+xcpb  VDDA  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10   l=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
+xcpc  VDDA  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10   l=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
+* filter bypass while CAL is high, so the tail gate sees PB through a few
+* kOhm during the search. Behind the filter, each trial's swing reached the
+* tail gate through the tail's Cgd and held for about 100 ns, which moved
+* the next trial's trip point by up to 0.02 mV.
+xpbn  PB    CAL   pbt   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbp  PB    CAL_B pbt   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends refbuf_ota

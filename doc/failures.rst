@@ -805,3 +805,94 @@ die deck now stop at 420 ns, because the last 100 ns only fed a second
 latch decision that no fit read. A corner of the model bench takes about
 200 s of CPU (184.5 to 207.2 s in the CI run of commit fdc1247), against
 193 to 225 s before.
+
+12. Reference tap during calibration
+====================================
+
+12.1 Charge of Cs into the tap at every reset
+---------------------------------------------
+
+A wake at tt, VIN 0.3 V and 4 pF, with the extracted amplifier (commit
+10daa44), moved VIN by up to +323 mV. RST tied VO to INN, which sw_cal ties
+to VIN during calibration, for the whole reset cycle. Between resets VO
+followed v2 through Cs, up to 1.4 V, so each reset put the charge of Cs
+(0.39 pF) into the tap behind its 10 kOhm source. The latch, whose second
+input was the VIN pin, added 19 to 43 mV at each STROBE.
+
+The first fix kept the tie to INN but closed it half a cycle after RST, on
+a separate TAP line, and opened it with RST. A weak path of 200 kOhm
+precharged VO towards INN at calibration entry, and the latch compared VO
+with a capacitor tied to INN with it. The reset peaks fell to 8 to 13 mV
+at tt, but two faults remained. VO still swung with v2 beyond the rails at
+the ends of the input range (to 2.08 V at VIN 0.75 V and ff_hot, below
+ground at VIN 0.3 V), lost charge through the switches there, and the tie
+put the loss into the tap (-43 mV at ff_hot). The tie also came only 50 ns
+before the trial, so the tap was still settling when the trial began, and
+INN lagged VIN behind sw_cal. decide rose to 0.19 to 0.36 mV, with trip
+points up to 0.5 mV apart from the two rails, and failed at tt and ss_cold
+with VIN 0.3 V.
+
+Nothing of the sampling network now reaches INN. RST ties VO to v2 in the
+amplifier and the latch's reference capacitor to VO, so both hold v2's
+reset level when RST falls, and the latch still decides on how far v2 moves
+after the reset. VO swings with v2 inside the rails, and the TAP line, the
+precharge and the extra entry cycle are gone. decide is met at every corner
+again with trip points within 0.02 mV of each other from the two rails.
+
+12.2 Bias start
+---------------
+
+With the reset charge gone, the largest event was the start of the wake:
++174 mV at tt and VIN 0.3 V, 90 ns after EN. The tail took PB straight from
+the beta multiplier, rose by 1 V in 10 ns and drew the pair's channel
+charge from the tap. A first filter of 100 kOhm between PB and the gates
+of the tail and M6 brought the start down to 17 mV at ss_cold, but the M6
+gates behind it took up each trial's swing of v2 through Cgd and held it
+for about 120 ns. The output stage then carried the previous trial into
+the next, decide failed from the high rail at tt and ss_cold, and each
+reset moved the tap by up to 41 mV through v1. Only the tail is now behind
+the 100 kOhm, against 1 pF of PMOS gate capacitance to VDDA. M6 stays on PB.
+
+The tail alone behind the filter still carried a little of each trial into
+the next, through the tail's Cgd. The trip points from the two rails stood
+0.019 mV apart at tt and VIN 0.75 V (0.006 mV without the filter), and
+decide_spread read 0.266 mV on the mismatch rows' samples and 0.273 mV on
+another ten (0.249 mV for the design before this section on those ten). A
+minimum transmission gate now bypasses the resistor while CAL is high, so
+the filter acts at the wake and in normal operation, and the search sees
+the tail gate on PB through a few kOhm. decide_spread then read 0.174 mV on
+the rows' samples (schematic amplifier, block run).
+
+12.3 CAL edges
+--------------
+
+sw_cal and sw_fb shared the CAL lines with sw_out and sw_cc, about 0.25 pF
+on an inv_1, so their halves switched up to 2.5 ns apart and the two
+switches overlapped. They now have their own drivers, through a
+break-before-make pair of NOR gates with a delay cell, so one is open about
+0.5 ns before the other closes. An order with sw_cal leading in both
+directions was tried and moved the tap by -33 mV at entry, because for
+0.5 ns the closed loop drove the tap through both switches.
+
+At entry the output stage is now reset from the CAL edge itself. The
+sequencer raises RST with CAL, and RST passes an AND gate with the CAL line,
+so sw_rst closes only once sw_out has opened. With RST from the sequencer
+alone, v2 moved VOUT by 25 mV while sw_out was still closed, INN followed,
+and sw_cal put the difference into the tap. With the earlier entry, RST one
+cycle after CAL and sw_cal on the CAL lines, the entry moved the tap by
+-20 mV at tt, and v1 swung in open loop under the pair for that cycle.
+
+The charge of sw_fb at entry lands on INN, which floats for 0.5 ns, and
+reached the tap as sw_cal closed. Half-size dummies on the INN side of
+sw_fb now take it up. Dummies on the tap side of sw_cal take up part of its
+charge. At half size they turned the exit event from -18 mV to +20 mV at
+ff_hot, because the tap also moves the other way about 1 ns later, when v2
+meets VOUT through sw_out. At a quarter size the two events are -16 and
++13 mV.
+
+The break-before-make pair first waited on delay cells of about 0.5 ns.
+The two dlygate4sd3 cells made a wake run about a quarter slower (34.5
+CPU-seconds at tt against 26.1 for the design before this section, one
+ngspice run each on the same machine), so the NOR gates now wait on each
+other's driven lines, a gap of one buffer and one gate delay. A wake run
+then took 30.3 CPU-seconds.

@@ -57,6 +57,8 @@ SPECS = [
     ("stp",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
     ("sip",    "pfet_01v8_lvt",    dict(w=2, l=0.35, nf=1, **PROW_RING)),
     ("rc",     "res_high_po_1p41", dict(l=23, nx=1, guard=1, viagl=100)),
+    ("rpb",    "res_high_po_0p35", dict(l=10, nx=10, guard=1, viagb=100)),
+    ("cp",     "pfet_01v8",        dict(w=10, l=4, nf=3, **CORE_RING)),
     ("cc",     "cap_mim_m3_1",     dict(w=25, l=25)),
     ("cs",     "cap_mim_m3_1",     dict(w=14, l=14)),
 ]
@@ -90,7 +92,7 @@ COLUMNS = [
     ("pdo", None,  "VOUT",  "VSSA", "ON_B",  None),
     ("ccn", "ccp", "v2",    "nrc",  "CAL_B", "CAL"),
     ("stn", "stp", "VO",    "v2",   "CAL_B", "CAL"),
-    ("sin", "sip", "VO",    "INN",  "RST",   "RST_B"),
+    ("sin", "sip", "VO",    "v2",   "RST",   "RST_B"),
 ]
 
 # ---------------------------------------------------------------------------
@@ -108,10 +110,20 @@ NROW_BOTTOM = -6.2
 PROW_TOP    = 27.2
 SWITCH_X    = 19.5
 COLUMN_GAP  = 1.6
-CHANNEL     = {"TRIMB": 7.4, "v2": 8.2, "nrc": 9.0, "VOUT": 9.8, "VO": 10.6, "INN": 11.4}
+CHANNEL     = {"TRIMB": 7.4, "v2": 8.2, "nrc": 9.0, "VOUT": 9.8, "VO": 10.6}
 GATE_LINES  = {"CAL_B": -7.4, "RST": -8.2, "ON_B": -9.0, "CAL": 28.6, "RST_B": 29.4}
 RAIL_Y      = {"VSSA": -10.4, "VDDA": 47.0}
 RC_X        = 51.0
+RPB_X       = 10.5
+RPB_BODY_X  = 16.0
+PBT_Y       = 45.2
+CP_X        = 20.9
+# The bypass's p gate drops to CAL_B in the free met3 track between the ccn
+# and stn columns, so PBP_X moves with them
+PBP_X       = 38.7
+PBP_Y       = 34.5
+PBN_X       = 47.6
+PBN_Y       = 33.0
 CAP_X       = 55.0
 
 
@@ -241,7 +253,7 @@ def ring_tap(drawing, device, y, side):
 # Core: load, pair, mirror
 # ---------------------------------------------------------------------------
 def draw_core(drawing, cells):
-    """Returns the x of the TRIMB riser."""
+    """Returns the x of the TRIMB riser and the filter's ends (draw_filter)."""
     load = Device(drawing, cells["load"], x=0, y=LOAD_Y)
     pair = Device(drawing, cells["pair"], x=0, y=PAIR_Y)
     mirror = Device(drawing, cells["mirror"], x=0, y=MIRROR_Y)
@@ -250,20 +262,28 @@ def draw_core(drawing, cells):
     trimb_x = mirror.strip_x(MIRROR_STRIPS.index("TRIMB"))
     trima_x = mirror.finger_x(TRIMA_FINGERS[1][0])
 
-    # Load: tail and M6 drains, sources and ring to VDDA, gates to PB
+    # Load: tail and M6 drains, sources and ring to VDDA
     y_tail, y_v2, y_vdda = LOAD_Y + 3.0, LOAD_Y, LOAD_Y - 5.0
     bus(drawing, load, LOAD_STRIPS, "tail", y_tail)
     bus(drawing, load, LOAD_STRIPS, "v2", y_v2, reach=(-V2_X - 0.2, V2_X + 0.2))
     bus(drawing, load, LOAD_STRIPS, "VDDA", y_vdda, reach=(TRUNK_X["VDDA"] - 0.2,))
     for side in ("left", "right"):
         ring_tap(drawing, load, y_vdda, side)
-    left, right, y = strap(drawing, load, "top", range(1, 19))
     for finger in (0, 19):
         tie_dummy(drawing, load, finger)
-    for x in (left + 0.3, 0.0, right - 0.3):
-        drawing.via(x, y, MET1, MET2)
-    drawing.hline(MET2, PORT_X, right - 0.3, y)
+
+    # M6 gates to PB on either side of the tail's, which leave upwards on pbt
+    pieces = [strap(drawing, load, "top", fingers) for fingers in (range(1, 9), range(11, 19))]
+    for left, right, y in pieces:
+        for x in (left + 0.3, right - 0.3):
+            drawing.via(x, y, MET1, MET2)
+    drawing.hline(MET2, PORT_X, pieces[1][1] - 0.3, y)
     drawing.label(MET2, "PB", PORT_X, y)
+    left, right, y = strap(drawing, load, "top", range(9, 11))
+    x_pbt = (left + right) / 2
+    drawing.rect(MET1, x_pbt - 0.15, y, x_pbt + 0.15, PBT_Y)
+    drawing.via(x_pbt, PBT_Y, MET1, MET2)
+    ends = draw_filter(drawing, cells, pieces[1][1] - 0.3, y, x_pbt)
     for x in (-V2_X, V2_X):
         drawing.via(x, y_v2, MET2, MET3)
     drawing.via(0.0, y_tail, MET2, MET3)
@@ -288,10 +308,7 @@ def draw_core(drawing, cells):
     left, right, y_inn = strap(drawing, pair, "top", range(3, 7))
     drawing.via(right - 0.3, y_inn, MET1, MET2)
     drawing.hline(MET2, right - 0.3, INN_X, y_inn)
-    drawing.via(INN_X, y_inn, MET2, MET3)
-    drawing.vline(MET3, INN_X, y_inn, CHANNEL["INN"])
-    drawing.via(INN_X, CHANNEL["INN"], MET3, MET4)
-    drawing.label(MET3, "INN", INN_X, y_inn - 1.0)
+    drawing.label(MET2, "INN", INN_X, y_inn)
     xs = []
     for fingers in (range(1, 3), range(7, 9)):
         left, right, y_inp = strap(drawing, pair, "bottom", fingers)
@@ -345,7 +362,103 @@ def draw_core(drawing, cells):
     drawing.via(trimb_x, CHANNEL["TRIMB"], MET3, MET4)
     drawing.label(MET3, "TRIMA", trima_x, (y_trima + y_trim) / 2)
     drawing.label(MET3, "TRIMB", trimb_x, (y_trimb + y_bottom) / 2)
-    return trimb_x
+    return trimb_x, ends
+
+
+# ---------------------------------------------------------------------------
+# Tail bias filter beside the load
+# ---------------------------------------------------------------------------
+def draw_filter(drawing, cells, x_pb, y_pb, x_pbt):
+    """RPB with its top ends on the PB line at y_pb, which runs on from x_pb,
+    and its gate capacitor on the pbt line at PBT_Y, which starts at x_pbt.
+    Returns the PB end of RPB, the end of the pbt line and the x of the
+    capacitor's right ring side."""
+    cell = cells["rpb"]
+    metal = [shape.bbox() for shape in cell.shapes(drawing.layout.layer(*MET1)).each()]
+    top_end = max((b for b in metal if b.width() < dbu(0.5)), key=lambda b: b.top)
+    rpb = Device(drawing, cell, left=RPB_X, y=y_pb - um(top_end.center().y - cell.bbox().center().y))
+    ends = [b for b in rpb.metal if b[2] - b[0] < 0.5]
+    middle = (rpb.box[1] + rpb.box[3]) / 2
+    upper = sorted(b for b in ends if b[1] > middle)
+    lower = sorted(b for b in ends if b[3] < middle)
+
+    # Segments in series, joined at alternate ends
+    for index in range(len(upper) - 1):
+        if index % 2 == 0:
+            a, b = lower[index], lower[index + 1]
+            drawing.rect(MET1, a[0], a[1], b[2], a[1] + 0.4)
+        else:
+            a, b = upper[index], upper[index + 1]
+            drawing.rect(MET1, a[0], a[3] - 0.4, b[2], a[3])
+
+    # PB on the first segment, pbt up from the last
+    x_first = (upper[0][0] + upper[0][2]) / 2
+    x_last = (upper[-1][0] + upper[-1][2]) / 2
+    drawing.via(x_first, y_pb, MET1, MET2)
+    drawing.hline(MET2, x_pb, x_first, y_pb)
+    drawing.via(x_last, y_pb, MET1, MET2)
+    drawing.vline(MET2, x_last, y_pb, PBT_Y)
+
+    # Guard ring to VSSA
+    guard = [b for b in rpb.metal if b[2] - b[0] > 0.5][0]
+    y_guard = (guard[1] + guard[3]) / 2
+    drawing.via(RPB_BODY_X, y_guard, MET1, MET3)
+    drawing.vline(MET3, RPB_BODY_X, y_guard, RAIL_Y["VSSA"])
+    drawing.via(RPB_BODY_X, RAIL_Y["VSSA"], MET3, MET4)
+
+    # Gate capacitor hung from pbt, channel and ring to VDDA
+    cell = cells["cp"]
+    metal = [shape.bbox() for shape in cell.shapes(drawing.layout.layer(*MET1)).each()]
+    top_pad = max((b for b in metal if b.width() > dbu(1)), key=lambda b: b.top)
+    cp = Device(drawing, cell, left=CP_X, y=PBT_Y - um(top_pad.bottom - cell.bbox().center().y) - 0.16)
+    left, right, y = strap(drawing, cp, "top", range(len(cp.strips) - 1))
+    drawing.via(left + 0.3, y, MET1, MET2)
+    drawing.hline(MET2, x_pbt, left + 0.3, PBT_Y)
+    y_vdda = (cp.diff[1] + cp.diff[3]) / 2
+    x_ring = [ring_tap(drawing, cp, y_vdda, side) for side in ("left", "right")]
+    bus(drawing, cp, ["VDDA"] * len(cp.strips), "VDDA", y_vdda, reach=x_ring)
+    drawing.via(x_ring[1], y_vdda, MET2, MET3)
+    drawing.vline(MET3, x_ring[1], y_vdda, RAIL_Y["VDDA"])
+    drawing.via(x_ring[1], RAIL_Y["VDDA"], MET3, MET4)
+    return x_first, y_pb, left + 0.3, x_ring[1]
+
+
+# ---------------------------------------------------------------------------
+# Filter bypass, right of the gate capacitor
+# ---------------------------------------------------------------------------
+def draw_bypass(drawing, cells, ends, reach):
+    """The CAL switch across RPB, drawn from the stn and stp cells. PB runs
+    on met4 from RPB's first end and the pbt line runs on past the gate
+    capacitor."""
+    x_pb, y_pb, x_pbt, x_cp_ring = ends
+    placed = {}
+    for name, gate, x, y in (("stp", "CAL_B", PBP_X, PBP_Y), ("stn", "CAL", PBN_X, PBN_Y)):
+        device = Device(drawing, cells[name], x=x, y=y)
+        y_sd, _ = sd_buses(drawing, device, "PB", "pbt", x - PITCH, x + PITCH, True)
+        drawing.via(x - PITCH, y_sd, MET2, MET3)
+        drawing.vline(MET3, x - PITCH, y_sd, y_pb)
+        drawing.via(x - PITCH, y_pb, MET3, MET4)
+        drawing.via(x + PITCH, y_sd, MET2, MET3)
+        drawing.vline(MET3, x + PITCH, y_sd, PBT_Y)
+        drawing.via(x + PITCH, PBT_Y, MET2, MET3)
+        gate_riser(drawing, device, x, GATE_LINES[gate])
+        reach[gate].append(x)
+        placed[name] = device
+
+    # PB and pbt lines
+    drawing.via(x_pb, y_pb, MET2, MET4)
+    drawing.hline(MET4, x_pb, PBN_X - PITCH, y_pb)
+    drawing.hline(MET2, x_pbt, PBN_X + PITCH, PBT_Y)
+
+    # p ring onto the capacitor's ring, n ring down to the VSSA rail
+    ring = max(placed["stp"].metal, key=lambda b: b[3])
+    drawing.rect(MET1, x_cp_ring - 0.16, ring[1], ring[2], ring[3])
+    ring = min(placed["stn"].metal, key=lambda b: b[1])
+    x_vssa, y_ring = PBN_X + PITCH, (ring[1] + ring[3]) / 2
+    drawing.rect(MET1, ring[0], ring[1], x_vssa + 0.16, ring[3])
+    drawing.via(x_vssa, y_ring, MET1, MET3)
+    drawing.vline(MET3, x_vssa, y_ring, RAIL_Y["VSSA"])
+    drawing.via(x_vssa, RAIL_Y["VSSA"], MET3, MET4)
 
 
 # ---------------------------------------------------------------------------
@@ -494,14 +607,14 @@ def build(gds_path):
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
 
-    trimb_x = draw_core(drawing, cells)
+    trimb_x, ends = draw_core(drawing, cells)
     reach = draw_switches(drawing, cells)
+    draw_bypass(drawing, cells, ends, reach)
     right = draw_passives(drawing, cells, reach)
 
-    # Channel lines, with the core's ends of TRIMB, v2 and INN
+    # Channel lines, with the core's ends of TRIMB and v2
     reach["TRIMB"].append(trimb_x)
     reach["v2"].append(V2_X)
-    reach["INN"].append(INN_X)
     for net, y in CHANNEL.items():
         drawing.hline(MET4, min(reach[net]), max(reach[net]), y)
     drawing.label(MET4, "VOUT", max(reach["VOUT"]), CHANNEL["VOUT"])

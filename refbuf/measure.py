@@ -185,18 +185,30 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def wake_figures(time, en, ready, vout, vin, idd, supply):
-    """Figures of one wake: enable to ready (s), output error at ready (%),
-    offset (V) and active supply current (A, positive)."""
-    time, (en, ready, vout, vin, idd) = _check_waveform(time, en, ready, vout, vin, idd)
+def _wake_edges(time, en, ready, supply, enable=0):
+    """Times of an EN rising edge, picked by its index, and of the first
+    READY after it."""
     enables = rising_edges(time, en, supply / 2)
     if enables.size == 0:
         raise MeasureError("EN never rises")
+    if not -enables.size <= enable < enables.size:
+        raise MeasureError(f"there is no EN rising edge of index {enable} among {enables.size}")
     readies = rising_edges(time, ready, supply / 2)
-    readies = readies[readies > enables[0]]
+    readies = readies[readies > enables[enable]]
     if readies.size == 0:
         raise MeasureError("READY never rises after EN")
-    t_ready = readies[0]
+    return enables[enable], readies[0]
+
+
+def wake_figures(time, en, ready, vout, vin, idd, supply, enable=0):
+    """Figures of one wake: enable to ready (s), output error at ready (%),
+    offset (V) and active supply current (A, positive).
+
+    The wake starts at the EN rising edge of the given index (the first by
+    default, -1 for the last) and ends with the first READY after it.
+    """
+    time, (en, ready, vout, vin, idd) = _check_waveform(time, en, ready, vout, vin, idd)
+    t_enable, t_ready = _wake_edges(time, en, ready, supply, enable)
     t_sample = t_ready + SAMPLE_DELAY
 
     final = window_mean(time, vout, t_sample - OFFSET_WINDOW, t_sample)
@@ -205,7 +217,125 @@ def wake_figures(time, en, ready, vout, vin, idd, supply):
     error = abs(np.interp(t_ready, time, vout) - final) / abs(final)
     offset = abs(window_mean(time, vout - vin, t_sample - OFFSET_WINDOW, t_sample))
     current = -window_mean(time, idd, t_ready, t_sample)
-    return t_ready - enables[0], 100 * error, offset, current
+    return t_ready - t_enable, 100 * error, offset, current
+
+
+LOBE_FLOOR = 0.02         # lobe edge, fraction of the peak
+
+
+def _wake_windows(time, en, ready, supply):
+    """(start, stop) of every wake, from EN rising to EN falling or READY
+    rising, whichever comes first, or to the end of the run."""
+    ends = np.concatenate((rising_edges(time, -en, -supply / 2), rising_edges(time, ready, supply / 2)))
+    windows = []
+    for start in rising_edges(time, en, supply / 2):
+        later = ends[ends > start]
+        windows.append((start, later.min() if later.size else time[-1]))
+    return windows
+
+
+def settled_tap(time, en, ready, vin, supply):
+    """Level the VIN tap settles to: its mean over the offset window, which
+    ends SAMPLE_DELAY after the first READY rising edge that follows the
+    first EN rising edge."""
+    time, (en, ready, vin) = _check_waveform(time, en, ready, vin)
+    _, t_ready = _wake_edges(time, en, ready, supply)
+    t_sample = t_ready + SAMPLE_DELAY
+    return window_mean(time, vin, t_sample - OFFSET_WINDOW, t_sample)
+
+
+def _crossing(time, values, before, after):
+    """Time between two samples at which the values pass through zero."""
+    fraction = values[before] / (values[before] - values[after])
+    return time[before] + fraction * (time[after] - time[before])
+
+
+def tap_kick(time, en, ready, vin, supply, source_ohms=10e3):
+    """Largest disturbance of the VIN tap during calibration: peak (V, a
+    magnitude), charge of its event (C) and time of the peak after the first
+    EN rising edge (s).
+
+    The settled tap is taken by settled_tap. A wake runs from each EN
+    rising edge to the next EN falling edge or READY rising edge, whichever
+    is earlier, and every wake of the run counts. The peak is the largest
+    |VIN - settled tap| inside a wake.
+
+    The charge is the integral of (VIN - settled tap) / source_ohms, the
+    current the event drives through the tap's source resistance, over the
+    lobe that holds the peak. The lobe stays inside its wake and ends on each
+    side where the deviation, taken with the sign of the peak, falls below
+    LOBE_FLOOR of the peak magnitude, so a change of sign also ends it. The
+    charge carries the sign of the peak, and a positive charge was put onto
+    the pin.
+    """
+    time, (en, ready, vin) = _check_waveform(time, en, ready, vin)
+    if not (np.isfinite(source_ohms) and source_ohms > 0):
+        raise MeasureError("the source resistance must be positive")
+    t_enable, _ = _wake_edges(time, en, ready, supply)
+    deviation = vin - settled_tap(time, en, ready, vin, supply)
+
+    # Peak over the samples inside any wake
+    windows = _wake_windows(time, en, ready, supply)
+    inside = np.zeros(time.shape, dtype=bool)
+    for start, stop in windows:
+        inside |= (time > start) & (time < stop)
+    if not np.any(inside):
+        raise MeasureError("no sample lies inside a wake")
+    peak = int(np.argmax(np.where(inside, np.abs(deviation), -1.0)))
+    start, stop = next((start, stop) for start, stop in windows if start < time[peak] < stop)
+
+    # Lobe around the peak, edges interpolated to the floor
+    excess = np.sign(deviation[peak]) * deviation - LOBE_FLOOR * abs(deviation[peak])
+    outside = np.nonzero((excess < 0) | (time <= start) | (time >= stop))[0]
+    before, after = outside[outside < peak].max(), outside[outside > peak].min()
+    t_first = max(start, _crossing(time, excess, before, before + 1)) if excess[before] < 0 else start
+    t_last = min(stop, _crossing(time, excess, after - 1, after)) if excess[after] < 0 else stop
+    grid = np.concatenate(([t_first], time[before + 1:after], [t_last]))
+    charge = np.trapezoid(np.interp(grid, time, deviation), grid) / source_ohms
+    return float(abs(deviation[peak])), float(charge), float(time[peak] - t_enable)
+
+
+def sleep_kick(time, en, ready, vin, supply, window=1e-6):
+    """Largest disturbance of the VIN tap on entering sleep: peak (V, a
+    magnitude) and time of the peak after its EN falling edge (s).
+
+    An EN falling edge enters sleep when READY rose since the EN rising edge
+    before it. The peak is the largest |VIN - settled tap| over the samples
+    within the window after any such edge, with the settled tap taken as
+    tap_kick takes it.
+    """
+    time, (en, ready, vin) = _check_waveform(time, en, ready, vin)
+    if not (np.isfinite(window) and window > 0):
+        raise MeasureError("the sleep window must be positive")
+    _, t_ready = _wake_edges(time, en, ready, supply)
+    t_sample = t_ready + SAMPLE_DELAY
+    deviation = vin - settled_tap(time, en, ready, vin, supply)
+
+    # Sleep entries
+    enables = rising_edges(time, en, supply / 2)
+    readies = rising_edges(time, ready, supply / 2)
+    entries = []
+    for fall in rising_edges(time, -en, -supply / 2):
+        woken = enables[enables < fall]
+        if woken.size and np.any((readies > woken[-1]) & (readies < fall)):
+            entries.append(fall)
+    if not entries:
+        raise MeasureError("EN never falls after READY")
+
+    peak, t_peak = -1.0, 0.0
+    for fall in entries:
+        if fall < t_sample:
+            raise MeasureError(f"EN falls at {1e6 * fall:.4g} us, before the settled tap is taken")
+        if fall + window > time[-1]:
+            raise MeasureError(f"the run ends {1e6 * (fall + window - time[-1]):.4g} us "
+                               f"before the sleep window of EN falling at {1e6 * fall:.4g} us closes")
+        inside = np.nonzero((time > fall) & (time <= fall + window))[0]
+        if inside.size == 0:
+            raise MeasureError(f"no sample lies in the sleep window of EN falling at {1e6 * fall:.4g} us")
+        largest = inside[np.argmax(np.abs(deviation[inside]))]
+        if abs(deviation[largest]) > peak:
+            peak, t_peak = abs(deviation[largest]), time[largest] - fall
+    return float(peak), float(t_peak)
 
 
 def kept_code(time, ready, bits, supply):

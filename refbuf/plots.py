@@ -276,6 +276,13 @@ def _corner(figure):
     return figure.where.split()[0]
 
 
+def _supply(config, figure):
+    corner = _corner(figure)
+    if corner not in config.corners:
+        raise MeasureError(f"the configuration has no corner {corner}")
+    return float(config.corners[corner]["vdd"])
+
+
 def plot_loop(run, out, config):
     side, limit = row_bound(config, "pm")
     worst = worst_figure(read_values(Path(run) / "spec" / "values.csv"), "pm", side)
@@ -309,10 +316,7 @@ def plot_loop(run, out, config):
 def plot_wake(run, out, config):
     side, limit = row_bound(config, "wake_time")
     worst = worst_figure(read_values(Path(run) / "spec" / "values.csv"), "wake_time", side)
-    corner = _corner(worst)
-    if corner not in config.corners:
-        raise MeasureError(f"the configuration has no corner {corner}")
-    supply = float(config.corners[corner]["vdd"])
+    supply = _supply(config, worst)
     folder = run_folder(run, "wake", worst.where)
     vectors = read_wake(folder)
     time = vectors["scale"]
@@ -352,6 +356,53 @@ def plot_wake(run, out, config):
     upper.set_title(f"Wake from sleep, whole circuit, {describe(worst.where)}, no mismatch\n{source}")
     figure.tight_layout()
     return _save(figure, Path(out) / "wake.png")
+
+
+def plot_tap(run, out, config):
+    side, limit = row_bound(config, "vin_kick")
+    _, aim = row_bound(config, "vin_kick_stretch")
+    worst = worst_figure(read_values(Path(run) / "spec" / "values.csv"), "vin_kick", side)
+    supply = _supply(config, worst)
+    folder = run_folder(run, "wake", worst.where)
+    vectors = read_wake(folder)
+    time, en, ready, vin = (vectors[name] for name in ("scale", "v(en)", "v(ready)", "v(vin)"))
+    kick, charge, t_kick = measure.tap_kick(time, en, ready, vin, supply)
+    check_agreement("vin_kick_mv", 1e3 * kick, worst.value)
+    level = measure.settled_tap(time, en, ready, vin, supply)
+    t_enable = measure.rising_edges(time, en, supply / 2)[0]
+    readies = measure.rising_edges(time, ready, supply / 2)
+    t_ready = readies[readies > t_enable][0]
+    source = source_label(cell_sources(folder / "cells.spice"))
+
+    # From 0.2 us before EN to 1 us after READY, in time after EN
+    shown = (time >= t_enable - 0.2e-6) & (time <= t_ready + 1e-6)
+    micro = 1e6 * (time[shown] - t_enable)
+    deviation_mv = 1e3 * (vin[shown] - level)
+    peak_mv = 1e3 * (np.interp(t_enable + t_kick, time, vin) - level)
+
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
+    axes.plot(micro, deviation_mv, color="tab:orange", linewidth=0.8)
+    axes.plot([1e6 * t_kick], [peak_mv], marker="o", markersize=4, color="tab:orange")
+    axes.axvline(0, color="tab:gray", linewidth=0.6, linestyle="--", label="EN rising")
+    axes.axvline(1e6 * (t_ready - t_enable), color="tab:green", linewidth=0.6, linestyle="--",
+                 label="READY rising")
+    for sign in (-1, 1):
+        axes.axhline(sign * limit, color="tab:red", linewidth=0.6, linestyle="--",
+                     label=f"limit {limit:g} mV" if sign > 0 else None)
+        axes.axhline(sign * aim, color="tab:purple", linewidth=0.6, linestyle="--",
+                     label=f"aim {aim:g} mV" if sign > 0 else None)
+    span = 1.4 * max(limit, aim, 1e3 * kick)
+    axes.set_ylim(-span, span)
+    axes.set_xlabel("Time after EN (us)")
+    axes.set_ylabel("VIN - settled tap (mV)")
+    axes.legend(loc="lower right", ncols=2)
+    axes.annotate(f"peak {1e3 * kick:.2f} mV at {1e6 * t_kick:.3f} us after EN, "
+                  f"charge {1e15 * charge:.3g} fC",
+                  xy=(0.02, 0.92), xycoords="axes fraction")
+    axes.set_title(f"Reference tap during a wake, {describe(worst.where)} (largest disturbance)\n{source}")
+    figure.tight_layout()
+    return _save(figure, Path(out) / "tap.png")
 
 
 def plot_trim(run, out, config):
@@ -429,7 +480,8 @@ def check_layouts(run, out, config):
     return ", ".join(str(Path(out) / name) for name in LAYOUTS)
 
 
-PLOTS = {"loop": plot_loop, "wake": plot_wake, "trim": plot_trim, "offset": plot_offset, "layout": check_layouts}
+PLOTS = {"loop": plot_loop, "wake": plot_wake, "tap": plot_tap, "trim": plot_trim, "offset": plot_offset,
+         "layout": check_layouts}
 
 
 # ---------------------------------------------------------------------------

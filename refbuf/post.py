@@ -46,17 +46,51 @@ def calpath(folder, supply):
     return {"decide_mv": 1e3 * decide, "trip_low_mv": 1e3 * trip_low, "trip_high_mv": 1e3 * trip_high}
 
 
-def wake(folder, supply):
+WAKE_NAMES = ["v(en)", "v(ready)", "v(vout)", "v(vin)", "i(vdda)"]
+TRIM_BITS  = [f"v(trim{bit})" for bit in range(6)]
+
+
+def _read_wake(folder):
     vectors = read_wrdata(folder / "wake.txt")
-    names = ["v(en)", "v(ready)", "v(vout)", "v(vin)", "i(vdda)"]
-    bits = [f"v(trim{bit})" for bit in range(6)]
-    if list(vectors)[1:] != names + bits:
-        raise MeasureError(f"wake.txt must hold {', '.join(names + bits)} in this order")
+    if list(vectors)[1:] != WAKE_NAMES + TRIM_BITS:
+        raise MeasureError(f"wake.txt must hold {', '.join(WAKE_NAMES + TRIM_BITS)} in this order")
+    return vectors
+
+
+def _tap_figures(vectors, supply):
+    kick, charge, t_kick = measure.tap_kick(
+        vectors["scale"], vectors["v(en)"], vectors["v(ready)"], vectors["v(vin)"], supply)
+    return {"vin_kick_mv": 1e3 * kick, "vin_kick_fc": 1e15 * charge, "vin_kick_us": 1e6 * t_kick}
+
+
+def wake(folder, supply):
+    vectors = _read_wake(folder)
     t_ready, error, offset, current = measure.wake_figures(
-        vectors["scale"], *(vectors[name] for name in names), supply)
-    code = measure.kept_code(vectors["scale"], vectors["v(ready)"], [vectors[name] for name in bits], supply)
+        vectors["scale"], *(vectors[name] for name in WAKE_NAMES), supply)
+    code = measure.kept_code(vectors["scale"], vectors["v(ready)"], [vectors[name] for name in TRIM_BITS], supply)
     return {"t_ready_us": 1e6 * t_ready, "err_ready_pct": error,
-            "offset_mv": 1e3 * offset, "idd_active_ua": 1e6 * current, "trim_code": code}
+            "offset_mv": 1e3 * offset, "idd_active_ua": 1e6 * current, "trim_code": code,
+            **_tap_figures(vectors, supply)}
+
+
+def wake_cut(folder, supply):
+    vectors = _read_wake(folder)
+    time, en, ready, vin = (vectors[name] for name in ("scale", "v(en)", "v(ready)", "v(vin)"))
+
+    # The run must hold a wake cut short before READY, then a whole one,
+    # or the figures below would describe another sequence.
+    enables = measure.rising_edges(time, en, supply / 2)
+    if enables.size != 2:
+        raise MeasureError(f"the run must hold two EN rising edges, it holds {enables.size}")
+    readies = measure.rising_edges(time, ready, supply / 2)
+    if np.any((readies > enables[0]) & (readies < enables[1])):
+        raise MeasureError("READY rises in the first wake, so EN did not cut it short")
+
+    t_ready, _, offset, _ = measure.wake_figures(
+        time, *(vectors[name] for name in WAKE_NAMES), supply, enable=-1)
+    kick, t_kick = measure.sleep_kick(time, en, ready, vin, supply)
+    return {"t_ready_us": 1e6 * t_ready, "offset_mv": 1e3 * offset, **_tap_figures(vectors, supply),
+            "sleep_kick_mv": 1e3 * kick, "sleep_kick_us": 1e6 * t_kick}
 
 
 def startup(folder, supply):
@@ -69,7 +103,8 @@ def startup(folder, supply):
     return {"ready_early": early, "offset_mv": 1e3 * offset}
 
 
-BENCHES = {"loop": loop, "operating": operating, "trim": trim, "calpath": calpath, "wake": wake, "startup": startup}
+BENCHES = {"loop": loop, "operating": operating, "trim": trim, "calpath": calpath, "wake": wake,
+           "wake_cut": wake_cut, "startup": startup}
 
 
 def main(argv):

@@ -109,10 +109,14 @@ module refbuf_ctrl (
                     count <= count + 9'd1;
                     if (wait_over)   count <= '0;
                     if (hold_next)   state <= HOLD;
+                    // RST rises with CAL, so the output stage is held
+                    // from the moment the loop opens and v1 never swings
+                    // under the tap in the open-loop entry cycle.
                     if (search_next) begin
                         state <= ENTRY;
                         CAL   <= 1'b1;
                         HALF  <= 1'b1;
+                        RST   <= 1'b1;
                     end
                 end
 

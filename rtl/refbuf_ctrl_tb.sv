@@ -126,10 +126,13 @@ module refbuf_ctrl_tb;
 
     always @(D) code_changed = cycle;
 
+    // RST rises with CAL, so the output stage is held from the moment the
+    // loop opens.
     always @(posedge CAL) begin
         #1;
         check(D === MID_CODE && cycle - code_changed >= SETTLE_CYCLES,
               $sformatf("calibration entered %0d cycles after the code became %b", cycle - code_changed, D));
+        check(RST === 1'b1, "RST not raised with CAL");
     end
 
     // Read 1 ns after the edge, once the monitor's own counts have settled

@@ -20,7 +20,7 @@ refbuf model, DAC weights and calibration trials of one mismatch sample
 
 .control
 shell rm -f dac.txt trial.txt
-save v(vo) v(vin) v(vout) i(vdda) v(code) v(hf_in) v(vddd)
+save v(vo) v(vin) v(xlatch.ref) v(vout) i(vdda) v(code) v(hf_in) v(vddd)
 
 foreach level 0.3 0.75
   alterparam vin = $level
@@ -50,9 +50,9 @@ foreach level 0.3 0.75
 
 * Trials at code 32 with HALF, the residual set by xoff: two from the low
 * rail (code 63 first) for the trial gain, one from the high rail. Only the
-* swing of VO just ahead of the second STROBE is read, and the latch's own
-* offset comes from latch.sp, so the default tolerances serve here and each
-* run stops before that latch decides.
+* swing of VO against the latch's reference just ahead of the second STROBE
+* is read, and the latch's own offset comes from latch.sp, so the default
+* tolerances serve here and each run stops before that latch decides.
   option reltol=1e-3
   alterparam test_code = 32
   alterparam halfmode = 1
@@ -73,8 +73,8 @@ foreach level 0.3 0.75
     reset
     tran 0.5n 420n 0 2n
     meas tran vo_strobe find v(vo) at=419n
-    meas tran vin_strobe find v(vin) at=419n
-    let swing = vo_strobe - vin_strobe
+    meas tran ref_strobe find v(xlatch.ref) at=419n
+    let swing = vo_strobe - ref_strobe
     echo "$level $pre $target $&swing" >> trial.txt
     destroy all
   end

@@ -15,7 +15,10 @@ refbuf model, offsets of sampled StrongARM latches
 * Supplies and stimulus
 * ---------------------------------------------------------------------------
 * INP ramps across INN by 2*span over 20 strobes of the 10 MHz clock, 3 mV
-* a decision. Each instance is a separate mismatch draw.
+* a decision. Each instance is a separate mismatch draw. RST holds each
+* latch's reference capacitor on INN, and INP carries a capacitor of the
+* size of Cs, so the two inputs take the kick of a decision alike, as VO
+* and the reference do in calibration.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 

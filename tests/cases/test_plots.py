@@ -138,6 +138,8 @@ def test_row_bounds_of_the_configuration():
     assert plots.row_bound(config, "pm") == ("min", 55.0)
     assert plots.row_bound(config, "wake_time") == ("max", 5.0)
     assert plots.row_bound(config, "offset_model") == ("max", 1.5)
+    assert plots.row_bound(config, "vin_kick") == ("max", 50.0)
+    assert plots.row_bound(config, "vin_kick_stretch") == ("max", 20.0)
     assert config.corners["ss_cold"]["vdd"] == pytest.approx(1.62)
     with pytest.raises(MeasureError):
         plots.row_bound(config, "offset_pretrim")
@@ -240,7 +242,7 @@ def test_offset_plot_from_synthetic_dies(tmp_path):
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("plot", ["loop", "wake", "trim", "offset"])
+@pytest.mark.parametrize("plot", ["loop", "wake", "tap", "trim", "offset"])
 def test_missing_run_fails(tmp_path, plot):
     assert plots.main([plot, "--run", str(tmp_path / "none"), "--out", str(tmp_path)]) == 1
 
@@ -359,3 +361,57 @@ def test_wake_file_must_hold_its_vectors(tmp_path):
     (tmp_path / "wake.txt").write_text(" time v(en) v(ready)\n 0 0 0\n 1e-6 1.8 0\n")
     with pytest.raises(MeasureError):
         plots.read_wake(tmp_path)
+
+
+def write_tap_wake(path, tap, height):
+    # One wake with a single exponential spike on the tap 1 us after EN
+    time = np.linspace(0, 7e-6, 7001)
+    high = 1.62
+    en = high * np.clip((time - 1e-6) / 1e-9 + 0.5, 0, 1)
+    ready = high * np.clip((time - 4.65e-6) / 1e-9 + 0.5, 0, 1)
+    vin = tap + np.where(time >= 2e-6 - 1e-13, height * np.exp(-np.clip(time - 2e-6, 0, None) / 50e-9), 0.0)
+    vout = np.where(time > 1.2e-6, vin + 1e-4, 0.0)
+    idd = np.full_like(time, -220e-6)
+    bits = [np.full_like(time, high * ((33 >> bit) & 1)) for bit in range(6)]
+    names = ["time"] + plots.WAKE_NAMES
+    body = "\n".join(" ".join(f"{value:.9e}" for value in row)
+                     for row in np.column_stack([time, en, ready, vout, vin, idd, *bits]))
+    path.write_text(" ".join(names) + "\n" + body + "\n")
+
+
+def tap_run(tmp_path, worst_mv):
+    run = tmp_path / "run"
+    folder = run / "spec" / "wake" / "ss_cold_cload_6e-12_vin_0.75"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS)
+    write_values(run / "spec" / "values.csv", [
+        "vin_kick,tt cload=4e-12 vin=0.3,12.0,mV,schematic",
+        f"vin_kick,ss_cold cload=6e-12 vin=0.75,{worst_mv},mV,schematic",
+        "vin_kick_stretch,tt cload=4e-12 vin=0.3,40.0,mV,schematic",
+    ])
+    return run, folder
+
+
+def test_tap_plot_from_a_known_kick(tmp_path):
+    run, folder = tap_run(tmp_path, 20.0)
+    write_tap_wake(folder / "wake.txt", 0.75, -20e-3)
+    assert plots.main(["tap", "--run", str(run), "--out", str(tmp_path)]) == 0
+    picture = tmp_path / "tap.png"
+    assert picture.read_bytes().startswith(b"\x89PNG")
+    assert picture.stat().st_size < 100_000
+
+
+def test_tap_plot_fails_when_the_table_disagrees(tmp_path):
+    run, folder = tap_run(tmp_path, 21.0)
+    write_tap_wake(folder / "wake.txt", 0.75, -20e-3)
+    with pytest.raises(MeasureError, match="vin_kick_mv"):
+        plots.plot_tap(run, tmp_path, plots.read_config())
+    assert not (tmp_path / "tap.png").exists()
+
+
+def test_tap_plot_without_wake_file_fails(tmp_path):
+    run, _ = tap_run(tmp_path, 20.0)
+    with pytest.raises(MeasureError, match="wake.txt"):
+        plots.plot_tap(run, tmp_path, plots.read_config())
+    assert plots.main(["tap", "--run", str(run), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "tap.png").exists()
