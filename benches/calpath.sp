@@ -85,7 +85,7 @@ xota   vdda 0 inp inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_
 xcal   vdda 0 vin vout inn cal_b cal cal cal_b refbuf_cal
 xtrim  vdda 0 pb on on_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
 +      half half_b trima trimb refbuf_trim
-xlatch vdda 0 vo vo strobe cmp cal cal_b rst rst_b refbuf_latch
+xlatch vdda 0 vo vo strobe cmp rst rst_b refbuf_latch
 xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------

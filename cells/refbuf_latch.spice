@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * refbuf_latch.spice -- StrongARM comparator with an SR latch
 * ---------------------------------------------------------------------------
-.subckt refbuf_latch VDDA VSSA INP INN STROBE CMP CAL CAL_B RST RST_B
+.subckt refbuf_latch VDDA VSSA INP INN STROBE CMP RST RST_B
 
 * strobe inverter, slow pull-down so the tail turns on over about 1 ns
 xsip  strobe_b STROBE   VDDA VDDA sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -50,15 +50,14 @@ xb2n  qb       CMP      VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0
 * ---------------------------------------------------------------------------
 * The pair compares INP with ref, a capacitor matched to Cs that holds the
 * level of INN from the end of RST. Both inputs float through STROBE, so the
-* kick of each decision stays on them and returns when STROBE falls.
+* kick of each decision stays on them and returns when STROBE falls. ref
+* floats between calibrations, and the entry holds RST for two cycles
+* before the first trial.
 xcr   ref      VSSA     sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * tie to INN while RST is high, the size of the amplifier's VO switch, so the
 * charge of both at the end of RST is common mode
 xrfn  ref      RST      INN  VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xrfp  ref      RST_B    INN  VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
-* ref follows INP while CAL is low, so it never floats in sleep
-xrvn  ref      CAL_B    INP  VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrvp  ref      CAL      INP  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Wire estimates

@@ -25,7 +25,7 @@ xcal   VDDA VSSA VIN VOUT inn fb fb_b cs cs_b refbuf_cal
 xtrim  VDDA VSSA pb on on_b TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 +      d0_b d1_b d2_b d3_b d4_b d5_b half half_b trima trimb refbuf_trim
 
-xlatch VDDA VSSA vo vo strobe cmp cal cal_b rst rst_b refbuf_latch
+xlatch VDDA VSSA vo vo strobe cmp rst rst_b refbuf_latch
 
 * ---------------------------------------------------------------------------
 * Sequencer
@@ -47,23 +47,22 @@ xcal_inv    cal_l    VSSD VSSD VDDD VDDD cal_b  sky130_fd_sc_hd__inv_1
 xcal_drv    cal_b    VSSD VSSD VDDD VDDD cal    sky130_fd_sc_hd__inv_1
 * RST waits for the CAL line, so the output stage is reset only once sw_out
 * has opened and v2 no longer moves VOUT
-xrst_and    rst_l    cal      VSSD VSSD VDDD VDDD rst_g  sky130_fd_sc_hd__and2_1
-xrst_inv    rst_g    VSSD VSSD VDDD VDDD rst_b  sky130_fd_sc_hd__inv_1
+xrst_inv    rst_l    cal      VSSD VSSD VDDD VDDD rst_b  sky130_fd_sc_hd__nand2_1
 xrst_drv    rst_b    VSSD VSSD VDDD VDDD rst    sky130_fd_sc_hd__inv_1
 * sw_fb and sw_cal have their own drivers, off the loaded CAL lines, through
-* a break-before-make pair of NOR gates. Each waits for the other's driven
-* line to fall, so one switch is open before the other closes. Joined
-* through both, the closed loop would drive the tap at entry, and v2 would
-* pull it with VOUT at exit. The complement of each line leads by the one
-* stage inside buf_2. Delay cells in the loop would widen the gap but made
-* each wake run about a quarter slower.
+* a break-before-make pair of NOR gates. Each NOR waits for the other's true
+* line, which switches one inverter after its complement, so one switch is
+* fully open before the other closes. Joined through both, the closed loop
+* would drive the tap at entry, and v2 would pull it with VOUT at exit.
+* Delay cells in the loop would widen the gap but made each wake run about
+* a quarter slower.
 xcal_linv   cal_l    VSSD VSSD VDDD VDDD cal_lb sky130_fd_sc_hd__inv_1
 xcs_nor     cal_lb   fb       VSSD VSSD VDDD VDDD cs_n   sky130_fd_sc_hd__nor2_1
 xfb_nor     cal_l    cs       VSSD VSSD VDDD VDDD fb_n   sky130_fd_sc_hd__nor2_1
-xcs_drv     cs_n     VSSD VSSD VDDD VDDD cs     sky130_fd_sc_hd__buf_2
-xcs_inv     cs_n     VSSD VSSD VDDD VDDD cs_b   sky130_fd_sc_hd__inv_2
-xfb_drv     fb_n     VSSD VSSD VDDD VDDD fb     sky130_fd_sc_hd__buf_2
-xfb_inv     fb_n     VSSD VSSD VDDD VDDD fb_b   sky130_fd_sc_hd__inv_2
+xcs_inv     cs_n     VSSD VSSD VDDD VDDD cs_b   sky130_fd_sc_hd__inv_1
+xcs_drv     cs_b     VSSD VSSD VDDD VDDD cs     sky130_fd_sc_hd__inv_1
+xfb_inv     fb_n     VSSD VSSD VDDD VDDD fb_b   sky130_fd_sc_hd__inv_1
+xfb_drv     fb_b     VSSD VSSD VDDD VDDD fb     sky130_fd_sc_hd__inv_1
 xhalf_inv   half_l   VSSD VSSD VDDD VDDD half_b sky130_fd_sc_hd__inv_1
 xhalf_drv   half_b   VSSD VSSD VDDD VDDD half   sky130_fd_sc_hd__inv_1
 xstrobe_buf strobe_l VSSD VSSD VDDD VDDD strobe sky130_fd_sc_hd__buf_2

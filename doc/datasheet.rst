@@ -133,7 +133,7 @@ cycles after EN and OK are both high and then runs the phases of Table 2.
    * - Calibration entry
      - 1
      - 0.1
-     - CAL, HALF high, code 100000
+     - CAL, HALF, RST high, code 100000
    * - Search, most significant bit first
      - 18
      - 1.8
@@ -148,10 +148,12 @@ cycles after EN and OK are both high and then runs the phases of Table 2.
      - READY high
 
 Each bit takes three cycles. In the first, the trial code is applied while
-RST closes the output stage on itself (v1 to v2) and holds VO at VIN. In the
-second, the first stage integrates the residual offset and v2 moves. STROBE
-is asserted for the third, and the bit is kept or cleared from CMP at the
-next edge. The half-step cell is steered one way while HALF is high and the
+RST closes the output stage on itself (v1 to v2) and ties VO and the
+latch's reference capacitor to v2. RST rises with CAL at entry, so the
+first trial is reset for two cycles. In the second cycle, the first stage
+integrates the residual offset and v2 moves. STROBE is asserted for the
+third, and the latch compares VO with the reference capacitor, which holds
+v2's reset level. The bit is kept or cleared from CMP at the next edge. The half-step cell is steered one way while HALF is high and the
 other way afterwards, so the kept code rounds to the nearest step. VOUT
 keeps its closed-loop level through the search, so after CAL falls it moves
 only by the change in offset.
@@ -184,7 +186,21 @@ READY low marks that code as incomplete.
 Enable to ready was 3.45 us at tt and ff_hot and 3.65 us, two clock cycles
 more, at ss_cold (Table 7). Figure 2 shows a wake at ss_cold.
 
-4.3 Active
+4.3 Reference tap during a wake
+-------------------------------
+
+The calibration never ties a capacitor of its own to VIN or INN. The
+latch's inputs are VO and a reference capacitor, both reset to v2, and sw_cal
+and sw_fb switch through a break-before-make pair with dummy devices. The
+tail of the input pair takes PB through a 100 kOhm filter, bypassed while CAL
+is high, so at each wake the pair draws its channel charge from the tap over
+about 0.3 us. What remains at VIN are the switch edges of the entry and the
+exit of calibration, each a pulse of a few nanoseconds. VIN keeps the
+block's own capacitance, and nothing is added at the pin to hide them.
+Table 8 gives the largest deviation from EN to READY (vin_kick), and
+Figure 3 shows VIN during a wake.
+
+4.4 Active
 ----------
 
 While READY is high the amplifier is closed in unity gain through sw_fb and
@@ -192,7 +208,7 @@ drives VOUT through sw_out, with the kept code on the DAC. No calibration
 runs until the next rising edge of EN. The supply current of VDDA is
 224 uA at tt.
 
-4.4 Power-up with EN high
+4.5 Power-up with EN high
 -------------------------
 
 If EN is high while the supplies ramp, OK stays low until VDDA passes 1.31

@@ -369,3 +369,77 @@ is not built yet, so their tests do not exist yet.
      - Every target that simulates builds the sequencer and the layouts
        it needs. `make plots` names the sign-off run that it reads.
      - Each README command run once on a fresh clone (README, section 8).
+
+6. Findings on the reference tap
+================================
+
+A wake on the extracted core was read with the tap's waveform beside the
+switch controls, and the plan for a quiet tap was then read against the
+landed cells, the sequencer and the measured events. The table gives each
+case with its severity, the fix as built and the test or run that covers
+it. The fixes differ from the plan where the plan's own fix failed in
+simulation (refbuf design failures, section 12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - Each reset tied VO, which had followed v2 up to 1.4 V, to INN and so
+       to the tap, and moved VIN by up to +323 mV at tt (+288 mV at
+       ss_cold). The latch's second input was the VIN pin.
+     - serious
+     - RST ties VO to v2, and the latch compares VO with a capacitor
+       matched to Cs that RST ties to VO. Nothing of the sampling network
+       reaches INN, and VO stays inside the rails.
+     - The project row vin_kick (at most 50 mV) and its stretch row (at
+       most 20 mV) on every wake run, every corner, both loads and both
+       ends of VIN; decide and decide_spread.
+   * - T1
+     - The first reset brought v2 to its self-biased level with VO still
+       near VIN, so the first trial of every wake dumped 70 to 125 mV.
+     - serious
+     - VO is never tied to the tap, so no precharge is needed. RST rises
+       with CAL, gated by the CAL line, so the output stage is reset from
+       the moment sw_out has opened.
+     - vin_kick at both ends of VIN and every corner.
+   * - T2
+     - The CAL edges alone exceeded 50 mV: sw_cal and sw_fb switched on the
+       loaded CAL lines with skewed halves and overlapped, and the last
+       STROBE fell with CAL.
+     - serious
+     - sw_cal and sw_fb have their own drivers through a break-before-make
+       pair of NOR gates, with half-size dummies on the INN side of sw_fb
+       and quarter-size dummies on the tap side of sw_cal. The latch no
+       longer touches the tap, so the last STROBE falling with CAL moves
+       only VO and the reference capacitor.
+     - vin_kick, with the charge of the largest event printed
+       (vin_kick_fc).
+   * - T3
+     - The latch kicked the VIN pin by 19 to 43 mV at each STROBE.
+     - minor
+     - The latch's reference input is a floating capacitor held at v2's
+       reset level; both inputs float through STROBE.
+     - vin_kick_stretch; decide_spread.
+   * - T4
+     - Opening sw_rst as the VO switch closes would let v2 move while VO is
+       tied to the tap.
+     - serious if built without
+     - VO and the reference capacitor are tied to v2 for the whole of RST
+       and open with sw_rst, so they hold v2's reset level. No phase of
+       the reset reaches the tap. The calpath bench drives the same RST.
+     - decide at every corner and decide_spread, on the extracted core.
+   * - T5
+     - A capacitor at VIN would meet the peak by spreading the same charge.
+       A window from EN to READY has no end in a wake cut short and leaves
+       out sleep entry.
+     - minor
+     - No capacitor is added at VIN. The charge of the largest event is
+       printed, and the window ends at READY or at EN falling.
+     - `make tap_events`: a wake at ss_cold cut by EN in the third trial,
+       a second wake and a sleep entry, recorded in the README.

@@ -893,6 +893,7 @@ meets VOUT through sw_out. At a quarter size the two events are -16 and
 The break-before-make pair first waited on delay cells of about 0.5 ns.
 The two dlygate4sd3 cells made a wake run about a quarter slower (34.5
 CPU-seconds at tt against 26.1 for the design before this section, one
-ngspice run each on the same machine), so the NOR gates now wait on each
-other's driven lines, a gap of one buffer and one gate delay. A wake run
-then took 30.3 CPU-seconds.
+ngspice run each on the same machine), so each NOR gate now waits on the other's true line, which switches two
+inverters after its NOR. With inverters for the line drivers, a NAND gate in
+place of the first RST inverter, and no second tie for the latch's reference
+capacitor, a wake run takes 28.5 CPU-seconds (extracted amplifier).

@@ -284,7 +284,7 @@ def sample_dies(runner, log):
     count = SAMPLED_DIES
     latches = "\n".join(f"rp{k} inp_src inp{k} 10k\nrn{k} inn_src inn{k} 10k\n"
                         f"xc{k} inp{k} 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14\n"
-                        f"xl{k} vdda 0 inp{k} inn{k} strobe cmp{k} vdda 0 vdda 0 refbuf_latch"
+                        f"xl{k} vdda 0 inp{k} inn{k} strobe cmp{k} vdda 0 refbuf_latch"
                         for k in range(count))
     vectors = " ".join(["v(strobe)", "v(inp_src)", "v(inn_src)"] + [f"v(cmp{k})" for k in range(count)])
     runner.run("latch.sp", "latch", SEED=LATCH_SEED, LATCHES=latches, VECTORS=vectors)

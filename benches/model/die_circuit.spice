@@ -101,5 +101,5 @@ xbhf  hf_in  0 0 vddd vddd half   sky130_fd_sc_hd__buf_2
 xihf  hf_in  0 0 vddd vddd half_b sky130_fd_sc_hd__inv_1
 xbstb stb_in 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
 
-xlatch vdda 0 vo vo strobe cmp cal cal_b rst rst_b refbuf_latch
+xlatch vdda 0 vo vo strobe cmp rst rst_b refbuf_latch
 xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2

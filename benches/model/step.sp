@@ -54,7 +54,7 @@ xcal  vdda 0 vin vout inn cal_b cal cal cal_b refbuf_cal
 xtrim vdda 0 pb on on_b d_lo d_lo d_lo d_lo d_lo d_hi d_lob d_lob d_lob d_lob d_lob d_hib
 +     d_lo d_lob trima trimb refbuf_trim
 * latch on VO, held in precharge
-xlatch vdda 0 vo vo d_lo cmp cal cal_b rst rst_b refbuf_latch
+xlatch vdda 0 vo vo d_lo cmp rst rst_b refbuf_latch
 
 * The band is 0.75 mV at 0.75 V, the default reltol's own size
 .option reltol=1e-5

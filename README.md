@@ -21,24 +21,36 @@ gives the pins, the modes and every figure with its source.
 
 ```
  VIN ──┬────────────────────────────────► INP   refbuf_ota: M1/M2 pfet_01v8_lvt (n-well on VDDA), NMOS mirror
-       ├─ sw_cal (CAL=1) ─┐                     v1 ── M5 ── v2 ── sw_out (CAL=0) ──► VOUT (sampling switch and CL)
+       ├─ sw_cal (CS=1) ──┐                     v1 ── M5 ── v2 ── sw_out (CAL=0) ──► VOUT (sampling switch and CL)
        │                  ├─────────────► INN         ├─ Rc ─ Cc ─ sw_cc (CAL=0) to v1
- VOUT ──── sw_fb (CAL=0) ─┘                           └─ Cs ── VO (to INN while RST=1, to v2 while CAL=0)
+ VOUT ──── sw_fb (FB=1) ──┘                           └─ Cs ── VO (to v2 while RST=1 or CAL=0)
            refbuf_cal                   sw_rst (RST=1): v1 to v2, the output stage closed on itself
                                         TRIMA, TRIMB ◄── refbuf_trim (6 bits, half-step cell, own reference)
- EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► tail, M6, DAC reference
- refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, VIN ── CMP
+ EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► M6, DAC reference
+                                        PB ── 100 kOhm, 1 pF (bypassed while CAL=1) ──► tail
+ refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, Cr (to VO while RST=1) ── CMP
  refbuf_ctrl: EN, OK, CLK, CMP ──► CAL, RST, STROBE, HALF, READY, D[5:0] ──► TRIM5..TRIM0
+ CAL ── break-before-make NOR pair ──► FB, CS;  RST AND the CAL line ──► sw_rst, VO and Cr switches
 ```
 
 During calibration the amplifier runs open loop with both inputs on VIN.
 Each bit takes three clock cycles. In the first, the trial code is applied
 while RST closes the output stage on itself, so v1 starts at the level where
-M5 carries M6's current, and holds the latch input VO at VIN. In the second
-cycle the first stage integrates the residual and v2 moves. STROBE then
-fires the latch on how far VO has moved from VIN, so the latch sees the
-direction in which v2 moves after the reset and not the level at which the
-reset left it (refbuf design failures, sections 6 and 8).
+M5 carries M6's current, and ties the latch input VO and the latch's
+reference capacitor Cr to v2. In the second cycle the first stage integrates
+the residual and v2 moves. STROBE then fires the latch on how far VO has
+moved from Cr, which holds v2's reset level, so the latch sees the direction
+in which v2 moves after the reset and not the level at which the reset left
+it (refbuf design failures, sections 6, 8 and 12). RST rises with CAL, so
+the first trial gets two cycles of reset.
+
+Nothing of the sampling network reaches INN or the tap. The reference tap
+VIN moves by at most 50 mV from EN to READY, the project row vin_kick, and
+section 3 gives the figure. The tail of the input pair takes PB through a
+100 kOhm filter that is bypassed during calibration, so the pair turns on
+over about 0.3 us at each wake and draws its channel charge from the tap
+slowly. sw_cal and sw_fb have their own drivers through a break-before-make
+pair of NOR gates, so VOUT and the tap are never joined.
 
 ## 2. Layout
 
@@ -49,7 +61,9 @@ build/gds/refbuf_bias.gds. The input pair is common-centroid with dummies.
 The mirror and the M5 units share one array of the core's 8/1 unit, with the
 mirror common-centroid across it, and the tail and M6 units share one row.
 Rc and RB are the same res_high_po generator at 1.41 um, in one orientation.
-Cc and Cs are cap_mim_m3_1. refbuf_cal, refbuf_trim and refbuf_latch are not
+The tail's filter resistor is res_high_po at 0.35 um in ten straight 10 um
+segments, beside the load row with its PMOS gate capacitor and bypass
+switch. Cc and Cs are cap_mim_m3_1. refbuf_cal, refbuf_trim and refbuf_latch are not
 drawn yet and are simulated from their schematics, with estimated wire
 loads.
 
