@@ -34,20 +34,22 @@ cycles a bit.
 2. Block diagram
 ================
 
-The signal path and the switches are shown below, with the level of CAL or
-RST at which each switch is closed.
+The signal path and the switches are shown below, with the level of the
+control line at which each switch is closed.
 
 ::
 
    VIN ──┬────────────────────────────────► INP   refbuf_ota: M1/M2 pfet_01v8_lvt (n-well on VDDA), NMOS mirror
-         ├─ sw_cal (CAL=1) ─┐                     v1 ── M5 ── v2 ── sw_out (CAL=0) ──► VOUT (sampling switch and CL)
+         ├─ sw_cal (CS=1) ──┐                     v1 ── M5 ── v2 ── sw_out (CAL=0) ──► VOUT (sampling switch and CL)
          │                  ├─────────────► INN         ├─ Rc ─ Cc ─ sw_cc (CAL=0) to v1
-   VOUT ──── sw_fb (CAL=0) ─┘                           └─ Cs ── VO (to INN while RST=1, to v2 while CAL=0)
+   VOUT ──── sw_fb (FB=1) ──┘                           └─ Cs ── VO (to v2 while RST=1 or CAL=0)
              refbuf_cal                   sw_rst (RST=1): v1 to v2, the output stage closed on itself
                                           TRIMA, TRIMB ◄── refbuf_trim (6 bits, half-step cell, own reference)
-   EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► tail, M6, DAC reference
-   refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, VIN ── CMP
+   EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► M6, DAC reference
+                                          PB ── 100 kOhm, 1 pF (bypassed while CAL=1) ──► tail
+   refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, Cr (to VO while RST=1) ── CMP
    refbuf_ctrl: EN, OK, CLK, CMP ──► CAL, RST, STROBE, HALF, READY, D[5:0] ──► TRIM5..TRIM0
+   CAL ── break-before-make NOR pair ──► FB, CS;  RST AND the CAL line ──► sw_rst, VO and Cr switches
 
 3. Pins
 =======
@@ -183,8 +185,8 @@ calibration, CAL, RST, STROBE, HALF and READY are cleared at once, and the
 pins keep the trial code at which the search stopped until the next wake.
 READY low marks that code as incomplete.
 
-Enable to ready was 3.45 us at tt and ff_hot and 3.65 us, two clock cycles
-more, at ss_cold (Table 7). Figure 2 shows a wake at ss_cold.
+Enable to ready was 3.45 us at ff_hot, 3.55 us at tt and 3.75 us at
+ss_cold (Table 7). Figure 2 shows a wake at ss_cold.
 
 4.3 Reference tap during a wake
 -------------------------------
@@ -198,7 +200,12 @@ about 0.3 us. What remains at VIN are the switch edges of the entry and the
 exit of calibration, each a pulse of a few nanoseconds. VIN keeps the
 block's own capacitance, and nothing is added at the pin to hide them.
 Table 8 gives the largest deviation from EN to READY (vin_kick), and
-Figure 3 shows VIN during a wake.
+Figure 3 shows VIN during a wake. A wake cut short by EN in the third trial
+and the wake after it stay within 15.4 mV at every corner. At sleep entry
+the bias releases M6 before the filtered tail, and VIN moves by 11.9 mV at
+ss_cold, 23.2 mV at tt and 34.5 mV at ff_hot for a few nanoseconds after EN
+falls (`make tap_events` and the same deck at tt and ff_hot, block runs of
+commit 972434e, extracted).
 
 4.4 Active
 ----------
@@ -223,7 +230,7 @@ before VDDA was in range, and the bias and DAC-reference currents were at
 least 98.97% of their operating values at every search and every READY
 (Table 7). A shorter testbench wakes the bias, the trim DAC and
 the amplifier three times, from sleep and after 1 us and 0.2 us of sleep,
-and the DAC-reference current 0.8 us after each EN edge was at least 99.99%
+and the DAC-reference current 0.8 us after each EN edge was at least 99.91%
 of its operating value (row dacref_wake).
 
 5. Operating conditions
@@ -290,10 +297,9 @@ the circuits of commit a5be085 and met every row that their benches feed
 
 Each figure below is the worst over every corner and condition that its row
 names, and states where it was met and from which netlist. The figures come
-from CI runs, which ran `signoff run` on every configuration in signoff/ at
-the corners of Table 5, and the Run column names the commit of each. The
-rows that name commit 1c7dda3 gave the same figures, to the digits given,
-in the run of commit fdc1247. Table 6 defines the sources.
+from the CI run of commit 972434e, which ran `signoff run` on every
+configuration in signoff/ at the corners of Table 5. Table 6 defines the
+sources.
 
 .. list-table:: Table 6. Sources of the figures
    :header-rows: 1
@@ -348,105 +354,105 @@ occurred. Mismatch rows use fixed seeds.
    * - pm
      - Phase margin, 4 and 6 pF, sampling switch closed, VIN 0.3 and 0.75 V
      - at least 55 deg
-     - 71.62 deg
+     - 71.32 deg
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - pm_unloaded
      - Phase margin, sampling switch open, VIN 0.3 and 0.75 V
      - at least 45 deg
-     - 92.30 deg
-     - ff_hot, VIN 0.75 V
+     - 91.96 deg
+     - ff_hot, sampling switch open, VIN 0.75 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - ugb
      - Unity-gain bandwidth, 6 pF, VIN 0.3 and 0.75 V
      - at least 8 MHz
-     - 9.83 MHz
-     - ss_cold, VIN 0.75 V
+     - 9.859 MHz
+     - ss_cold, 6 pF, VIN 0.75 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - wake_time
      - Enable to ready, 4 and 6 pF, VIN 0.3 and 0.75 V, whole circuit
      - at most 5 us
-     - 3.652 us
-     - ss_cold, 4 pF, VIN 0.3 V
+     - 3.752 us
+     - ss_cold, 6 pF, VIN 0.3 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - wake_settled
      - Output error when READY rises, against the value 1 us later
      - at most 0.1 %
-     - 2.8e-5 %
-     - ff_hot, 4 pF, VIN 0.3 V
+     - 5.7e-06 %
+     - ss_cold, 4 pF, VIN 0.3 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - function_typ
      - Offset after the transistor wake at tt, 4 mismatch samples at each
        VIN
      - at most 1.5 mV
-     - 0.272 mV
-     - tt, VIN 0.75 V, sample 4
+     - 0.258 mV
+     - tt, VIN 0.3 V, sample 3
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - offset_wake
      - Offset after the transistor wake, 4 mismatch samples at each corner
        and VIN
      - at most 1.5 mV
-     - 0.275 mV
-     - ff_hot, VIN 0.3 V, sample 1
+     - 0.271 mV
+     - ff_hot, VIN 0.75 V, sample 4
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - offset_model
      - Offset after calibration, 99.7% of 1000 model dies, VIN 0.3 and
        0.75 V (figure model.offset_p997_mv)
      - at most 1.5 mV
-     - 0.438 mV
-     - ss_cold, VIN 0.75 V
+     - 0.403 mV
+     - ff_hot
      - model
-     - CI fdc1247
+     - CI 972434e
    * - offset_pretrim
      - Offset before trim, one sigma of 30 mismatch samples, tt (stretch)
      - no limit
-     - 2.533 mV
+     - 1.916 mV
      - tt
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - settle_agree
      - 0.1% settling time of a 0.3 to 0.75 V step into 6 pF, model against
        transistors (figure model.settle_err_pct)
      - at most 15 %
-     - 8.12 %
-     - ff_hot
+     - 6.219 %
+     - ss_cold
      - model
-     - CI 1c7dda3
+     - CI 972434e
    * - trim_range
      - Trim range from code 32, smaller side, VIN 0.3 and 0.75 V
      - at least 9 mV
      - 10.45 mV
      - ss_cold, VIN 0.3 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - trim_lsb
      - Trim step, full span over 63, VIN 0.3 and 0.75 V
      - at most 0.45 mV
      - 0.389 mV
      - ss_cold, VIN 0.75 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - iactive
      - Active supply current of VDDA, tt, 6 pF
      - at most 500 uA
      - 223.9 uA
-     - tt, VIN 0.3 V
+     - tt, 6 pF, VIN 0.3 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - ipd
      - Power-down current of VDDA, ff_hot
      - at most 3 uA
      - 0.548 uA
      - ff_hot
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - startup
      - Bias and DAC-reference current after 1 us and 100 us supply ramps
        and after each wake, against their operating values
@@ -454,49 +460,49 @@ occurred. Mismatch rows use fixed seeds.
      - 98.97 %
      - ff_hot, 100 us ramp
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - noise
      - Input-referred noise at 100 kHz, .noise in unity gain (stretch)
      - at most 30 nV/rtHz
-     - 26.57 nV/rtHz
+     - 26.59 nV/rtHz
      - ff_hot
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - logic_bench
      - Self-checking sequencer testbench, failures
      - at most 0
      - 0
      - no corner
      - RTL
-     - CI 1c7dda3
+     - CI 972434e
    * - logic_reset
      - Reset test in Icarus, unknown outputs
      - at most 0
      - 0
      - no corner
      - RTL
-     - CI 1c7dda3
+     - CI 972434e
    * - flow_violations
      - Routed sequencer, DRC and routing violations
      - at most 0
      - 0
      - no corner
      - routed
-     - CI 1c7dda3
+     - CI 972434e
    * - flow_setup
      - Worst setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 47.02 ns
+     - 45.81 ns
      - slow
      - routed
-     - CI 1c7dda3
+     - CI 972434e
    * - flow_hold
      - Worst hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.113 ns
+     - 0.0993 ns
      - fast
      - routed
-     - CI 1c7dda3
+     - CI 972434e
 
 The noise figure is an estimate. ngspice's devices are silent in transient,
 so the noise of the buffer is taken from a .noise analysis of the amplifier
@@ -525,24 +531,39 @@ specification's rows depend on.
      - Smallest residual decided correctly, calibration path, VIN 0.3 and
        0.75 V
      - at most 0.15 mV
-     - 0.134 mV
+     - 0.125 mV
      - ff_hot, VIN 0.75 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - decide_spread
      - As decide, 3-sigma figure over 10 mismatch samples at tt
      - at most 0.15 mV
-     - **0.211 mV, not met**
-     - tt, VIN 0.3 V
+     - **0.233 mV, not met**
+     - tt, VIN 0.75 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
+   * - vin_kick
+     - Largest deviation of VIN from its settled level, EN rising to READY,
+       4 and 6 pF, VIN 0.3 and 0.75 V, 10 kOhm source (Figure 3)
+     - at most 50 mV
+     - 15.63 mV
+     - ss_cold, 4 pF, VIN 0.3 V
+     - extracted
+     - CI 972434e
+   * - vin_kick_stretch
+     - The same, aim (stretch)
+     - at most 20 mV
+     - 15.63 mV
+     - ss_cold, 4 pF, VIN 0.3 V
+     - extracted
+     - CI 972434e
    * - loop_gain
      - DC loop gain in unity gain, VIN 0.3 and 0.75 V
      - at least 60 dB
      - 64.64 dB
-     - ff_hot, VIN 0.3 V
+     - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - offset_forced
      - Offset after a wake with about 8 mV of forced pre-trim offset, either
        sign, VIN 0.3 and 0.75 V
@@ -550,7 +571,7 @@ specification's rows depend on.
      - 0.296 mV
      - ff_hot, +1.07 uA, VIN 0.75 V
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - ready_early
      - READY rising before VDDA is in range, 1 us and 100 us ramps with EN
        high, VIN 0.3 V
@@ -558,75 +579,76 @@ specification's rows depend on.
      - 0
      - every corner and ramp
      - extracted
-     - CI fdc1247
+     - CI 972434e
    * - ready_early_high
      - The same, VIN 0.75 V
      - at most 0
      - 0
      - every corner and ramp
      - extracted
-     - CI fdc1247
+     - CI 972434e
    * - startup_offset
      - Offset after each READY of the supply-ramp run, VIN 0.3 V
      - at most 1.5 mV
      - 0.106 mV
      - ss_cold, 1 us ramp
      - extracted
-     - CI fdc1247
+     - CI 972434e
    * - startup_offset_high
      - The same, VIN 0.75 V
      - at most 1.5 mV
-     - 0.069 mV
-     - ss_cold, 1 us ramp
+     - 0.0689 mV
+     - ss_cold, 1 us ramp, VIN 0.75 V
      - extracted
-     - CI fdc1247
+     - CI 972434e
    * - dacref_wake
      - DAC-reference current 0.8 us after EN rises, three wakes (from sleep,
        after 1 us and after 0.2 us of sleep), against its operating value
      - at least 95 %
-     - 99.99 %
-     - tt
+     - 99.91 %
+     - ss_cold
      - extracted
-     - CI fdc1247
+     - CI 972434e
    * - offset_pretrim_cold
      - Offset before trim, one sigma of 30 samples, ss_cold (stretch)
      - no limit
-     - 2.545 mV
+     - 1.904 mV
      - ss_cold
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - offset_pretrim_hot
      - Offset before trim, one sigma of 30 samples, ff_hot (stretch)
      - no limit
-     - 2.491 mV
+     - 1.886 mV
      - ff_hot
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
    * - trim_step_error
      - Worst single trim step against the mean step, 30 samples at tt
        (stretch)
      - at most 0.25 mV
-     - 0.198 mV
-     - tt, sample 17
+     - 0.133 mV
+     - tt, sample 7
      - extracted
-     - CI 1c7dda3
+     - CI 972434e
 
 6.4 Unmet and stretch rows
 --------------------------
 
-decide_spread is not met. Its 3-sigma figure is 0.211 mV at VIN 0.3 V and
-0.199 mV at VIN 0.75 V against 0.15 mV, after three recorded attempts (refbuf
-design failures, section 8.3). It stands on the list of open items with this
-figure. The same decision without mismatch (decide) is met at every corner,
-and the transistor wake, whose offset includes each die's own decision,
-stays within 0.30 mV at every corner with and without forced pre-trim
-offset.
+decide_spread is not met. Its 3-sigma figure is 0.233 mV at VIN 0.75 V and
+0.115 mV at VIN 0.3 V against 0.15 mV, after three recorded attempts (refbuf
+design failures, sections 8.3 and 12.2). It stands on the list of open items
+with this figure. The same decision without mismatch (decide) is met at
+every corner, and the transistor wake, whose offset includes each die's own
+decision, stays within 0.30 mV at every corner with and without forced
+pre-trim offset.
 
-The stretch rows are printed and gate nothing. The pre-trim sigma (2.49 to
-2.55 mV) is above the 2 mV of the offset budget, and Table 9 holds it
-against the trim range at each corner. The noise (26.57 nV/rtHz at worst)
-and the single-step error of the DAC (0.198 mV at worst) are within their
-stretch limits.
+The stretch rows are printed and gate nothing. The tap disturbance
+(vin_kick_stretch, 15.63 mV at worst) is within its 20 mV aim. The
+pre-trim sigma (1.89 to 1.92 mV) is within the 2 mV of the offset budget on
+these samples, and Table 9 holds it against the trim range at each corner.
+The noise (26.59 nV/rtHz at worst) and the single-step error of the DAC
+(0.133 mV at worst) are within their stretch limits.
 
 .. list-table:: Table 9. Pre-trim spread against the trim range
    :header-rows: 1
@@ -636,19 +658,22 @@ stretch limits.
      - Smaller trim range (mV)
      - Range over sigma
    * - tt
-     - 2.533
+     - 1.916
      - 11.010
-     - 4.35
+     - 5.75
    * - ss_cold
-     - 2.545
+     - 1.904
      - 10.454
-     - 4.11
+     - 5.49
    * - ff_hot
-     - 2.491
+     - 1.886
      - 11.381
-     - 4.57
+     - 6.03
 
-A sigma from 30 samples carries about 13% of sampling error.
+A sigma from 30 samples carries about 13% of sampling error. These are
+other dies than those of the run of commit fdc1247 (2.49 to 2.55 mV),
+because the devices added to the amplifier and the calibration switches
+move every later mismatch draw of the netlist.
 
 6.5 Drawn blocks
 ----------------
@@ -672,7 +697,7 @@ antenna rules were not run.
      - Open-loop DC gain of refbuf_ota with refbuf_bias, CAL low, VIN 0.3
        and 0.75 V
      - at least 60 dB
-     - 65.46 dB
+     - 64.81 dB
      - ff_hot, VIN 0.3 V
      - extracted, alone
    * - bias_start
@@ -689,7 +714,7 @@ antenna rules were not run.
      -
      - drawn layout
    * - LVS
-     - refbuf_ota (64 devices, 15 ports), refbuf_bias (27 devices, 6 ports)
+     - refbuf_ota (70 devices, 15 ports), refbuf_bias (27 devices, 6 ports)
      - match
      - match
      -
@@ -703,7 +728,7 @@ antenna rules were not run.
    * - Wiring
      - Extracted wiring capacitance, refbuf_ota, refbuf_bias
      - no limit
-     - 521.4 fF, 417.8 fF
+     - 577.7 fF, 417.8 fF
      -
      - extracted
 
@@ -727,7 +752,7 @@ stretch rows.
    * - ugb_hand
      - Unity-gain frequency over gm1/(2 pi Cc), tt, VIN 0.3 V
      - 0.9 to 1.1
-     - 1.017
+     - 1.018
      - tt only
    * - core_current
      - Beta-multiplier core current I_B
@@ -760,33 +785,41 @@ stretch rows.
 
 The figures below are drawn by `make plots` from the folder that `signoff
 run signoff/refbuf.toml` leaves. Each plot reads the run of its row's worst
-figure. Figures 1 to 3 are drawn only if the plot's own reading of the run's
-files gives the figure in that run's table. All four were drawn from the CI
-run of commit fdc1247.
+figure. Figures 1 to 4 are drawn only if the plot's own reading of the run's
+files gives the figure in that run's table. All five were drawn from the CI
+run of commit 972434e.
 
 .. figure:: loop_gain.png
 
    Figure 1. Loop gain and phase in unity gain at ff_hot, 6 pF, VIN 0.3 V,
-   the corner of the lowest phase margin (71.6 degrees). Source: extracted.
+   the corner of the lowest phase margin (71.3 degrees). Source: extracted.
 
 .. figure:: wake.png
 
-   Figure 2. Wake from sleep at ss_cold, 4 pF, VIN 0.3 V, the corner of the
+   Figure 2. Wake from sleep at ss_cold, 6 pF, VIN 0.3 V, the corner of the
    longest enable to ready, without mismatch. The lower plot shows VOUT - VIN
    from 1 us before READY against the offset limit. Source: extracted, with
    the sequencer in Icarus.
 
+.. figure:: tap.png
+
+   Figure 3. VIN against its settled level during a wake at ss_cold, 4 pF,
+   VIN 0.3 V, the run of the largest deviation (15.63 mV, at the calibration
+   entry 0.95 us after EN), without mismatch. The dashed lines are the
+   vin_kick limit and its stretch aim. Source: extracted, with the sequencer
+   in Icarus.
+
 .. figure:: trim_transfer.png
 
-   Figure 3. Closed-loop offset against trim code at VIN 0.3 V at the three
+   Figure 4. Closed-loop offset against trim code at VIN 0.3 V at the three
    corners, without mismatch. ss_cold has the smallest range from code 32.
    Source: extracted.
 
 .. figure:: offset_model.png
 
-   Figure 4. Offset after calibration of the model's 1000 dies at each
-   input, at ss_cold, the corner of the largest 99.7% figure (0.438 mV at
-   VIN 0.75 V). Source: model.
+   Figure 5. Offset after calibration of the model's 1000 dies at each
+   input, at ff_hot, the corner of the largest 99.7% figure (0.403 mV).
+   Source: model.
 
 8. Layout
 =========
@@ -796,13 +829,15 @@ devices made by Magic's sky130 generators. The input pair is common-centroid
 with dummies. The mirror and the M5 units share one array of the core's 8/1
 unit, with the mirror common-centroid across it, and the tail and M6 units
 share one row. Rc and RB are the same res_high_po generator at 1.41 um, in
-one orientation. refbuf_cal, refbuf_trim and refbuf_latch are not drawn yet.
+one orientation. The tail's 100 kOhm filter is res_high_po at 0.35 um in ten
+straight segments beside the load row, with its PMOS gate capacitor and the
+bypass switch. refbuf_cal, refbuf_trim and refbuf_latch are not drawn yet.
 
 .. figure:: layout_refbuf_ota.png
 
-   Figure 5. refbuf_ota as drawn (from `make layout`, picture from `make
+   Figure 6. refbuf_ota as drawn (from `make layout`, picture from `make
    snapshots`). Source: drawn layout.
 
 .. figure:: layout_refbuf_bias.png
 
-   Figure 6. refbuf_bias as drawn. Source: drawn layout.
+   Figure 7. refbuf_bias as drawn. Source: drawn layout.

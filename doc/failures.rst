@@ -861,7 +861,18 @@ another ten (0.249 mV for the design before this section on those ten). A
 minimum transmission gate now bypasses the resistor while CAL is high, so
 the filter acts at the wake and in normal operation, and the search sees
 the tail gate on PB through a few kOhm. decide_spread then read 0.174 mV on
-the rows' samples (schematic amplifier, block run).
+the rows' samples with the amplifier's schematic (block run). With the
+extracted amplifier it read 0.233 mV in the CI run of commit 972434e,
+against 0.211 mV in the run of commit fdc1247. The extracted netlist lists
+the amplifier's devices in another order, so these are other dies, and the
+figure moves more between draws than between the designs: three further
+draws of ten samples (seeds 1 to 3, block runs, extracted amplifier) gave
+0.240, 0.172 and 0.274 mV, and 0.177, 0.249 and 0.262 mV for the design of
+commit 10daa44. Pooled over the 30 dies of the three draws, the mean of
+decide_mv is 0.063 mV at VIN 0.3 V and 0.102 mV at 0.75 V (0.072 and
+0.105 mV over the 20 dies of seeds 1 and 3 for commit 10daa44). The worse
+end of the input range carries (VIN - v2)/A0, with v2 at its reset level
+near 0.55 V, as in section 8.3.
 
 12.3 CAL edges
 --------------
@@ -875,7 +886,7 @@ directions was tried and moved the tap by -33 mV at entry, because for
 0.5 ns the closed loop drove the tap through both switches.
 
 At entry the output stage is now reset from the CAL edge itself. The
-sequencer raises RST with CAL, and RST passes an AND gate with the CAL line,
+sequencer raises RST with CAL, and RST passes a NAND gate with the CAL line,
 so sw_rst closes only once sw_out has opened. With RST from the sequencer
 alone, v2 moved VOUT by 25 mV while sw_out was still closed, INN followed,
 and sw_cal put the difference into the tap. With the earlier entry, RST one

@@ -15,8 +15,8 @@ compensation and tracking, section 2, gives Rc, the zero and the poles).
 
 ## 1. Block diagram
 
-The signal path and the switches are shown below, with the level of CAL or
-RST at which each switch is closed. The refbuf datasheet (doc/datasheet.rst)
+The signal path and the switches are shown below, with the level of the
+control line at which each switch is closed. The refbuf datasheet (doc/datasheet.rst)
 gives the pins, the modes and every figure with its source.
 
 ```
@@ -76,7 +76,7 @@ what `signoff run` found for each in the CI run named in section 3.
 
 | Configuration | Cells | Area | Row on the block alone | Worst figure | Verdict |
 |---|---|---|---|---|---|
-| signoff/refbuf_ota.toml | refbuf_ota, refbuf_bias | 5977.8 um2 | open-loop DC gain, at least 60 dB | 65.46 dB, ff_hot, VIN 0.3 V | SIGNOFF PASS |
+| signoff/refbuf_ota.toml | refbuf_ota, refbuf_bias | 5977.8 um2 | open-loop DC gain, at least 60 dB | 64.81 dB, ff_hot, VIN 0.3 V | SIGNOFF PASS |
 | signoff/refbuf_bias.toml | refbuf_bias | 6053 um2 | core current 1 us after ON, 95 to 105% of its operating point | 99.86%, tt | SIGNOFF PASS |
 
 Both pass zero DRC errors in KLayout's deck and Magic's full rules, an LVS
@@ -87,11 +87,11 @@ together), which LVS catches.
 ## 3. Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit
-fdc1247 on 2026-12-26, which ran `signoff run` on each configuration in
+972434e on 2026-12-26, which ran `signoff run` on each configuration in
 signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
 refbuf, with decide_spread as its only failing item, which is on
 signoff/pending, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
-refbuf_ota. It took 22.9 minutes on 8 cores and 108.4 CPU-minutes
+refbuf_ota. It took 23.7 minutes on 8 cores and 118.0 CPU-minutes
 (section 8). Every planted fault (five in refbuf, one in refbuf_bias)
 failed its row. In signoff/refbuf.toml,
 refbuf_ota and refbuf_bias are simulated from their extracted layouts and
@@ -106,39 +106,41 @@ devices are silent in transient, so it is an estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 71.62 | deg | ff_hot cload=6e-12 vin=0.3 | 71.62 | 96.649 | met |
-| Phase margin, sampling switch open | at least 45 | 92.298 | deg | ff_hot track=0 vin=0.75 | 92.298 | 104.34 | met |
-| Unity-gain bandwidth, 6 pF | at least 8 | 9.8308 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8308 | 19.677 | met |
-| Enable to ready | at most 5 | 3.6521 | us | ss_cold cload=4e-12 vin=0.3 | 3.4517 | 3.6521 | met |
-| Output error when ready rises | at most 0.1 | 2.7986e-05 | % | ff_hot cload=4e-12 vin=0.3 | 4.0669e-06 | 2.7986e-05 | met |
-| Offset after the transistor wake, typical | at most 1.5 | 0.27201 | mV | tt vin=0.75 sample 4 | 0.049908 | 0.27201 | met |
-| Offset after the transistor wake | at most 1.5 | 0.27461 | mV | ff_hot vin=0.3 sample 1 | 0.0018672 | 0.27461 | met |
-| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.43843 | mV | ss_cold | 0.39763 | 0.43843 | met |
-| Offset before trim, one sigma | no limit | 2.5331 | mV | tt, sigma of 30 samples | 2.5331 | 2.5331 | measured (stretch) |
-| Settling time, model against transistors | at most 15 | 8.1224 | % | ff_hot | 4.8909 | 8.1224 | met |
+| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 71.319 | deg | ff_hot cload=6e-12 vin=0.3 | 71.319 | 96.355 | met |
+| Phase margin, sampling switch open | at least 45 | 91.962 | deg | ff_hot track=0 vin=0.75 | 91.962 | 104 | met |
+| Unity-gain bandwidth, 6 pF | at least 8 | 9.8587 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8587 | 19.709 | met |
+| Enable to ready | at most 5 | 3.7521 | us | ss_cold cload=6e-12 vin=0.3 | 3.4517 | 3.7521 | met |
+| Output error when ready rises | at most 0.1 | 5.7162e-06 | % | ss_cold cload=4e-12 vin=0.3 | 3.8991e-07 | 5.7162e-06 | met |
+| Offset after the transistor wake, typical | at most 1.5 | 0.25775 | mV | tt vin=0.3 sample 3 | 0.013665 | 0.25775 | met |
+| Offset after the transistor wake | at most 1.5 | 0.27144 | mV | ff_hot vin=0.75 sample 4 | 0.013665 | 0.27144 | met |
+| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.40291 | mV | ff_hot | 0.36892 | 0.40291 | met |
+| Offset before trim, one sigma | no limit | 1.9156 | mV | tt, sigma of 30 samples | 1.9156 | 1.9156 | measured (stretch) |
+| Settling time, model against transistors | at most 15 | 6.2188 | % | ss_cold | 1.4936 | 6.2188 | met |
 | Trim range from mid-code, smaller side | at least 9 | 10.454 | mV | ss_cold vin=0.3 | 10.454 | 12.003 | met |
 | Trim step, full span over 63 | at most 0.45 | 0.38898 | mV | ss_cold vin=0.75 | 0.33759 | 0.38898 | met |
 | Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
-| Power-down current of the analog supply | at most 3 | 0.54838 | uA | ff_hot | 0.54838 | 0.54838 | met |
-| Bias current after supply ramps and wakes | at least 95 | 98.971 | % | ff_hot tramp=0.0001 | 98.971 | 100 | met |
-| Input noise at 100 kHz | at most 30 | 26.572 | nV/rtHz | ff_hot | 22.045 | 26.572 | met (stretch) |
+| Power-down current of the analog supply | at most 3 | 0.54843 | uA | ff_hot | 0.54843 | 0.54843 | met |
+| Bias current after supply ramps and wakes | at least 95 | 98.972 | % | ff_hot tramp=0.0001 | 98.972 | 100 | met |
+| Input noise at 100 kHz | at most 30 | 26.589 | nV/rtHz | ff_hot | 22.048 | 26.589 | met (stretch) |
 | Self-checking sequencer bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed sequencer, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 47.019 | ns | tt | 47.019 | 47.019 | met |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1133 | ns | tt | 0.1133 | 0.1133 | met |
-| Smallest residual decided correctly, calibration path | at most 0.15 | 0.13436 | mV | ff_hot vin=0.75 | 0.037535 | 0.13436 | met |
-| DC loop gain, unity gain | at least 60 | 64.644 | dB | ff_hot cload=6e-12 vin=0.3 | 64.644 | 72.521 | met |
-| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2955 | mV | ff_hot iforce=1.07e-06 vin=0.75 | 0.0091885 | 0.2955 | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 45.812 | ns | tt | 45.812 | 45.812 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0993 | ns | tt | 0.0993 | 0.0993 | met |
+| Smallest residual decided correctly, calibration path | at most 0.15 | 0.12498 | mV | ff_hot vin=0.75 | 0.040659 | 0.12498 | met |
+| DC loop gain, unity gain | at least 60 | 64.645 | dB | ff_hot cload=6e-12 vin=0.3 | 64.645 | 72.521 | met |
+| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.29551 | mV | ff_hot iforce=1.07e-06 vin=0.75 | 0.0091884 | 0.29551 | met |
+| Largest deviation of the reference tap from EN to READY | at most 50 | 15.634 | mV | ss_cold cload=4e-12 vin=0.3 | 5.7144 | 15.634 | met |
+| Largest deviation of the reference tap from EN to READY, aim | at most 20 | 15.634 | mV | ss_cold cload=4e-12 vin=0.3 | 5.7144 | 15.634 | met (stretch) |
 | READY rising before VDDA is in range, supply ramp with EN high, VIN 0.3 V | at most 0 | 0 |  | tt tramp=1e-06 | 0 | 0 | met |
 | READY rising before VDDA is in range, supply ramp with EN high, VIN 0.75 V | at most 0 | 0 |  | tt tramp=1e-06 vin=0.75 | 0 | 0 | met |
-| Offset after each READY of the supply-ramp run, VIN 0.3 V | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 | 0.040288 | 0.10565 | met |
-| Offset after each READY of the supply-ramp run, VIN 0.75 V | at most 1.5 | 0.068927 | mV | ss_cold tramp=1e-06 vin=0.75 | 0.0030611 | 0.068927 | met |
-| DAC reference current at the first trial of three wakes | at least 95 | 99.987 | % | tt | 99.987 | 100.12 | met |
-| Offset before trim, one sigma, slow and cold | no limit | 2.5454 | mV | ss_cold, sigma of 30 samples | 2.5454 | 2.5454 | measured (stretch) |
-| Offset before trim, one sigma, fast and hot | no limit | 2.4908 | mV | ff_hot, sigma of 30 samples | 2.4908 | 2.4908 | measured (stretch) |
-| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.19804 | mV | tt sample 17 | 0.029401 | 0.19804 | met (stretch) |
-| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.21079 | mV | tt vin=0.3, 3sigma of 10 samples | -0.067695 | 0.21079 | missed, open after three attempts |
+| Offset after each READY of the supply-ramp run, VIN 0.3 V | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 | 0.040298 | 0.10565 | met |
+| Offset after each READY of the supply-ramp run, VIN 0.75 V | at most 1.5 | 0.068928 | mV | ss_cold tramp=1e-06 vin=0.75 | 0.0030616 | 0.068928 | met |
+| DAC reference current at the first trial of three wakes | at least 95 | 99.907 | % | ss_cold | 99.907 | 100.01 | met |
+| Offset before trim, one sigma, slow and cold | no limit | 1.9042 | mV | ss_cold, sigma of 30 samples | 1.9042 | 1.9042 | measured (stretch) |
+| Offset before trim, one sigma, fast and hot | no limit | 1.8863 | mV | ff_hot, sigma of 30 samples | 1.8863 | 1.8863 | measured (stretch) |
+| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.13344 | mV | tt sample 7 | 0.019767 | 0.13344 | met (stretch) |
+| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.23345 | mV | tt vin=0.75, 3sigma of 10 samples | -0.013458 | 0.23345 | missed, open after three attempts |
 
 The rows below come from signoff/refbuf_devices.toml in the same CI run. They
 probe devices by their schematic names, which extraction renumbers, so every
@@ -146,7 +148,7 @@ cell there is the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.0171 |  | tt vin=0.3 | 1.0171 | 1.0171 | met, schematic |
+| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.0175 |  | tt vin=0.3 | 1.0175 | 1.0175 | met, schematic |
 | Beta-multiplier core current I_B | no limit | 9.8574 | uA | tt | 6.4755 | 15.309 | measured, schematic (stretch) |
 | gm times RB of the beta-multiplier core | no limit | 1.0551 |  | tt | 0.9734 | 1.1028 | measured, schematic (stretch) |
 | gm5 times Rc, the tracking of the nulling resistor | no limit | 14.578 |  | tt vin=0.3 | 13.412 | 14.578 | measured, schematic (stretch) |
@@ -154,11 +156,45 @@ cell there is the schematic.
 | Mirror share of the input noise at 100 kHz | no limit | 18.247 | nV/rtHz | tt | 16.406 | 20.289 | measured, schematic (stretch) |
 
 The decision spread (decide_spread) is missed: its 3-sigma figure is
-0.211 mV at VIN 0.3 V and 0.199 mV at VIN 0.75 V against 0.15 mV, after
-three recorded attempts (refbuf design failures, section 8.3). The decision
-without mismatch (decide) is met at every corner. The transistor wake, whose
-offset includes each die's real decision, stays within 0.30 mV at every
-corner, with and without about 8 mV of forced pre-trim offset.
+0.233 mV at VIN 0.75 V and 0.115 mV at VIN 0.3 V against 0.15 mV, after
+three recorded attempts (refbuf design failures, section 8.3). The run of
+commit fdc1247 gave 0.211 and 0.199 mV on other dies. The figure moves more
+between draws of ten samples than between the two designs: three further
+draws (`signoff sim ... calpath --samples 10 --seed 1, 2, 3`, block runs on
+this machine, extracted amplifier) gave 0.240, 0.172 and 0.274 mV for this
+design and 0.177 mV (seed 1) and 0.262 mV (seed 3) for the design of commit
+10daa44, whose seed 2 gave 0.249 mV in an earlier block run (refbuf design
+failures, section 12.2). The decision without mismatch (decide) is met at
+every corner (0.125 mV worst, against 0.134 mV before). The transistor wake,
+whose offset includes each die's real decision, stays within 0.30 mV at
+every corner, with and without about 8 mV of forced pre-trim offset.
+
+The reference tap moves by at most 15.63 mV from EN to READY (vin_kick, at
+ss_cold, 4 pF, VIN 0.3 V, at the calibration entry), against the 50 mV limit
+and inside the 20 mV aim, over every corner, both loads and both ends of
+VIN. What remains are the switch edges at the entry and exit of calibration,
+pulses of a few nanoseconds, and the turn-on of the input pair at the start
+of the wake. The charge of each run's largest event is printed beside it
+(vin_kick_fc): 0.8 to 7.6 fC where that event is a switch edge, and up to
+23.1 fC where it is the start of the wake (ff_hot, VIN 0.75 V, 12.6 mV,
+0.15 us after EN), which the tail filter spreads over about 0.1 us. The
+forced-offset runs, which print the same figure without a row on it, reach
+19.99 mV (ss_cold, VIN 0.3 V, -1.07 uA). Before this
+design a wake at tt moved the tap by up to +323 mV (extracted core, commit
+10daa44). `make tap_events` ran a wake at ss_cold cut short by EN in the
+amplifying cycle of the third trial, a second wake and a sleep entry on
+commit 972434e. Both wakes together moved the tap by at most 15.12 mV, at
+the second wake's calibration entry, and the second wake ended with READY
+3.65 us after its EN and an offset of 0.106 mV. The sleep entry moved the
+tap by 11.85 mV within 5 ns of EN falling. The same deck at tt and ff_hot
+gave 11.49 and 15.44 mV over the wakes and 23.18 and 34.55 mV at the sleep
+entry (block runs, outside CI). At sleep entry the bias lets go of M6 at
+once while the filtered tail and M5 still conduct, so v2, VOUT and INN fall
+for a few nanoseconds and the pair carries the step to VIN. That event lies
+outside the vin_kick window, which ends at READY, and within its 50 mV
+limit, but above the 20 mV aim; M6 behind the same filter as the tail,
+bypassed during calibration, is the change that would slow it, and it has
+not been built or run.
 
 ## 4. Pre-trim spread and trim range
 
@@ -169,13 +205,17 @@ range) and their ratio, from the same CI run, with the extracted amplifier.
 
 | Corner | Pre-trim sigma (mV) | Smaller trim range (mV) | Range over sigma |
 |---|---|---|---|
-| tt | 2.533 | 11.010 | 4.35 |
-| ss_cold | 2.545 | 10.454 | 4.11 |
-| ff_hot | 2.491 | 11.381 | 4.57 |
+| tt | 1.916 | 11.010 | 5.75 |
+| ss_cold | 1.904 | 10.454 | 5.49 |
+| ff_hot | 1.886 | 11.381 | 6.03 |
 
-The sigma is still above the architecture's 2 mV budget; the mirror, which
-set most of it, is now four units a side (refbuf design failures, section
-8.1). A sigma from 30 samples carries about 13% of sampling error.
+On these samples the sigma is within the architecture's 2 mV budget; the
+mirror, which set most of it, is four units a side (refbuf design failures,
+section 8.1). A sigma from 30 samples carries about 13% of sampling error.
+The run of commit fdc1247 gave 2.49 to 2.55 mV on other dies. The devices
+added for the quiet tap move every later mismatch draw of the netlist, and
+the amplifier's extracted netlist now lists its devices in another order,
+so the same seeds draw other dies.
 
 ## 5. Model
 
@@ -201,9 +241,9 @@ CI run named in section 3.
 
 | Corner | offset_p997_mv | settle_err_pct | Model pre-trim sigma, VIN 0.3 / 0.75 V | Mismatch rows' sigma, VIN 0.3 V | CPU |
 |---|---|---|---|---|---|
-| tt | 0.398 | 4.89 | 2.5331 / 2.6069 mV | 2.5331 mV | 203.5 s |
-| ss_cold | 0.438 | 7.81 | 2.5454 / 2.6511 mV | 2.5454 mV | 207.2 s |
-| ff_hot | 0.427 | 8.12 | 2.4908 / 2.5302 mV | 2.4908 mV | 184.5 s |
+| tt | 0.381 | 3.82 | 1.9156 / 1.9879 mV | 1.9156 mV | 202.6 s |
+| ss_cold | 0.369 | 6.22 | 1.9042 / 2.0062 mV | 1.9042 mV | 219.5 s |
+| ff_hot | 0.403 | 1.49 | 1.8863 / 1.9339 mV | 1.8863 mV | 194.4 s |
 
 At VIN 0.3 V the model's pre-trim sigma equals the mismatch rows' figure
 (offset_pretrim, offset_pretrim_cold and offset_pretrim_hot) at every
@@ -231,8 +271,8 @@ current per die is the active current of its sample (225.5 and 222.5 uA
 mean).
 
 One planted fault moves the model's figure in CI. Without sw_rst
-(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to 17.8
-to 19.0 mV in the CI run named in section 3. The DAC unit fault
+(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to 16.2
+to 17.4 mV in the CI run named in section 3. The DAC unit fault
 (fault_dac_unit, l=1.3 instead of 13) fails the trim step instead, at
 5.0 to 28.0 mV against 0.45 mV.
 
@@ -240,12 +280,13 @@ to 19.0 mV in the CI run named in section 3. The DAC unit fault
 
 The sequencer (rtl/refbuf_ctrl.sv) is checked in Icarus by the command bench
 `logic`. The self-checking testbench (rtl/refbuf_ctrl_tb.sv) drives it with a
-behavioural comparator of known offset and step and makes 8512 checks:
+behavioural comparator of known offset and step and makes 8834 checks:
 the kept code against round(offset/step) over both range ends, half-step
 points and 40 fixed-seed offsets, the power-up hold, EN dropped at every
 cycle of a calibration after a short and a full sleep, READY never before
 the search and the recovery have ended, the code held through sleep, and the
-search starting from a code that has stood at 100000 for the settling phase.
+search starting from a code that has stood at 100000 for the settling phase,
+and RST raised with CAL at every calibration entry.
 The reset test (rtl/refbuf_ctrl_reset_tb.sv) holds EN high from time zero,
 raises OK late as on a supply ramp and counts unknown outputs once OK is
 high. The planted fault fault_logic (READY one cycle early) fails the
@@ -258,8 +299,8 @@ OpenROAD flow on sky130hd with CORNERS = slow fast (ss 100 C 1.60 V and
 ff -40 C 1.95 V) and a 5% derate set in flow/constraint.sdc. EN and OK are
 asynchronous inputs behind the synchroniser and are not timed. The routed
 block has no routing DRC or antenna violation, a worst setup slack of
-47.02 ns (slow) and a worst hold slack of 0.113 ns (fast), and the flow took
-76 s in the CI run named in section 3.
+45.81 ns (slow) and a worst hold slack of 0.099 ns (fast), and the flow took
+89 s in the CI run named in section 3.
 
 ## 7. Running
 
@@ -282,6 +323,7 @@ in signoff/pending.
 | `make dac_superposition` | compares the model's DAC with the 64-code sweep on three samples at tt, outside CI |
 | `make long_records` | writes long duty-cycled wake records of the model at tt into build/records, outside CI |
 | `make crossings` | runs each block's shortest bench at the corners that cross the ranges, outside CI (refbuf crossings) |
+| `make tap_events` | runs a wake at ss_cold cut short by EN in the third trial, a second wake and a sleep entry, and prints the reference tap's figures, outside CI |
 | `make test` | runs the pytest cases, prints signoff/pending, draws the layouts and runs `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what these need on a fresh machine and then runs
@@ -301,60 +343,68 @@ table, within 180 CPU-minutes and the same two times.
 
 | Run of `.ci/run` | Commit | CPU-minutes (user + system) | Time |
 |---|---|---|---|
-| 8 cores | fdc1247 | 108.4 | 22.9 minutes |
-| pinned to two cores | fdc1247 | 106.7 | 57.9 minutes |
-| 8 cores, last code change | bb15dda | 108.3 | 22.9 minutes |
+| 8 cores | 972434e | 118.0 | 23.7 minutes |
+| pinned to two cores, beside another sign-off run | 972434e | 125.6 | 67.6 minutes |
+| 8 cores, before the quiet tap | fdc1247 | 108.4 | 22.9 minutes |
+| pinned to two cores, before the quiet tap | fdc1247 | 106.7 | 57.9 minutes |
 
-Both runs ended SIGNOFF OPEN for refbuf, with decide_spread as the only
-failing item, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
-refbuf_ota, with every planted fault caught and the same table of figures.
-On 8 cores the main configuration's rows took 12.4 minutes and its planted
-faults 10.1, most of it the sw_rst fault's three model runs, which signoff
-ran one after another. Pinned to two cores the rows took 47.4 minutes and
-the faults 9.8. All three figures are within the budget. The run of
-bb15dda, after the supply-ramp measurement gained its check that READY is
-still high at each offset sample, gave the same verdicts and the same table;
-it was not repeated pinned to two cores.
+Both runs of commit 972434e ended SIGNOFF OPEN for refbuf, with
+decide_spread as the only failing item, and SIGNOFF PASS for refbuf_bias,
+refbuf_devices and refbuf_ota, with every planted fault caught and the same
+table of figures. On 8 cores the main configuration's rows took 13.6
+minutes and its planted faults 9.5. Pinned to two cores the rows took 56.9
+minutes and the faults 9.9. That run shared the machine with the profiled
+sign-off run described below, which ran on the other six cores, and its
+CPU time of 125.6 minutes is above the clean 8-core run's 118.0 for the
+same work; it was not repeated alone. The 8-core run meets the CPU budget
+with 2.0 CPU-minutes to spare, and both times are within theirs. The quiet-tap
+circuits cost about a tenth more on every run that holds them, mostly the
+kit cells of the new drivers and the amplifier's filter: a wake run at tt
+took 28.5 CPU-seconds against 26.1 before (one ngspice run each on this
+machine), and the first cut of the drivers, with two delay cells, took 34.5
+(refbuf design failures, section 12.3). The tap rows add no run, because
+they read the wake runs of the locked wake rows.
 
-The table gives each bench's runs in the 8-core run. The CPU time of each
-ngspice run was logged by running ngspice under `/usr/bin/time`, outside the
-project. The model's figures are its command's CPU time from model.log, but
-in the last column its ngspice runs alone. The last column gives
-the same runs in a clean-clone run of commit 59a1de5 on this machine, made
-before the changes of this section beside other simulations, in which every
-100 us supply-ramp run at tt was stopped by its 10-minute limit (refbuf
-design failures, section 11.2). Those runs are counted at the 5.7 CPU-minutes
-that the same deck took under the DAC start-up fault.
+The table gives each bench's runs. The CPU time of each ngspice run was
+logged by running ngspice under `/usr/bin/time`, outside the project, in a
+separate sign-off run of commit 972434e on six cores beside the pinned run.
+That run's ngspice processes took 120.9 CPU-minutes against 118.0 for the
+whole of the clean 8-core run, so its figures read a few percent high. The
+last column gives the same runs in the 8-core run of commit fdc1247.
 
-| Bench | Rows or fault | Runs | CPU-min a run, longest | CPU-min a run, typical | CPU-min in all | CPU-min in all, 59a1de5 |
+| Bench | Rows or fault | Runs | CPU-min a run, longest | CPU-min a run, typical | CPU-min in all | CPU-min in all, fdc1247 |
 |---|---|---|---|---|---|---|
-| startup, 100 us ramp | startup, ready_early, ready_early_high, startup_offset, startup_offset_high | 6 | 5.30 | 4.96 | 28.8 | 51 (9 runs) |
-| startup, 1 us ramp | the same | 6 | 1.59 | 1.53 | 9.2 | 20.6 (9 runs) |
-| calpath | decide | 6 | 0.72 | 0.71 | 4.2 | 27.8 (26 runs with decide_spread) |
-| calpath, mismatch | decide_spread | 20 | 1.09 | 0.76 | 15.8 | |
-| wake | wake_time, wake_settled, iactive | 12 | 0.29 | 0.26 | 3.1 | 12.5 (48 runs in all) |
-| wake, mismatch | function_typ, offset_wake | 24 | 0.34 | 0.29 | 6.8 | |
-| wake, forced offset | offset_forced | 12 | 0.28 | 0.26 | 3.0 | |
-| trim | trim_range, trim_lsb | 6 | 0.36 | 0.34 | 1.8 | 16.5 (36 runs in all) |
-| trim, mismatch | trim_step_error | 30 | 0.31 | 0.30 | 8.7 | |
-| model | offset_model, settle_agree | 3 | 3.45 | 3.39 | 9.9 | 12.1 |
-| mismatch | offset_pretrim, offset_pretrim_cold, offset_pretrim_hot | 90 | 0.02 | 0.01 | 1.2 | 1.3 |
-| loop | pm, pm_unloaded, ugb, loop_gain | 18 | 0.03 | 0.02 | 0.4 | 0.6 (24 runs) |
-| dacref | dacref_wake | 3 | 0.05 | 0.05 | 0.1 | |
-| noise and powerdown | noise, ipd | 4 | 0.11 | 0.02 | 0.2 | 0.2 |
-| model | fault_no_sw_rst | 3 | 3.61 | 3.40 | 10.0 | 10.4 |
-| trim | fault_dac_unit | 6 | 0.21 | 0.19 | 1.1 | 9.7 (the model, 3 runs) |
-| dacref | fault_dac_startup | 3 | 0.05 | 0.04 | 0.1 | 22.8 (startup, 6 runs) |
-| loop | fault_no_rc | 12 | 0.02 | 0.02 | 0.3 | 0.3 |
-| refbuf_bias, refbuf_ota, refbuf_devices | their rows, DRC, LVS and extraction | 21 simulations | 0.03 | 0.01 | 0.9 | not reached |
-| flow | flow_violations, flow_setup, flow_hold | 1 | 1.7 | | 1.7 | |
+| startup, 100 us ramp | startup, ready_early, ready_early_high, startup_offset, startup_offset_high | 6 | 6.87 | 6.07 | 36.4 | 28.8 |
+| startup, 1 us ramp | the same | 6 | 2.14 | 2.00 | 11.8 | 9.2 |
+| calpath | decide | 6 | 0.85 | 0.84 | 5.0 | 4.2 |
+| calpath, mismatch | decide_spread | 20 | 1.23 | 0.84 | 18.6 | 15.8 |
+| wake | wake_time, wake_settled, iactive, vin_kick, vin_kick_stretch | 12 | 0.45 | 0.36 | 4.4 | 3.1 |
+| wake, mismatch | function_typ, offset_wake | 24 | 0.39 | 0.34 | 7.8 | 6.8 |
+| wake, forced offset | offset_forced | 12 | 0.45 | 0.37 | 4.4 | 3.0 |
+| trim | trim_range, trim_lsb | 6 | 0.30 | 0.23 | 1.4 | 1.8 |
+| trim, mismatch | trim_step_error | 30 | 0.25 | 0.20 | 6.1 | 8.7 |
+| model | offset_model, settle_agree | 3 | 3.66 | 3.38 | 10.7 | 9.9 |
+| mismatch | offset_pretrim, offset_pretrim_cold, offset_pretrim_hot | 90 | 0.02 | 0.01 | 1.3 | 1.2 |
+| loop | pm, pm_unloaded, ugb, loop_gain | 18 | 0.03 | 0.03 | 0.5 | 0.4 |
+| dacref | dacref_wake | 3 | 0.06 | 0.05 | 0.2 | 0.1 |
+| noise and powerdown | noise, ipd | 4 | 0.13 | 0.02 | 0.2 | 0.2 |
+| model | fault_no_sw_rst | 3 | 3.40 | 3.39 | 10.0 | 10.0 |
+| trim | fault_dac_unit | 6 | 0.30 | 0.24 | 1.5 | 1.1 |
+| dacref | fault_dac_startup | 3 | 0.07 | 0.05 | 0.2 | 0.1 |
+| loop | fault_no_rc | 12 | 0.04 | 0.03 | 0.4 | 0.3 |
 
-The remaining CPU-minute or so is the installs, the pytest cases, the
-layout builds, the logic bench and signoff's own work. The supply-ramp runs
-are the largest share: a corner needs two 100 us ramps of about 5
-CPU-minutes, Gear's method and the 20 ns step stay, and the KLU solver
-brought a run down from about 6 (refbuf design failures, sections 4.8 and
-11.3).
+In the model rows the longest and typical figures are the command's CPU
+time from model.log and the total is its ngspice runs alone. The command
+took 202.6, 219.5 and 194.4 CPU-seconds at tt, ss_cold and ff_hot in the
+8-core CI run, against 203.5, 207.2 and 184.5 before.
+
+The rest is the installs, the pytest cases, the layout builds, the logic
+bench, the flow, the three other configurations and signoff's own work; the
+flow and the other configurations were not profiled here, and took 1.7 and
+0.9 CPU-minutes in the run of commit fdc1247. The supply-ramp runs are the
+largest share: a corner needs two 100 us ramps of about 6 CPU-minutes, and
+Gear's method and the 20 ns step stay (refbuf design failures, sections 4.8
+and 11.3).
 
 Each README command was run once on a fresh clone with an empty HOME, and
 each worked: `make layout`, `make logic` and `make plots` on commit 832a243
@@ -363,5 +413,6 @@ in the working tree it drew the datasheet's plots from the 8-core run's
 folder, given as PLOT_RUN), `make wake`, `make flow`
 and `make snapshots` on commit 4f1d5b9 (wake 4.8 CPU-minutes, flow 1.7),
 `make dac_superposition`, `make long_records` and `make crossings` on commit
-fdc1247 (3.4, 3.3 and 18.5 CPU-minutes, every row met), and `make test`
-through `.ci/run` in the two runs above.
+fdc1247 (3.4, 3.3 and 18.5 CPU-minutes, every row met), `make tap_events`
+on commit 972434e (0.5 CPU-minutes), and `make test` through `.ci/run` in
+the runs of commits fdc1247 and 972434e above.
