@@ -908,3 +908,27 @@ ngspice run each on the same machine), so each NOR gate now waits on the other's
 inverters after its NOR. With inverters for the line drivers, a NAND gate in
 place of the first RST inverter, and no second tie for the latch's reference
 capacitor, a wake run takes 28.5 CPU-seconds (extracted amplifier).
+
+12.4 Latch ramp of the model
+----------------------------
+
+With the reference capacitor in the latch, the model bench stopped at every
+corner with "the latch ramp does not cross the latch's offset": every
+latch of latch.sp read high over the whole ±30 mV ramp. The ramp drove INP
+through 10 kOhm with no capacitance of its own, while the latch's reference
+input now carries 0.39 pF, so the kick of each decision moved INP far more
+than the reference. In calibration VO carries Cs, so each ramped INP now
+carries a capacitor of the size of Cs, and the model reads the latch as it
+decides in the circuit.
+
+12.5 Hold repair of the first sequencer cut
+-------------------------------------------
+
+The first cut, with a TAP output from a falling-edge flip-flop and a PRE
+output for the precharge (12.1), passed its testbench but stopped the flow
+in clock-tree synthesis with "Max buffer count reached": hold repair at the
+fast corner, with the clock's 0.5 ns uncertainty, needed more buffers than
+the repair allows on a block this small. The design that followed needs no
+new output, the sequencer only raises RST with CAL, and the flow closes
+with 0.099 ns of hold slack (0.113 ns before). Neither the uncertainty nor
+the repair margin was changed.
