@@ -19,10 +19,12 @@ xcap  VIN    CS_B   INN    VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.1
 xfdn  INN    FB_B   INN    VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xfdp  INN    FB     INN    VDDA sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Half-size dummies on the tap side of sw_cal, driven the other way. When
-* sw_cal opens they take up the half of its channel charge that would go into
-* the tap, and give it back when sw_cal closes. Without them each CAL edge
-* moved VIN by 10 to 22 mV.
+* Quarter-size dummies on the tap side of sw_cal, driven the other way. When
+* sw_cal opens they take up part of the channel charge that would go into
+* the tap, and give it back when sw_cal closes. At half size they
+* overcompensated, because the tap also moves the other way about 1 ns later
+* as v2 meets VOUT; at this size the two events are -16 and +13 mV at
+* ff_hot (schematic amplifier).
 xcdn  VIN    CS_B   VIN    VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xcdp  VIN    CS     VIN    VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58
 

@@ -140,8 +140,9 @@ xpdo  VOUT  ON_B  VSSA  VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  
 * the tap slowly. Driven straight from PB the tail rose by 1 V in 10 ns and
 * kicked VIN by 0.17 V at VIN 0.3 V and tt. M6 stays on PB itself: its gate
 * behind the filter took up each trial's swing of v2 through Cgd and held
-* it into the next trial. Placed last, so the devices above keep the order
-* of their mismatch draws.
+* it into the next trial. Placed last, so in the schematic the devices
+* above keep the order of their mismatch draws; the extracted netlist lists
+* the devices in an order of its own.
 xrpb  PB    pbt   VSSA sky130_fd_pr__res_high_po w=0.35 l=100
 * gate capacitor, three units of 40 um2, inverted over the whole range of PB
 xcpa  VDDA  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10   l=4    ad=2.9   as=2.9   pd=20.58  ps=20.58

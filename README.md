@@ -188,7 +188,7 @@ the second wake's calibration entry, and the second wake ended with READY
 3.65 us after its EN and an offset of 0.106 mV. The sleep entry moved the
 tap by 11.85 mV within 5 ns of EN falling. The same deck at tt and ff_hot
 gave 11.49 and 15.44 mV over the wakes and 23.18 and 34.55 mV at the sleep
-entry (block runs, outside CI). At sleep entry the bias lets go of M6 at
+entry (block runs outside CI, refbuf_ota and refbuf_bias extracted). At sleep entry the bias lets go of M6 at
 once while the filtered tail and M5 still conduct, so v2, VOUT and INN fall
 for a few nanoseconds and the pair carries the step to VIN. That event lies
 outside the vin_kick window, which ends at READY, and within its 50 mV
