@@ -5,9 +5,12 @@ refbuf calibration path, decision against the residual offset
 * The residual is made by the trim code and by the bench offset vxoff in
 * series with INP. It is measured in closed loop (CAL low) at the same code,
 * HALF and offset, so it is the offset that the search would see.
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 .param calmode=1 pre_code=63 test_code=32 xoff=0
 .param tp=220n
+* the sequencer holds each reset a second cycle in range 1
+.param tr={range*100n}
+vrange_value range_value 0 {range}
 
 * Two trials on the 10 MHz clock, tp apart: code and RST for a cycle, a
 * cycle of amplification, STROBE for the third. The first trial leaves VO at
@@ -32,11 +35,14 @@ ven  en_in  0 {vddd}
 vcal cal_in 0 {calmode*vddd}
 vhf  hf_in  0 {vddd}
 vrst rst_in 0 pwl(0 {calmode*vddd} 20n {calmode*vddd} 21n 0 {tp} 0 {tp+1n} {calmode*vddd}
-+                 {tp+100n} {calmode*vddd} {tp+101n} 0)
++                 {tp+100n+tr} {calmode*vddd} {tp+101n+tr} 0)
 vstb stb_in 0 pwl(0 0 120n 0 121n {calmode*vddd} {tp} {calmode*vddd} {tp+1n} 0
-+                 {tp+200n} 0 {tp+201n} {calmode*vddd})
++                 {tp+200n+tr} 0 {tp+201n+tr} {calmode*vddd})
 xbon  en_in  0 0 vddd vddd on     sky130_fd_sc_hd__buf_2
 xion  on     0 0 vddd vddd on_b   sky130_fd_sc_hd__inv_1
+vrng  rng_in 0 {range*vddd}
+xbrng rng_in 0 0 vddd vddd rng   sky130_fd_sc_hd__buf_2
+xirng rng    0 0 vddd vddd rng_b sky130_fd_sc_hd__inv_1
 xbcal cal_in 0 0 vddd vddd cal    sky130_fd_sc_hd__buf_2
 xical cal    0 0 vddd vddd cal_b  sky130_fd_sc_hd__inv_1
 xbrst rst_in 0 0 vddd vddd rst    sky130_fd_sc_hd__buf_2
@@ -81,7 +87,7 @@ xload vout vdda 0 track_g track_gb refbuf_load
 * Buffer, latch on VO as in the calibration configuration
 * ---------------------------------------------------------------------------
 xbias  vdda 0 on on_b pb ok refbuf_bias
-xota   vdda 0 inp inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_ota
+xota   vdda 0 inp inn vo vout pb cal cal_b rst rst_b on on_b trima trimb rng rng_b refbuf_ota
 xcal   vdda 0 vin vout inn cal_b cal cal cal_b refbuf_cal
 xtrim  vdda 0 pb on on_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
 +      half half_b trima trimb refbuf_trim
@@ -98,13 +104,22 @@ xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2
 * up to 40 uV.
 .option reltol=1e-4 trtol=1
 
-* STROBE of the test trial rises at 421 ns and the latch has resolved about
-* 4 ns later, so each run stops at 440 ns and reads CMP at 439 ns. The SR
+* STROBE of the test trial rises at 421 ns (521 ns in range 1) and the latch
+* has resolved about 4 ns later, so each run stops at 440 ns (540 ns) and
+* reads CMP 1 ns before. The SR
 * latch holds the first trial's decision until the StrongARM resolves, so
 * both StrongARM outputs are read with CMP and the measurement checks them.
 
 .control
 shell rm -f calpath.txt
+
+* run length of the range
+op
+let stop_time = 440e-9 + 100e-9 * v(range_value)
+let read_time = stop_time - 1e-9
+set stop_time = "$&stop_time"
+set read_time = "$&read_time"
+destroy all
 save v(vo) v(vin) v(vout) v(cmp) v(vdda) v(xlatch.oa) v(xlatch.ob)
 
 * highest code that still leaves a positive residual, HALF high
@@ -161,12 +176,12 @@ foreach shift -15 -3 4 16
   alterparam pre_code = $pre
   alterparam calmode = 1
   reset
-  tran 0.2n 440n 0 1n
+  tran 0.2n $stop_time 0 1n
   meas tran vo_start find v(vo) at=219n
-  meas tran cmp_end find v(cmp) at=439n
-  meas tran vdda_end find v(vdda) at=439n
-  meas tran oa_end find v(xlatch.oa) at=439n
-  meas tran ob_end find v(xlatch.ob) at=439n
+  meas tran cmp_end find v(cmp) at=$read_time
+  meas tran vdda_end find v(vdda) at=$read_time
+  meas tran oa_end find v(xlatch.oa) at=$read_time
+  meas tran ob_end find v(xlatch.ob) at=$read_time
   set rail = -1
   if vo_start > vdda_end/2
     set rail = 1
@@ -242,12 +257,12 @@ foreach pre 63 0
     alterparam test_code = $top
     alterparam xoff = $xoff
     reset
-    tran 0.2n 440n 0 1n
+    tran 0.2n $stop_time 0 1n
     meas tran vo_start find v(vo) at=219n
-    meas tran cmp_end find v(cmp) at=439n
-    meas tran vdda_end find v(vdda) at=439n
-    meas tran oa_end find v(xlatch.oa) at=439n
-    meas tran ob_end find v(xlatch.ob) at=439n
+    meas tran cmp_end find v(cmp) at=$read_time
+    meas tran vdda_end find v(vdda) at=$read_time
+    meas tran oa_end find v(xlatch.oa) at=$read_time
+    meas tran ob_end find v(xlatch.ob) at=$read_time
     set rail = -1
     if vo_start > vdda_end/2
       set rail = 1

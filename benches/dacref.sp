@@ -2,7 +2,7 @@ refbuf DAC reference after wakes, bias, trim DAC and amplifier
 * ---------------------------------------------------------------------------
 * dacref.sp -- DAC reference current at the first trial of a wake
 * ---------------------------------------------------------------------------
-.param vin=0.3
+.param vin=0.3 range=0
 
 * ---------------------------------------------------------------------------
 * Schedule
@@ -44,6 +44,9 @@ ven_src en_src 0 pwl(0 0 {ton1} 0 {ton1 + 1n} {vddd}
 xen_buf en_src 0 0 vddd vddd en   sky130_fd_sc_hd__buf_2
 xon_buf en     0 0 vddd vddd on   sky130_fd_sc_hd__buf_2
 xon_inv on     0 0 vddd vddd on_b sky130_fd_sc_hd__inv_1
+vrng  rng_in 0 {range*vddd}
+xbrng rng_in 0 0 vddd vddd rng   sky130_fd_sc_hd__buf_2
+xirng rng    0 0 vddd vddd rng_b sky130_fd_sc_hd__inv_1
 cw_on   on   0 20f
 cw_on_b on_b 0 20f
 
@@ -69,7 +72,7 @@ rtap   tap   vin 10k
 vcal   cal_in 0 {vddd}
 xbcal  cal_in 0 0 vddd vddd cal   sky130_fd_sc_hd__buf_2
 xical  cal_in 0 0 vddd vddd cal_b sky130_fd_sc_hd__inv_1
-xota vdda 0 vin vin vo vout pb cal cal_b cal cal_b on on_b trima trimb refbuf_ota
+xota vdda 0 vin vin vo vout pb cal cal_b cal cal_b on on_b trima trimb rng rng_b refbuf_ota
 
 cvo      vo    0 5f
 cvout    vout  0 0.2p

@@ -2,7 +2,7 @@ refbuf loop gain in unity gain, Tian probe at VOUT
 * ---------------------------------------------------------------------------
 * loop.sp -- loop gain of the buffer in unity gain
 * ---------------------------------------------------------------------------
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 .param tian_v=1 tian_i=0
 .include benches/unity_loop.spice
 

@@ -2,7 +2,7 @@ refbuf input noise in unity gain, noiseless source
 * ---------------------------------------------------------------------------
 * noise.sp -- input-referred noise of the buffer in unity gain
 * ---------------------------------------------------------------------------
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 .include benches/unity_noise.spice
 
 * ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@ refbuf input noise by device group, from the schematic
 * ---------------------------------------------------------------------------
 * noise_split.sp -- contributions to the input noise at 100 kHz
 * ---------------------------------------------------------------------------
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 .include benches/unity_noise.spice
 
 * ---------------------------------------------------------------------------

@@ -2,12 +2,13 @@ refbuf operating point of the amplifier and its compensation
 * ---------------------------------------------------------------------------
 * operating.sp -- device figures behind the loop, from the schematic
 * ---------------------------------------------------------------------------
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 .param tian_v=1 tian_i=0
 .include benches/unity_loop.spice
 
 * cload as a node voltage, for the pole arithmetic below
 vcload cload_value 0 {cload}
+vrange range_value 0 {range}
 
 * ---------------------------------------------------------------------------
 * Analyses
@@ -28,10 +29,15 @@ let gm5 = @m.xota.xm5a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5b.msky130_f
 let gm5 = gm5 + @m.xota.xm5e.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5f.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5g.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5h.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm5 = gm5 + @m.xota.xm5i.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5j.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5k.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5l.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm5 = gm5 + @m.xota.xm5m.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5o.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm5 = gm5 + @m.xota.xm5xa.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xb.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xc.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xd.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm5 = gm5 + @m.xota.xm5xe.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xf.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xg.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xh.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm5 = gm5 + @m.xota.xm5xi.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xj.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xk.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xl.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm5 = gm5 + @m.xota.xm5xm.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xo.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota.xm5xp.msky130_fd_pr__nfet_01v8_lvt[gm]
 let rc = @r.xota.xrc.rhead[resistance] + @r.xota.xrc.rbody[resistance]
 let cc = @c.xota.xcc.c1[capacitance]
 
 * v1 carries the M5 gates; Cgd of M5 is left out because it sits beside Cc
+* The extra units' gates reach v1 only in range 1
 let c1 = @m.xota.xm5a.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5a.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5b.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5b.msky130_fd_pr__nfet_01v8_lvt[cgd]
 let c1 = c1 + @m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5c.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5d.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5d.msky130_fd_pr__nfet_01v8_lvt[cgd]
 let c1 = c1 + @m.xota.xm5e.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5e.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5f.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5f.msky130_fd_pr__nfet_01v8_lvt[cgd]
@@ -40,6 +46,14 @@ let c1 = c1 + @m.xota.xm5i.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5i.msky
 let c1 = c1 + @m.xota.xm5k.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5k.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5l.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5l.msky130_fd_pr__nfet_01v8_lvt[cgd]
 let c1 = c1 + @m.xota.xm5m.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5m.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[cgd]
 let c1 = c1 + @m.xota.xm5o.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5o.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[cgd]
+let c1 = c1 + v(range_value) * (@m.xota.xm5xa.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xa.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xb.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xb.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xc.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xc.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xd.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xd.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xe.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xe.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xf.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xf.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xg.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xg.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xh.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xh.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xi.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xi.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xj.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xj.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xk.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xk.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xl.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xl.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xm.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xm.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xn.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xn.msky130_fd_pr__nfet_01v8_lvt[cgd])
+let c1 = c1 + v(range_value) * (@m.xota.xm5xo.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xo.msky130_fd_pr__nfet_01v8_lvt[cgd] + @m.xota.xm5xp.msky130_fd_pr__nfet_01v8_lvt[cgg] - @m.xota.xm5xp.msky130_fd_pr__nfet_01v8_lvt[cgd])
 let c2 = v(cload_value) + 0.2e-12
 
 * Rc that puts the zero on the output pole with C1 included, the output

@@ -2,7 +2,7 @@ refbuf amplifier open-loop DC gain, CAL low, DC servo on INN
 * ---------------------------------------------------------------------------
 * ota.sp -- open-loop gain of the drawn amplifier and bias
 * ---------------------------------------------------------------------------
-.param vin=0.3
+.param vin=0.3 range=0
 
 * ---------------------------------------------------------------------------
 * Supplies and controls
@@ -14,6 +14,8 @@ vcal  cal   0 0
 vcalb cal_b 0 {vdd}
 vrst  rst   0 0
 vrstb rst_b 0 {vdd}
+vrng  rng   0 {range*vdd}
+vrngb rng_b 0 {(1-range)*vdd}
 
 * ---------------------------------------------------------------------------
 * Input and servo
@@ -30,7 +32,7 @@ csrv inn  0   1
 * Amplifier
 * ---------------------------------------------------------------------------
 xbias vdda 0 on on_b pb ok refbuf_bias
-xota  vdda 0 vin inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_ota
+xota  vdda 0 vin inn vo vout pb cal cal_b rst rst_b on on_b trima trimb rng rng_b refbuf_ota
 
 * ---------------------------------------------------------------------------
 * Gain

@@ -2,7 +2,7 @@ refbuf power-down current, whole circuit held in sleep
 * ---------------------------------------------------------------------------
 * powerdown.sp -- analog supply current with EN low
 * ---------------------------------------------------------------------------
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 
 .include ../cells/refbuf_top.spice
 .include load.spice
@@ -20,6 +20,8 @@ ven_src  en_src  0 0
 vclk_src clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 xen_buf  en_src  0 0 vddd vddd en  sky130_fd_sc_hd__buf_2
 xclk_buf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+vrange_src range_src 0 {range*vddd}
+xrange_buf range_src 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 
 vtap tap 0 {vin}
 rtap tap vin 10k
@@ -27,7 +29,7 @@ rtap tap vin 10k
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
-xdut vdda 0 vddd 0 en clk vin vout trim0 trim1 trim2 trim3 trim4 trim5 ready
+xdut vdda 0 vddd 0 en clk range vin vout trim0 trim1 trim2 trim3 trim4 trim5 ready
 +    refbuf_top
 
 vtrack   track_g  0 {track*vdd}

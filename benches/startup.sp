@@ -2,7 +2,7 @@ refbuf start-up, supply ramp with EN high, then three wakes
 * ---------------------------------------------------------------------------
 * startup.sp -- bias and DAC reference after ramps and wakes
 * ---------------------------------------------------------------------------
-.param cload=6e-12 track=1 vin=0.3 tramp=1e-4
+.param cload=6e-12 track=1 vin=0.3 range=0 tramp=1e-4
 
 * ---------------------------------------------------------------------------
 * Schedule
@@ -61,6 +61,8 @@ vclk_src clk_src 0 sin({vddd/2} {vddd/2} 10meg 25n)
 .option klu
 xen_buf  en_src  0 0 vddd vddd en  sky130_fd_sc_hd__buf_2
 xclk_buf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+vrange_src range_src 0 {range*vddd}
+xrange_buf range_src 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 
 vtap tap 0 {vin}
 rtap tap vin 10k
@@ -68,7 +70,7 @@ rtap tap vin 10k
 * ---------------------------------------------------------------------------
 * Circuit and load
 * ---------------------------------------------------------------------------
-xdut vdda 0 vddd 0 en clk vin vout trim0 trim1 trim2 trim3 trim4 trim5 ready
+xdut vdda 0 vddd 0 en clk range vin vout trim0 trim1 trim2 trim3 trim4 trim5 ready
 +    refbuf_top
 
 vtrack   track_g  0 {track*vdd}

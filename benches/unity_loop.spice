@@ -14,6 +14,9 @@ vcal cal_in 0 0
 vrst rst_in 0 0
 xbon  en_in  0 0 vddd vddd on    sky130_fd_sc_hd__buf_2
 xion  on     0 0 vddd vddd on_b  sky130_fd_sc_hd__inv_1
+vrng  rng_in 0 {range*vddd}
+xbrng rng_in 0 0 vddd vddd rng   sky130_fd_sc_hd__buf_2
+xirng rng    0 0 vddd vddd rng_b sky130_fd_sc_hd__inv_1
 xbcal cal_in 0 0 vddd vddd cal   sky130_fd_sc_hd__buf_2
 xical cal    0 0 vddd vddd cal_b sky130_fd_sc_hd__inv_1
 xbrst rst_in 0 0 vddd vddd rst   sky130_fd_sc_hd__buf_2
@@ -42,7 +45,7 @@ xload vout vdda 0 track_g track_gb refbuf_load
 * Buffer
 * ---------------------------------------------------------------------------
 xbias vdda 0 on on_b pb ok refbuf_bias
-xota  vdda 0 vin inn vo vout pb cal cal_b rst rst_b on on_b trima trimb refbuf_ota
+xota  vdda 0 vin inn vo vout pb cal cal_b rst rst_b on on_b trima trimb rng rng_b refbuf_ota
 xcal  vdda 0 vin fb inn cal_b cal cal cal_b refbuf_cal
 xtrim vdda 0 pb on on_b d_lo d_lo d_lo d_lo d_lo d_hi d_lob d_lob d_lob d_lob d_lob d_hib
 +     d_lo d_lob trima trimb refbuf_trim

@@ -4,6 +4,7 @@
 * The output stage drives the internal node v2, which sw_out connects to
 * VOUT. The port VO is the latch's input, a tap on v2 (see Latch tap).
 .subckt refbuf_ota VDDA VSSA INP INN VO VOUT PB CAL CAL_B RST RST_B ON ON_B TRIMA TRIMB
++                RNG RNG_B
 
 * ---------------------------------------------------------------------------
 * Input stage
@@ -154,5 +155,52 @@ xcpc  VDDA  pbt   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=10   l=4    ad=2.9   
 * the next trial's trip point by up to 0.02 mV.
 xpbn  PB    CAL   pbt   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbp  PB    CAL_B pbt   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Range 1 output stage
+* ---------------------------------------------------------------------------
+* Sixteen more M5 and M6 units, the same units as above, double gm5 and the
+* stage current for 8 to 12 pF. RNG is the registered range gated by ON, so
+* in sleep and in range 0 their gates sit on the off rails.
+xm5xa v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xb v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xc v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xd v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xe v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xf v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xg v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xh v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xi v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xj v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xk v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xl v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xm v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xn v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xo v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5xp v2    g5x   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm6xa v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xb v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xc v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xd v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xe v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xf v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xg v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xh v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xi v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xj v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xk v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xl v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xm v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xn v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xo v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+xm6xp v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  as=4.64  pd=32.58  ps=32.58
+* extra M5 gates to v1, 0.3 kOhm against 0.65 pF of gate, a pole near 0.8 GHz
+xg5n  TRIMB RNG   g5x   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+xg5p  TRIMB RNG_B g5x   VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
+xg5o  g5x   RNG_B VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* extra M6 gates to PB, which carries no signal, so minimum size
+xg6n  PB    RNG   g6x   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg6p  PB    RNG_B g6x   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg6o  g6x   RNG   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends refbuf_ota

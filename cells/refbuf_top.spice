@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 .include refbuf_ctrl_cosim.spice
 
-.subckt refbuf_top VDDA VSSA VDDD VSSD EN CLK VIN VOUT
+.subckt refbuf_top VDDA VSSA VDDD VSSD EN CLK RANGE VIN VOUT
 +                  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY
 
 * ---------------------------------------------------------------------------
@@ -18,7 +18,7 @@ xon_inv  on VSSD VSSD VDDD VDDD on_b sky130_fd_sc_hd__inv_1
 xbias  VDDA VSSA on on_b pb ok refbuf_bias
 
 xota   VDDA VSSA VIN inn vo VOUT pb cal cal_b rst rst_b on on_b trima trimb
-+      refbuf_ota
++      rng rng_b refbuf_ota
 
 xcal   VDDA VSSA VIN VOUT inn fb fb_b cs cs_b refbuf_cal
 
@@ -35,8 +35,8 @@ xlatch VDDA VSSA vo vo strobe cmp rst rst_b refbuf_latch
 xok_buf  ok  VSSD VSSD VDDD VDDD ok_l  sky130_fd_sc_hd__buf_2
 xcmp_buf cmp VSSD VSSD VDDD VDDD cmp_l sky130_fd_sc_hd__buf_2
 
-xctrl  CLK EN ok_l cmp_l cal_l rst_l strobe_l d0_l d1_l d2_l d3_l d4_l d5_l
-+      half_l ready_l refbuf_ctrl_cosim
+xctrl  CLK EN ok_l cmp_l RANGE cal_l rst_l strobe_l d0_l d1_l d2_l d3_l d4_l d5_l
++      half_l ready_l rng_l refbuf_ctrl_cosim
 
 * ---------------------------------------------------------------------------
 * Control drivers
@@ -63,6 +63,10 @@ xcs_inv     cs_n     VSSD VSSD VDDD VDDD cs_b   sky130_fd_sc_hd__inv_1
 xcs_drv     cs_b     VSSD VSSD VDDD VDDD cs     sky130_fd_sc_hd__inv_1
 xfb_inv     fb_n     VSSD VSSD VDDD VDDD fb_b   sky130_fd_sc_hd__inv_1
 xfb_drv     fb_b     VSSD VSSD VDDD VDDD fb     sky130_fd_sc_hd__inv_1
+* The range lines follow ON, so the extra output-stage gates stay on their
+* off rails in sleep whatever RNG holds
+xrng_nand   rng_l    on       VSSD VSSD VDDD VDDD rng_b  sky130_fd_sc_hd__nand2_1
+xrng_drv    rng_b    VSSD VSSD VDDD VDDD rng    sky130_fd_sc_hd__inv_1
 xhalf_inv   half_l   VSSD VSSD VDDD VDDD half_b sky130_fd_sc_hd__inv_1
 xhalf_drv   half_b   VSSD VSSD VDDD VDDD half   sky130_fd_sc_hd__inv_1
 xstrobe_buf strobe_l VSSD VSSD VDDD VDDD strobe sky130_fd_sc_hd__buf_2
@@ -98,6 +102,8 @@ cw_fb_b    fb_b   VSSD 15f
 cw_cs      cs     VSSD 15f
 cw_cs_b    cs_b   VSSD 15f
 cw_half    half   VSSD 15f
+cw_rng     rng    VSSD 15f
+cw_rng_b   rng_b  VSSD 15f
 cw_half_b  half_b VSSD 15f
 cw_strobe  strobe VSSD 15f
 cw_d0      TRIM0  VSSD 15f

@@ -77,6 +77,11 @@ within the operating range.
    * - CLK
      - input
      - 10 MHz clock, VDDD levels
+   * - RANGE
+     - input
+     - Load range, VDDD levels. Low for 4 to 6 pF, high for 8 to 12 pF
+       behind a sampling switch of twice the width. Followed in sleep and
+       frozen when EN rises (section 4.6).
    * - VIN
      - input
      - Reference tap, 0.3 to 0.75 V, 10 kOhm source
@@ -232,6 +237,31 @@ least 98.97% of their operating values at every search and every READY
 the amplifier three times, from sleep and after 1 us and 0.2 us of sleep,
 and the DAC-reference current 0.8 us after each EN edge was at least 99.91%
 of its operating value (row dacref_wake).
+
+4.6 Load ranges
+---------------
+
+RANGE selects the load at each wake. Range 0 is the specified 4 to 6 pF
+behind the sampling switch. Range 1 is 8 to 12 pF behind a switch of twice
+the width (nfet_01v8 W = 8 um beside pfet_01v8_lvt W = 16 um), the array of
+a SAR with one more bit at the same conversion rate, with the same 0.2 pF of
+wire. In range 1 sixteen more M5 units and sixteen more M6 units join the
+output stage, which doubles gm5 and the stage current. Their gates are
+switched onto v1 and PB by transmission gates, and pulled to VSSA and VDDA
+in range 0 and in sleep whatever RANGE holds. The first stage, Cc and Rc
+are the same in both ranges (refbuf compensation and tracking, section 4).
+
+The sequencer's RNG output follows RANGE while EN is low and freezes when
+EN rises, so the output stage is set before ON starts the bias. RNG passes
+a kit NAND gate with ON, so the extra gates are off in sleep. A change of
+RANGE while EN is high takes effect at the next wake. After a supply ramp
+with EN high, RNG follows RANGE from the moment the power-up hold is armed
+until OK rises. Each wake calibrates in its own range, with the extra units
+on through the search, so a change of range between two wakes needs no
+other action. In range 1 the sequencer holds each trial's reset for two
+clock cycles instead of one, because the doubled output stage needs the
+second cycle to leave the previous trial's rail, so a range-1 wake takes
+0.5 us longer. Table 9 gives the range-1 rows.
 
 5. Operating conditions
 =======================
@@ -646,11 +676,11 @@ pre-trim offset.
 The stretch rows are printed and gate nothing. The tap disturbance
 (vin_kick_stretch, 15.63 mV at worst) is within its 20 mV aim. The
 pre-trim sigma (1.89 to 1.92 mV) is within the 2 mV of the offset budget on
-these samples, and Table 9 holds it against the trim range at each corner.
+these samples, and Table 10 holds it against the trim range at each corner.
 The noise (26.59 nV/rtHz at worst) and the single-step error of the DAC
 (0.133 mV at worst) are within their stretch limits.
 
-.. list-table:: Table 9. Pre-trim spread against the trim range
+.. list-table:: Table 10. Pre-trim spread against the trim range
    :header-rows: 1
 
    * - Corner
@@ -680,10 +710,10 @@ move every later mismatch draw of the netlist.
 
 refbuf_ota and refbuf_bias each have a configuration of kind analog, which
 runs DRC, LVS and capacitance extraction and simulates the extracted block.
-Table 10 gives their rows and checks from the same CI run. Density and
+Table 11 gives their rows and checks from the same CI run. Density and
 antenna rules were not run.
 
-.. list-table:: Table 10. Drawn blocks
+.. list-table:: Table 11. Drawn blocks
    :header-rows: 1
    :widths: 14 30 14 14 14 14
 
@@ -735,12 +765,12 @@ antenna rules were not run.
 6.6 Device figures
 ------------------
 
-The figures in Table 11 probe devices by their schematic names, which
+The figures in Table 12 probe devices by their schematic names, which
 extraction renumbers, so they come from the configuration refbuf_devices,
 where every block is schematic, in the same CI run. All but ugb_hand are
 stretch rows.
 
-.. list-table:: Table 11. Device figures, schematic
+.. list-table:: Table 12. Device figures, schematic
    :header-rows: 1
    :widths: 16 36 14 12 22
 

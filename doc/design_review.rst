@@ -295,8 +295,8 @@ The plan for the second load range, the drawn periphery and the sign-off
 cost was read against the landed cells and the logs of a clean-clone CI
 run, and the drawn core, the model and the make targets were read as they
 stood. The table gives each case with its severity, the fix and the test or
-run that covers it. L2 to L4 and M4 belong to the second load range, which
-is not built yet, so their tests do not exist yet.
+run that covers it. L2 to L4 and M4 belong to the second load range, and
+their tests came with it.
 
 .. list-table::
    :header-rows: 1
@@ -328,30 +328,41 @@ is not built yet, so their tests do not exist yet.
        multiplier into its zero-current state.
      - minor
      - RNG follows RANGE while EN is low and freezes when EN rises.
-     - Not built yet: wakes with RANGE changed between them, both
-       directions, at ss_cold and ff_hot (second load range).
+     - Covered: the rows range_change_time, range_change_settled,
+       range_change_offset and range_change_kick run two wakes with RANGE
+       changed between them in both directions at ss_cold and ff_hot
+       (bench wake_range), and the sequencer testbench checks RNG against
+       RANGE in sleep, in the bias start, in the search, in READY and at
+       power-up with EN high (row logic_bench).
    * - L3
      - The extra M5 gates on v1 lower the trial gain from about 230 to
        about 130, which nearly doubles the latch's share of the decision.
      - minor
      - Park the extra units during the search, or carry the larger term.
-     - Not built yet: decide in range 1 at both ends of VIN and every
-       corner (second load range).
+     - Covered: the extra units stay on, and each reset lasts two cycles in
+       range 1 (refbuf design failures, section 13.1). Row decide_range1
+       runs the calibration path in range 1 at both ends of VIN and every
+       corner.
    * - L4
      - The two-pole formulas read range 0 up to 12 degrees high at
        ff_hot, more than range 1's margin.
      - minor
      - Rc for range 1 from a loop-bench sweep of its length at 8 and
        12 pF, with the third pole and gm1·Rc beside the phase margin.
-     - Not built yet: the range-1 pole and zero table in refbuf
-       compensation and tracking, and the range-1 pm and ugb rows.
+     - Covered: the range-1 tables and the sweep of Rc's length in refbuf
+       compensation and tracking, section 4, and the rows pm_range1 and
+       ugb_range1 on the extracted amplifier.
    * - M4
      - The model's loop fit returns a zero of 45 MHz to 2.8e17 Hz where
        the circuit's Rc zero is 19 to 32 MHz.
      - minor
      - Take the zero from the circuit at the corner and fit the rest.
-     - Not built yet: the model log's zero beside the compensation
-       note's, and settle_agree in range 1 (second load range).
+     - Partly covered: the model log prints the circuit's zero, from its
+       own gm5, Rc and Cc runs, beside the compensation note's value and
+       the settling time with that zero held. The model still settles with
+       its free fit, because the held zero put range 0 outside 15%, and
+       settle_agree_range1 is unmet after three attempts (refbuf design
+       failures, section 13.4).
    * - M5
      - The model's 30 pre-trim samples gave 2.06 to 2.20 mV of sigma
        against 2.49 to 2.55 mV from the mismatch bench, because they were

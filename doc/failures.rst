@@ -932,3 +932,111 @@ the repair allows on a block this small. The design that followed needs no
 new output, the sequencer only raises RST with CAL, and the flow closes
 with 0.099 ns of hold slack (0.113 ns before). Neither the uncertainty nor
 the repair margin was changed.
+
+13. Second load range
+=====================
+
+13.1 Search gain in range 1
+---------------------------
+
+With the extra M5 gates on v1 the trial gain falls from about 230 to about
+130, so the latch's share of the decision nearly doubles. Parking the extra
+units for the search and switching them in when CAL falls was not chosen.
+It needs the extra M6 gates moved onto PB at the end of the search as well,
+and that is the same bus of about 1 pF that lifts PB by about 0.37 V and
+stops the beta multiplier when it is switched after the bias has started
+(review item L2). The extra units therefore stay on through calibration,
+and decide_range1 runs the calibration path in range 1 at both ends of VIN
+and every corner.
+
+With the range-0 trial timing, decide_range1 read 0.150 mV at tt and
+0.231 mV at ss_cold, both at VIN 0.3 V and 12 pF, against 0.15 mV (block
+runs of calpath on the schematic). The trip point from the low rail stayed
+at 0.03 mV, while the one from the high rail moved to 0.23 mV: the doubled
+output stage did not return from the previous trial's rail within the one
+cycle of reset. Three changes were run at ss_cold and VIN 0.3 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - decide_range1 (mV)
+   * - none
+     - 0.231
+   * - g6 pass gate 4 um wide instead of 0.42 um
+     - 0.213
+   * - amplification of two cycles
+     - 0.156
+   * - reset of two cycles
+     - 0.081
+
+The sequencer now holds each reset a second cycle in range 1, which adds
+five cycles, 0.5 us, to the wake in that range. The calibration path
+bench follows the same timing.
+
+13.2 No Rc switch for range 1
+-----------------------------
+
+The plan switched Rc to a range-1 value inside a string of the same unit.
+The sweep of its length in range 1 (refbuf compensation and tracking,
+section 4) puts the best worst-case margin at the drawn 23 um: 65.9 degrees
+at ff_hot and 12 pF, 0.3 degree below the 25.5 um string, while a halved
+Rc leaves 59.4 degrees. Rc therefore has one value in both ranges, and no
+switch sits in the string. The zero moves by less than 4% between the
+ranges, because the doubled gm5 only shortens 1/gm5 beside Rc.
+
+13.3 Off pass gate on PB
+------------------------
+
+In range 0 the pass gate between PB and the extra M6 gates is off, with
+VDDA on its far side. At ff_hot its leakage pulls PB up and lowers I_B from
+15.31 to 14.48 uA, 5.4%, with the UGB at 6 pF from 21.0 to 19.9 MHz and
+the phase margin from 71.5 to 70.8 degrees (operating and loop benches on
+the schematic, block runs). tt and ss_cold do not move. Every range-0 row
+is still met, so the gate was kept at minimum size.
+
+13.4 Model settling in range 1
+------------------------------
+
+The model reads range 1's loop from its own range-1 loop run and meets
+settle_agree in range 0, but settle_agree_range1 stays unmet after three
+attempts, each run at the three corners on the schematic (block runs of
+the model bench):
+
+1. The loop fit of range 0, with a free zero, gave a model 12.9% slow at
+   tt, 16.9% slow at ss_cold and 22.5% fast at ff_hot.
+2. The zero held at 1/(2 pi Cc (Rc - 1/gm5)), with gm5, Rc and Cc from the
+   circuit's own runs (zero.sp), and the rest fitted: 27.3% and 29.0% slow
+   and 7.5% fast. The same fit moved range 0 at tt from 8% to 20.4%, over
+   the locked row's 15%.
+3. Three real poles, or a fitted doublet beside the pole pair, with the
+   zero free or held: no form came within 15% at both ss_cold and ff_hot,
+   the best being 23.5% slow and 22.0% fast.
+
+Every fit matches the loop gain within about 2% up to the crossover, so
+the loop is not what the model misses. At ff_hot the transistors overshoot
+by 11.5 mV and then leave a tail of about 0.7 mV that decays over some
+40 ns, right at the 0.75 mV band. The closed-loop transfer that the noise
+bench measures from VIN to VOUT falls 33e-3 below one at 8 MHz, against
+11e-3 from the loop gain, so a path outside the loop, most likely the
+common-mode step through the tail and its bias filter, shapes the end of
+the step. The model builds its closed loop from the loop gain alone.
+
+The model keeps the free fit, because holding the zero breaks range 0, and
+its log prints the circuit's zero beside the compensation note's value and
+the settling time with the zero held. settle_agree_range1 is printed as
+unmet with its three records.
+
+13.5 Hold repair of the range-1 reset
+-------------------------------------
+
+The second reset cycle was first a fourth state of the trial phase. The
+flow then stopped in clock-tree synthesis with "Max buffer count reached":
+hold repair at the fast corner needed 102 buffers to reach its 0.1 ns
+margin, one more than it may insert, although its last pass stood at
++0.064 ns. A placement density of 0.30 in place of 0.45 needed the same.
+The extra cycle is now counted on the wait counter, which is idle during
+the search, and the flow closes with 0.0885 ns of hold slack (block run of
+`make flow`). Neither the clock uncertainty nor the repair margin was
+changed. RANGE is declared a false path in the constraints, like EN and
+OK, because it passes the range latch only while EN is low.

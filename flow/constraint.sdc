@@ -17,6 +17,11 @@ set_input_delay [expr {0.5 * $clock_period}] -clock clk [get_ports CMP]
 set_input_delay 0 -clock clk [get_ports {EN OK}]
 set_false_path -from [get_ports {EN OK}]
 
+# RANGE passes the range latch only while EN is low and is held through a
+# wake, so it is not timed against CLK either.
+set_input_delay 0 -clock clk [get_ports RANGE]
+set_false_path -from [get_ports RANGE]
+
 # Outputs
 set_output_delay [expr {0.2 * $clock_period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]

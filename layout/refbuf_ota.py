@@ -42,20 +42,26 @@ CORE_RING = {"guard": 1, "viagl": 100, "viagr": 100}
 NROW_RING = {"guard": 1, "viagb": 100}
 PROW_RING = {"guard": 1, "viagt": 100}
 SPECS = [
-    ("load",   "pfet_01v8",        dict(w=16, l=0.5, nf=20, **CORE_RING)),
+    ("load",   "pfet_01v8",        dict(w=16, l=0.5, nf=36, **CORE_RING)),
     ("pair",   "pfet_01v8_lvt",    dict(w=14, l=2, nf=10, **CORE_RING)),
-    ("mirror", "nfet_01v8_lvt",    dict(w=8, l=1, nf=26, **CORE_RING)),
+    ("mirror", "nfet_01v8_lvt",    dict(w=8, l=1, nf=42, **CORE_RING)),
     ("rsn",    "nfet_01v8",        dict(w=0.42, l=0.15, nf=1, **NROW_RING)),
     ("oun",    "nfet_01v8_lvt",    dict(w=8, l=0.15, nf=8, **NROW_RING)),
     ("pdo",    "nfet_01v8",        dict(w=1, l=0.15, nf=1, **NROW_RING)),
     ("ccn",    "nfet_01v8_lvt",    dict(w=10, l=0.15, nf=6, **NROW_RING)),
     ("stn",    "nfet_01v8_lvt",    dict(w=0.42, l=0.15, nf=1, **NROW_RING)),
     ("sin",    "nfet_01v8_lvt",    dict(w=2, l=0.15, nf=1, **NROW_RING)),
+    ("g5n",    "nfet_01v8_lvt",    dict(w=4, l=0.15, nf=1, **NROW_RING)),
+    ("g5o",    "nfet_01v8",        dict(w=0.42, l=0.15, nf=1, **NROW_RING)),
+    ("g6n",    "nfet_01v8_lvt",    dict(w=0.42, l=0.15, nf=1, **NROW_RING)),
     ("rsp",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
     ("oup",    "pfet_01v8_lvt",    dict(w=10, l=0.35, nf=4, **PROW_RING)),
     ("ccp",    "pfet_01v8_lvt",    dict(w=10, l=0.35, nf=2, **PROW_RING)),
     ("stp",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
     ("sip",    "pfet_01v8_lvt",    dict(w=2, l=0.35, nf=1, **PROW_RING)),
+    ("g5p",    "pfet_01v8_lvt",    dict(w=4, l=0.35, nf=1, **PROW_RING)),
+    ("g6p",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
+    ("g6o",    "pfet_01v8",        dict(w=0.42, l=0.15, nf=1, **PROW_RING)),
     ("rc",     "res_high_po_1p41", dict(l=23, nx=1, guard=1, viagl=100)),
     ("rpb",    "res_high_po_0p35", dict(l=10, nx=10, guard=1, viagb=100)),
     ("cp",     "pfet_01v8",        dict(w=10, l=4, nf=3, **CORE_RING)),
@@ -65,27 +71,37 @@ SPECS = [
 
 # Source and drain strips of the arrays, from the left. The tail and M6
 # units are fingers, in pairs around a drain, the tail pair in the middle,
-# with a dummy at each end shorted on VDDA.
-LOAD_STRIPS = (["VDDA"] + ["VDDA" if k % 2 == 0 else ("tail" if k == 9 else "v2") for k in range(19)]
+# with a dummy at each end shorted on VDDA. The range 1 units (M6x) take
+# the eight places outside M6 on each side, mirrored about the tail pair,
+# so tail, M6 and M6x keep one centroid.
+LOAD_STRIPS = (["VDDA"] + ["VDDA" if k % 2 == 0 else ("tail" if k == 17 else "v2") for k in range(35)]
                + ["VDDA"])
+LOAD_DUMMIES = (0, 35)
+M6X_FINGERS  = [range(1, 9), range(27, 35)]
+M6_FINGERS   = [range(9, 17), range(19, 27)]
+TAIL_FINGERS = range(17, 19)
 
 # The mirror is common-centroid across the M5 array: its top units and its
-# bottom units both run M3 M4 M4 M3, with M5 split evenly between them. A
-# TRIMA strip inside the continuous diffusion would need an M3 unit on each
-# side, so M3's drains are placed at the two ends. The end dummies are
-# shorted on TRIMA, gate included, so that LVS drops them.
+# bottom units both run M3 M4 M4 M3, with M5 split evenly between them.
+# The range 1 units (M5x) sit between M3 and M5, eight a side mirrored
+# about the centre, so M3, M4, M5 and M5x keep one centroid. A TRIMA strip
+# inside the continuous diffusion would need an M3 unit on each side, so
+# M3's drains are placed at the two ends. The end dummies are shorted on
+# TRIMA, gate included, so that LVS drops them.
 M5_PAIRS = ["VSSA", "v2"] * 4
-MIRROR_STRIPS = (["TRIMA", "TRIMA", "m3a"] + M5_PAIRS + ["VSSA", "m4a", "TRIMB", "m4c"]
-                 + M5_PAIRS + ["VSSA", "m3c", "TRIMA", "TRIMA"])
-M5_FINGERS = [range(3, 11), range(15, 23)]
-TRIMA_FINGERS = [range(0, 3), range(11, 15), range(23, 26)]
+MIRROR_STRIPS = (["TRIMA", "TRIMA", "m3a"] + M5_PAIRS * 2 + ["VSSA", "m4a", "TRIMB", "m4c"]
+                 + M5_PAIRS * 2 + ["VSSA", "m3c", "TRIMA", "TRIMA"])
+M5X_FINGERS   = [range(3, 11), range(31, 39)]
+M5_FINGERS    = [range(11, 19), range(23, 31)]
+TRIMA_FINGERS = [range(0, 3), range(19, 23), range(39, 42)]
 
 # Input pair, common centroid A A B B B B A A between dummies, which are
 # shorted on the tail so that LVS drops them
 PAIR_STRIPS = ["tail", "tail", "TRIMB", "tail", "TRIMA", "tail", "TRIMA", "tail", "TRIMB", "tail", "tail"]
 
 # Switch columns: n device, p device, net of the even strips, of the odd
-# strips, n gate, p gate
+# strips, n gate, p gate. The gate riser of a lone device crosses the empty
+# place in the other row when its line is on that side (g5o, g6o).
 COLUMNS = [
     ("rsn", "rsp", "TRIMB", "v2",   "RST",   "RST_B"),
     ("oun", "oup", "v2",    "VOUT", "CAL_B", "CAL"),
@@ -93,6 +109,10 @@ COLUMNS = [
     ("ccn", "ccp", "v2",    "nrc",  "CAL_B", "CAL"),
     ("stn", "stp", "VO",    "v2",   "CAL_B", "CAL"),
     ("sin", "sip", "VO",    "v2",   "RST",   "RST_B"),
+    ("g5n", "g5p", "TRIMB", "g5x",  "RNG",   "RNG_B"),
+    ("g5o", None,  "g5x",   "VSSA", "RNG_B", None),
+    ("g6n", "g6p", "PB",    "g6x",  "RNG",   "RNG_B"),
+    (None,  "g6o", "g6x",   "VDDA", None,    "RNG"),
 ]
 
 # ---------------------------------------------------------------------------
@@ -101,30 +121,32 @@ COLUMNS = [
 MIRROR_Y = 0.0
 PAIR_Y   = 15.6
 LOAD_Y   = 34.8
-TRUNK_X  = {"VDDA": -17.0, "VSSA": -18.0}
-PORT_X   = -19.5
+TRUNK_X  = {"VDDA": -27.3, "VSSA": -28.3}
+PORT_X   = -29.8
 V2_X     = 13.7
 INN_X    = 12.9
 
 NROW_BOTTOM = -6.2
 PROW_TOP    = 27.2
-SWITCH_X    = 19.5
+SWITCH_X    = 29.8
 COLUMN_GAP  = 1.6
-CHANNEL     = {"TRIMB": 7.4, "v2": 8.2, "nrc": 9.0, "VOUT": 9.8, "VO": 10.6}
-GATE_LINES  = {"CAL_B": -7.4, "RST": -8.2, "ON_B": -9.0, "CAL": 28.6, "RST_B": 29.4}
-RAIL_Y      = {"VSSA": -10.4, "VDDA": 47.0}
-RC_X        = 51.0
-RPB_X       = 10.5
-RPB_BODY_X  = 16.0
+CHANNEL     = {"TRIMB": 7.4, "v2": 8.2, "nrc": 9.0, "VOUT": 9.8, "VO": 10.6,
+               "g5x": 11.4, "g6x": 12.2, "PB": 13.0}
+GATE_LINES  = {"CAL_B": -7.4, "RST": -8.2, "ON_B": -9.0, "RNG": -9.8,
+               "CAL": 28.6, "RST_B": 29.4, "RNG_B": 30.2}
+RAIL_Y      = {"VSSA": -11.2, "VDDA": 47.0}
+RC_X        = 76.5
+RPB_X       = 20.8
+RPB_BODY_X  = 26.3
 PBT_Y       = 45.2
-CP_X        = 20.9
+CP_X        = 31.2
 # The bypass's p gate drops to CAL_B in the free met3 track between the ccn
 # and stn columns, so PBP_X moves with them
-PBP_X       = 38.7
+PBP_X       = 49.0
 PBP_Y       = 34.5
-PBN_X       = 47.6
+PBN_X       = 73.1
 PBN_Y       = 33.0
-CAP_X       = 55.0
+CAP_X       = 80.5
 
 
 # ---------------------------------------------------------------------------
@@ -240,6 +262,17 @@ def tie_dummy(drawing, device, finger):
     drawing.rect(MET1, pad[0], left[3] - 0.3, pad[2], pad[3])
 
 
+def channel_riser(drawing, device, side, fingers, net):
+    """Strap over the gate contacts of fingers and a met3 riser from its
+    middle to the net's channel line. Returns the riser's x."""
+    left, right, y = strap(drawing, device, side, fingers)
+    x = round((left + right) * 100) / 200
+    drawing.via(x, y, MET1, MET3)
+    drawing.vline(MET3, x, y, CHANNEL[net])
+    drawing.via(x, CHANNEL[net], MET3, MET4)
+    return x
+
+
 def ring_tap(drawing, device, y, side):
     """Via from a ring side's met1 onto met2 at height y."""
     sides = [b for b in device.metal if b[3] - b[1] > 2 and b[2] - b[0] < 0.3]
@@ -253,7 +286,8 @@ def ring_tap(drawing, device, y, side):
 # Core: load, pair, mirror
 # ---------------------------------------------------------------------------
 def draw_core(drawing, cells):
-    """Returns the x of the TRIMB riser and the filter's ends (draw_filter)."""
+    """Returns the x of the core's risers to each channel line and the
+    filter's ends (draw_filter)."""
     load = Device(drawing, cells["load"], x=0, y=LOAD_Y)
     pair = Device(drawing, cells["pair"], x=0, y=PAIR_Y)
     mirror = Device(drawing, cells["mirror"], x=0, y=MIRROR_Y)
@@ -269,17 +303,17 @@ def draw_core(drawing, cells):
     bus(drawing, load, LOAD_STRIPS, "VDDA", y_vdda, reach=(TRUNK_X["VDDA"] - 0.2,))
     for side in ("left", "right"):
         ring_tap(drawing, load, y_vdda, side)
-    for finger in (0, 19):
+    for finger in LOAD_DUMMIES:
         tie_dummy(drawing, load, finger)
 
     # M6 gates to PB on either side of the tail's, which leave upwards on pbt
-    pieces = [strap(drawing, load, "top", fingers) for fingers in (range(1, 9), range(11, 19))]
+    pieces = [strap(drawing, load, "top", fingers) for fingers in M6_FINGERS]
     for left, right, y in pieces:
         for x in (left + 0.3, right - 0.3):
             drawing.via(x, y, MET1, MET2)
     drawing.hline(MET2, PORT_X, pieces[1][1] - 0.3, y)
     drawing.label(MET2, "PB", PORT_X, y)
-    left, right, y = strap(drawing, load, "top", range(9, 11))
+    left, right, y = strap(drawing, load, "top", TAIL_FINGERS)
     x_pbt = (left + right) / 2
     drawing.rect(MET1, x_pbt - 0.15, y, x_pbt + 0.15, PBT_Y)
     drawing.via(x_pbt, PBT_Y, MET1, MET2)
@@ -288,6 +322,10 @@ def draw_core(drawing, cells):
         drawing.via(x, y_v2, MET2, MET3)
     drawing.via(0.0, y_tail, MET2, MET3)
     drawing.via(TRUNK_X["VDDA"], y_vdda, MET2, MET3)
+
+    # M6x gates below, down to g6x
+    taps = {"TRIMB": [trimb_x], "v2": [V2_X]}
+    taps["g6x"] = [channel_riser(drawing, load, "bottom", fingers, "g6x") for fingers in M6X_FINGERS]
 
     # Pair: tail, drains, ring to VDDA; dummies shorted on the tail
     y_tail_p, y_trima, y_trimb, y_vdda_p = PAIR_Y + 4.0, PAIR_Y + 1.5, PAIR_Y - 1.0, PAIR_Y - 4.0
@@ -354,6 +392,9 @@ def draw_core(drawing, cells):
     drawing.via(trimb_x, y_bottom, MET2, MET3)
     drawing.via(trimb_x, y_trimb_n, MET2, MET3)
 
+    # M5x gates below, beside M5's, up to g5x
+    taps["g5x"] = [channel_riser(drawing, mirror, "bottom", fingers, "g5x") for fingers in M5X_FINGERS]
+
     # TRIMA and TRIMB risers from the pair's drains
     drawing.via(trima_x, y_trima, MET2, MET3)
     drawing.vline(MET3, trima_x, y_trima, y_trim)
@@ -362,7 +403,7 @@ def draw_core(drawing, cells):
     drawing.via(trimb_x, CHANNEL["TRIMB"], MET3, MET4)
     drawing.label(MET3, "TRIMA", trima_x, (y_trima + y_trim) / 2)
     drawing.label(MET3, "TRIMB", trimb_x, (y_trimb + y_bottom) / 2)
-    return trimb_x, ends
+    return taps, ends
 
 
 # ---------------------------------------------------------------------------
@@ -445,10 +486,13 @@ def draw_bypass(drawing, cells, ends, reach):
         reach[gate].append(x)
         placed[name] = device
 
-    # PB and pbt lines
+    # PB and pbt lines, PB also down to the channel for the g6 switch
     drawing.via(x_pb, y_pb, MET2, MET4)
     drawing.hline(MET4, x_pb, PBN_X - PITCH, y_pb)
     drawing.hline(MET2, x_pbt, PBN_X + PITCH, PBT_Y)
+    drawing.vline(MET3, x_pb, y_pb, CHANNEL["PB"])
+    drawing.via(x_pb, CHANNEL["PB"], MET3, MET4)
+    reach.setdefault("PB", []).append(x_pb)
 
     # p ring onto the capacitor's ring, n ring down to the VSSA rail
     ring = max(placed["stp"].metal, key=lambda b: b[3])
@@ -525,11 +569,11 @@ def draw_switches(drawing, cells):
             gate_riser(drawing, device, centre, GATE_LINES[gate])
             reach.setdefault(gate, []).append(centre)
 
-        # risers to the channel and across to the p device
+        # risers to a rail, or to the channel and across to the p device
         for (net, xr), ys in ends.items():
-            if net == "VSSA":
-                drawing.vline(MET3, xr, ys[0], RAIL_Y["VSSA"])
-                drawing.via(xr, RAIL_Y["VSSA"], MET3, MET4)
+            if net in RAIL_Y:
+                drawing.vline(MET3, xr, ys[0], RAIL_Y[net])
+                drawing.via(xr, RAIL_Y[net], MET3, MET4)
                 continue
             drawing.vline(MET3, xr, min(ys + [CHANNEL[net]]), max(ys + [CHANNEL[net]]))
             drawing.via(xr, CHANNEL[net], MET3, MET4)
@@ -607,14 +651,14 @@ def build(gds_path):
     top = layout.create_cell(CELL)
     drawing = Drawing(layout, top)
 
-    trimb_x, ends = draw_core(drawing, cells)
+    taps, ends = draw_core(drawing, cells)
     reach = draw_switches(drawing, cells)
     draw_bypass(drawing, cells, ends, reach)
     right = draw_passives(drawing, cells, reach)
 
-    # Channel lines, with the core's ends of TRIMB and v2
-    reach["TRIMB"].append(trimb_x)
-    reach["v2"].append(V2_X)
+    # Channel lines, with the core's ends
+    for net, xs in taps.items():
+        reach[net] += xs
     for net, y in CHANNEL.items():
         drawing.hline(MET4, min(reach[net]), max(reach[net]), y)
     drawing.label(MET4, "VOUT", max(reach["VOUT"]), CHANNEL["VOUT"])

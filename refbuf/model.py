@@ -291,16 +291,20 @@ def loop_gain(frequency, a0, p1, zero, natural, q):
     return a0 * (1 + s / zero) / ((1 + s / p1) * (1 + s / (q * natural) + (s / natural) ** 2))
 
 
-def fit_loop_gain(frequency, gain, floor=0.2):
+def fit_loop_gain(frequency, gain, floor=0.2, zero=None):
     """(A0, p1, zero, natural frequency, Q) of loop_gain, fitted to the
     measured loop gain down to a magnitude of floor. Below that the loop no
     longer shapes the step, while the mirror doublet and the sampling switch
-    would pull the fit."""
+    would pull the fit. A zero given in Hz is held and the rest fitted.
+    Left free, the zero trades against the pole pair and can land anywhere
+    from tens of MHz to far beyond the band."""
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     used = np.abs(gain) >= floor
     if used.sum() < 10 or np.abs(gain[0]) <= 1:
         raise MeasureError("the loop gain has too few points above its floor")
+    if zero is not None and not (np.isfinite(zero) and zero > 0):
+        raise MeasureError(f"the held zero must be a positive frequency, not {zero}")
     f, g = frequency[used], gain[used]
     a0 = np.abs(g[0])
     below = np.nonzero(np.abs(g) < 1)[0]
@@ -309,15 +313,28 @@ def fit_loop_gain(frequency, gain, floor=0.2):
     ugb = f[below[0]]
     start = np.log([a0, ugb / a0, 1.5 * ugb, 3 * ugb, 0.5])
 
+    def expand(x):
+        values = np.exp(x)
+        return values if zero is None else np.insert(values, 2, zero)
+
     def residual(x):
         with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
-            ratio = np.log(loop_gain(f, *np.exp(x)) / g)
+            ratio = np.log(loop_gain(f, *expand(x)) / g)
         return np.nan_to_num(np.concatenate((ratio.real, ratio.imag)), nan=1e6, posinf=1e6, neginf=-1e6)
 
+    if zero is not None:
+        start = np.delete(start, 2)
     result = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise MeasureError(f"the loop-gain fit failed: {result.message}")
-    return tuple(float(v) for v in np.exp(result.x))
+    return tuple(float(v) for v in expand(result.x))
+
+
+def compensation_zero(gm5, rc, cc):
+    """Zero in Hz of the Rc-Cc branch with the second stage's gm5."""
+    if not (gm5 > 0 and cc > 0 and rc > 1 / gm5):
+        raise MeasureError(f"no zero in the right half-plane for gm5 {gm5} S, Rc {rc} Ohm, Cc {cc} F")
+    return 1 / (2 * np.pi * cc * (rc - 1 / gm5))
 
 
 def fit_input_pole(frequency, transfer, top=200e6):

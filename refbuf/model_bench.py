@@ -33,6 +33,11 @@ PROBE_STOP = 2.6e-6
 FINAL_WINDOW = 100e-9
 LATCH_SPAN = 30e-3
 LATCH_STROBES = 20
+RANGE_LOADS = {0: 6e-12, 1: 12e-12}    # load of a run that names none
+
+# Rc zero of the compensation note, range 0 and range 1, VIN 0.3 V, in MHz
+NOTE_ZERO_MHZ = {(0, "tt"): 24.2, (0, "ss_cold"): 19.1, (0, "ff_hot"): 31.9,
+                 (1, "tt"): 23.3, (1, "ss_cold"): 18.4, (1, "ff_hot"): 30.8}
 
 LOGIC_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 SPICEINIT = """set num_threads=1
@@ -52,9 +57,10 @@ class BenchError(Exception):
 # Simulations
 # ---------------------------------------------------------------------------
 class Runner:
-    def __init__(self, root, folder, header, netlist):
+    def __init__(self, root, folder, header, netlist, load_range=0, cload=6e-12):
         self.root, self.folder = Path(root), Path(folder)
         self.header, self.netlist = Path(header), Path(netlist)
+        self.load_range, self.cload = load_range, cload
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -75,7 +81,8 @@ class Runner:
 
     def run(self, deck, name, **fields):
         text = (self.root / "benches/model" / deck).read_text()
-        fields = {"HEADER": self.header, "NETLIST": self.netlist, **fields}
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "RANGE": self.load_range,
+                  "CLOAD": f"{self.cload:.6g}", **fields}
         for key, value in fields.items():
             text = text.replace(f"@{key}@", str(value))
         if "@" in "".join(line for line in text.splitlines() if not line.startswith("*")):
@@ -90,6 +97,118 @@ class Runner:
         if done.returncode != 0 or errors:
             raise BenchError(f"{name}: ngspice failed: {errors[0] if errors else done.returncode}")
         return output
+
+
+def load_setting(environment):
+    """(range, load in F) of the run, from the configuration's parameters."""
+    try:
+        load_range = int(environment.get("SIGNOFF_RANGE", "0"))
+        if load_range not in RANGE_LOADS:
+            raise ValueError
+        cload = float(environment.get("SIGNOFF_CLOAD", RANGE_LOADS[load_range]))
+    except ValueError as error:
+        raise BenchError(f"range {environment.get('SIGNOFF_RANGE')} or load "
+                         f"{environment.get('SIGNOFF_CLOAD')} is not a load setting") from error
+    if not 0 < cload < 100e-12:
+        raise BenchError(f"load {cload} F is outside the buffer's ranges")
+    return load_range, cload
+
+
+# ---------------------------------------------------------------------------
+# Compensation zero
+# ---------------------------------------------------------------------------
+def subcircuit_lines(path, name):
+    """Instance lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if not inside:
+            continue
+        if words[0] == ".ends":
+            break
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    if not lines:
+        raise MeasureError(f"{Path(path).name} holds no subcircuit {name}")
+    return lines
+
+
+def device_copy(line, ports, kind):
+    """The kit device of an instance line, its model and parameters kept,
+    on new ports. Returns (copy, model)."""
+    words = line.split()
+    models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__" + kind)]
+    if not words[0].lower().startswith("x") or len(models) != 1:
+        raise MeasureError(f"cannot read a {kind} device from '{line}'")
+    k = models[0]
+    return " ".join([f"x{kind}_copy", *ports, *words[k:]]), words[k].lower()
+
+
+def parameter(line, name):
+    found = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", line)
+    return float(found.group(1)) if found else None
+
+
+def compensation_copies(netlist):
+    """Copies of the amplifier's Rc (the 1.41 um res_high_po) and Cc (its
+    largest MIM capacitor), from the netlist that is simulated."""
+    lines = subcircuit_lines(netlist, "refbuf_ota")
+    resistors = [line for line in lines if "res_high_po" in line.lower()
+                 and ("res_high_po_1p41" in line.lower() or parameter(line, "w") == 1.41)]
+    capacitors = [line for line in lines if "cap_mim_m3_1" in line.lower()]
+    if len(resistors) != 1:
+        raise MeasureError(f"refbuf_ota holds {len(resistors)} resistors 1.41 um wide, not the one Rc")
+    if not capacitors:
+        raise MeasureError("refbuf_ota holds no MIM capacitor")
+    areas = [(parameter(line, "w") or 0) * (parameter(line, "l") or 0) for line in capacitors]
+    if sorted(areas)[-1] <= 0 or len(areas) > 1 and sorted(areas)[-2] == sorted(areas)[-1]:
+        raise MeasureError("the largest MIM capacitor of refbuf_ota is not one device")
+    rc, _ = device_copy(resistors[0], ["rc_end", "0", "0"], "res_high_po")
+    cc, _ = device_copy(capacitors[areas.index(max(areas))], ["0", "cc_top"], "cap_mim_m3_1")
+    return rc, cc
+
+
+def read_zero_run(path):
+    """(gm5, Rc, Cc) from the lines of zero.sp."""
+    values = {}
+    try:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if words[0] == "v1":
+                values[("v1", float(words[1]))] = float(words[2])
+            elif words[0] in ("rc", "cc") and len(words) == 2:
+                values[words[0]] = float(words[1])
+            else:
+                raise ValueError(line)
+    except (OSError, ValueError, IndexError) as error:
+        raise MeasureError(f"{Path(path).name}: cannot read '{error}'") from error
+    injected = sorted(key[1] for key in values if isinstance(key, tuple))
+    if len(injected) != 2 or "rc" not in values or "cc" not in values:
+        raise MeasureError(f"{Path(path).name} must hold Rc, Cc and v1 at two injected currents")
+    low, high = injected
+    gm5 = (high - low) / (values[("v1", high)] - values[("v1", low)])
+    return gm5, values["rc"], values["cc"]
+
+
+def circuit_zero(runner, corner, log):
+    """Zero in Hz of the Rc-Cc branch from the circuit's own gm5, Rc and Cc."""
+    rc_copy, cc_copy = compensation_copies(runner.netlist)
+    runner.run("zero.sp", "zero", RC_COPY=rc_copy, CC_COPY=cc_copy)
+    gm5, rc, cc = read_zero_run(runner.folder / "zero.txt")
+    zero = model.compensation_zero(gm5, rc, cc)
+    note = NOTE_ZERO_MHZ.get((runner.load_range, corner))
+    log.append(f"Rc zero from the circuit {zero / 1e6:.1f} MHz (gm5 {1e3 * gm5:.3f} mS, Rc {rc / 1e3:.3f} kOhm, "
+               f"Cc {1e12 * cc:.3f} pF, VIN 0.75 V); compensation note "
+               + (f"{note:.1f} MHz at VIN 0.3 V" if note else "gives no value at this corner and range"))
+    return zero
 
 
 # ---------------------------------------------------------------------------
@@ -233,16 +352,19 @@ def final_value(time, signal, stop):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-def settling(runner, log):
+def settling(runner, corner, log):
     """(model settling time, transistor settling time, parameters) of the
-    0.3 to 0.75 V step into 6 pF."""
+    0.3 to 0.75 V step into the run's load."""
+    zero = circuit_zero(runner, corner, log)
     runner.run("loop.sp", "loop")
     tian = read_wrdata(runner.folder / "tian.txt")
     names = ["ac1.v(fb)", "ac1.i(vtian)", "ac2.v(fb)", "ac2.i(vtian)"]
     if list(tian)[1:] != names:
         raise MeasureError("tian.txt must hold the two probe runs")
     frequency = tian["scale"].real
-    poles = model.fit_loop_gain(frequency, tian_loop_gain(*(tian[n] for n in names)))
+    gain = tian_loop_gain(*(tian[n] for n in names))
+    poles = model.fit_loop_gain(frequency, gain)
+    held = model.fit_loop_gain(frequency, gain, zero=zero)
 
     runner.run("noise.sp", "noise")
     network = read_wrdata(runner.folder / "input.txt")
@@ -261,19 +383,28 @@ def settling(runner, log):
     # pole. Leaving it out shortens the 0.1% time by 8% at ff_hot and by 1 to
     # 2% at tt and ss_cold, so the model keeps it. The form without it is
     # logged for comparison.
+    # The fit with the circuit's zero held matches the loop gain as closely
+    # but settles 16 to 27% slower than the transistors, whose tail decays
+    # faster than the small-signal crossover gives, so the free fit stays
+    # the model and the held one is logged beside it.
     grid = np.arange(0, STEP_STOP, 0.2e-9)
     drive = np.interp(grid, time, source)
     times = {}
-    for label, third in (("three poles", True), ("two poles", False)):
-        response = model.step_response(grid, drive, poles, input_pole, rate, third)
+    for label, parameters, third in (("three poles", poles, True), ("two poles", poles, False),
+                                     ("circuit zero", held, True)):
+        response = model.step_response(grid, drive, parameters, input_pole, rate, third)
         times[label] = model.settling_time(grid, response, STEP_START, final_value(grid, response, STEP_STOP))
-    log.append(f"loop gain fit: A0 {poles[0]:.1f}, p1 {poles[1]:.4g} Hz, zero {poles[2]:.4g} Hz, "
-               f"output and third pole at {poles[3]:.4g} Hz with Q {poles[4]:.3f}")
+    for label, fit in (("free", poles), ("circuit zero held", held)):
+        log.append(f"loop gain fit, {label}: A0 {fit[0]:.1f}, p1 {fit[1]:.4g} Hz, zero {fit[2]:.4g} Hz, "
+                   f"output and third pole at {fit[3]:.4g} Hz with Q {fit[4]:.3f}")
     log.append(f"input pole {input_pole:.4g} Hz, slew rate (0.3 to 0.6 V probe step) {rate / 1e6:.3g} V/us")
     log.append(f"settling, transistors {1e9 * measured:.2f} ns, model {1e9 * times['three poles']:.2f} ns, "
-               f"model without the third pole {1e9 * times['two poles']:.2f} ns")
+               f"model without the third pole {1e9 * times['two poles']:.2f} ns, "
+               f"model with the circuit's zero {1e9 * times['circuit zero']:.2f} ns")
     log.append(f"noise of one trial, input-referred, estimate from .noise: {1e6 * noise_sigma:.1f} uV rms")
-    return times["three poles"], measured, noise_sigma, {"poles": poles, "input_pole": input_pole, "slew_rate": rate}
+    return times["three poles"], measured, noise_sigma, {"poles": poles, "held_zero_poles": held,
+                                                         "circuit_zero": zero, "input_pole": input_pole,
+                                                         "slew_rate": rate}
 
 
 def sample_dies(runner, log):
@@ -360,7 +491,9 @@ def main(argv):
     try:
         root = Path.cwd()
         folder = Path(os.environ["SIGNOFF_DIR"])
-        runner = Runner(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        load_range, cload = load_setting(os.environ)
+        runner = Runner(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                        load_range, cload)
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as error:
         print(f"error: {error} is not set", file=sys.stderr)
@@ -369,12 +502,19 @@ def main(argv):
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
-    log = [f"corner {corner}"]
+    log = [f"corner {corner}, range {load_range}, load {1e12 * cload:.3g} pF"]
     try:
         if argv == ["superposition"]:
             figures = {"superposition_err_mv": superposition(runner, log)}
+        elif not argv and load_range == 1:
+            # The offset figure is a range-0 row; range 1 runs the settling part.
+            log.append("range 1: settling only, no offset dies")
+            t_model, t_transistors, noise_sigma, loop = settling(runner, corner, log)
+            figures = {"settle_err_pct": 100 * abs(t_model - t_transistors) / t_transistors}
+            parameters = {"corner": corner, "range": 1, "cload": cload, "noise_sigma": noise_sigma, "loop": loop}
+            (folder / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
         elif not argv:
-            t_model, t_transistors, noise_sigma, loop = settling(runner, log)
+            t_model, t_transistors, noise_sigma, loop = settling(runner, corner, log)
             fits = sample_dies(runner, log)
             figures = {"offset_p997_mv": 1e3 * offsets(fits, noise_sigma, folder, log),
                        "settle_err_pct": 100 * abs(t_model - t_transistors) / t_transistors}

@@ -93,6 +93,25 @@ def wake_cut(folder, supply):
             "sleep_kick_mv": 1e3 * kick, "sleep_kick_us": 1e6 * t_kick}
 
 
+def wake_range(folder, supply):
+    vectors = _read_wake(folder)
+    time = vectors["scale"]
+    enables = measure.rising_edges(time, vectors["v(en)"], supply / 2)
+    if enables.size != 2:
+        raise MeasureError(f"the run must hold two EN rising edges, it holds {enables.size}")
+    readies = measure.rising_edges(time, vectors["v(ready)"], supply / 2)
+    if not np.any((readies > enables[0]) & (readies < enables[1])):
+        raise MeasureError("READY never rises in the first wake")
+
+    figures = {}
+    for prefix, enable in (("first_", 0), ("", -1)):
+        t_ready, error, offset, _ = measure.wake_figures(
+            time, *(vectors[name] for name in WAKE_NAMES), supply, enable=enable)
+        figures.update({f"{prefix}t_ready_us": 1e6 * t_ready, f"{prefix}err_ready_pct": error,
+                        f"{prefix}offset_mv": 1e3 * offset})
+    return {**figures, **_tap_figures(vectors, supply)}
+
+
 def startup(folder, supply):
     vectors = read_wrdata(folder / "startup.txt")
     names = ["v(vdda)", "v(ready)", "v(vout)", "v(vin)"]
@@ -104,7 +123,7 @@ def startup(folder, supply):
 
 
 BENCHES = {"loop": loop, "operating": operating, "trim": trim, "calpath": calpath, "wake": wake,
-           "wake_cut": wake_cut, "startup": startup}
+           "wake_cut": wake_cut, "wake_range": wake_range, "startup": startup}
 
 
 def main(argv):

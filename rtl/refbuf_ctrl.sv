@@ -8,12 +8,14 @@ module refbuf_ctrl (
     input  logic       EN,
     input  logic       OK,
     input  logic       CMP,
+    input  logic       RANGE,
     output logic       CAL,
     output logic       RST,
     output logic       STROBE,
     output logic [5:0] D,
     output logic       HALF,
-    output logic       READY
+    output logic       READY,
+    output logic       RNG
 );
 
     // -----------------------------------------------------------------------
@@ -120,8 +122,10 @@ module refbuf_ctrl (
                     end
                 end
 
+                // The entry cycle is the first trial's second reset cycle.
                 ENTRY: begin
                     state <= SEARCH;
+                    count <= 9'd1;
                     mask  <= MID_CODE;
                     phase <= 2'd0;
                     RST   <= 1'b1;
@@ -129,9 +133,19 @@ module refbuf_ctrl (
 
                 SEARCH: begin
                     case (phase)
+                        // Range 1 holds each reset a second cycle,
+                        // counted on the idle wait counter. The doubled
+                        // output stage did not return from the previous
+                        // trial's rail in one, and decisions from the high
+                        // rail moved by up to 0.2 mV.
                         2'd0: begin
-                            RST   <= 1'b0;
-                            phase <= 2'd1;
+                            if (RNG && !count[0]) begin
+                                count[0] <= 1'b1;
+                            end else begin
+                                count <= '0;
+                                RST   <= 1'b0;
+                                phase <= 2'd1;
+                            end
                         end
                         2'd1: begin
                             STROBE <= 1'b1;
@@ -184,6 +198,22 @@ module refbuf_ctrl (
             if (CMP) D <= D | (mask >> 1);
             else     D <= (D & ~mask) | (mask >> 1);
         end
+    end
+
+    // -----------------------------------------------------------------------
+    // Load range
+    // -----------------------------------------------------------------------
+    // The latch is open in sleep, so RANGE is taken with the clock stopped,
+    // and closes as EN rises, ahead of the bias start, because switching the
+    // output stage once the bias runs can stall it. After a supply ramp with
+    // EN high it opens once the power-up detector fills and closes with OK.
+    // An unknown detector in simulation leaves it closed, as in a wake.
+    logic range_open;
+
+    assign range_open = ~EN | (cold & ~OK);
+
+    always_latch begin
+        if (range_open) RNG <= RANGE;
     end
 
 endmodule

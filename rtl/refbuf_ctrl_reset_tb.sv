@@ -10,7 +10,8 @@ module refbuf_ctrl_reset_tb;
     localparam real OFFSET_MV  = 2.5;
     localparam int  RUN_CYCLES = 800;
 
-    localparam int RAMPS = 3;
+    localparam int RAMPS       = 3;
+    localparam int COLD_CYCLES = 16;
 
     logic CLK = 1'b0;
     logic EN  = 1'b1;
@@ -27,14 +28,22 @@ module refbuf_ctrl_reset_tb;
         // a slow ramp.
         localparam int OK_CYCLES = (ramp == 0) ? 3 : (ramp == 1) ? 17 : 40;
 
-        logic       OK  = 1'b0;
-        logic       CMP = 1'b0;
-        logic       CAL, RST, STROBE, HALF, READY;
+        // Only a ramp that fills the power-up detector defines RNG. With OK
+        // up before, the ramp looks like a wake and RNG keeps its power-up
+        // state.
+        localparam bit   RANGE_TAKEN = OK_CYCLES >= COLD_CYCLES;
+        localparam logic RANGE_PIN   = (ramp == 2) ? 1'b0 : 1'b1;
+
+        logic       OK    = 1'b0;
+        logic       CMP   = 1'b0;
+        logic       RANGE = RANGE_PIN;
+        logic       CAL, RST, STROBE, HALF, READY, RNG;
         logic [5:0] D;
 
         refbuf_ctrl dut (
-            .CLK(CLK), .EN(EN), .OK(OK), .CMP(CMP),
-            .CAL(CAL), .RST(RST), .STROBE(STROBE), .D(D), .HALF(HALF), .READY(READY)
+            .CLK(CLK), .EN(EN), .OK(OK), .CMP(CMP), .RANGE(RANGE),
+            .CAL(CAL), .RST(RST), .STROBE(STROBE), .D(D), .HALF(HALF), .READY(READY),
+            .RNG(RNG)
         );
 
         initial begin
@@ -51,11 +60,19 @@ module refbuf_ctrl_reset_tb;
 
         // Icarus reads $isunknown of a concatenation as unknown, so the
         // reduction XOR carries the test.
-        always @(CLK or CAL or RST or STROBE or HALF or READY or D) begin
-            if (OK === 1'b1 && (^{CAL, RST, STROBE, HALF, READY, D}) === 1'bx) begin
+        always @(CLK or CAL or RST or STROBE or HALF or READY or D or RNG) begin
+            if (OK === 1'b1 && (^{CAL, RST, STROBE, HALF, READY, D, RANGE_TAKEN ? RNG : 1'b0}) === 1'bx) begin
                 unknowns++;
-                $display("UNKNOWN %t, OK after %0d cycles: CAL %b RST %b STROBE %b D %b HALF %b READY %b",
-                         $time, OK_CYCLES, CAL, RST, STROBE, D, HALF, READY);
+                $display("UNKNOWN %t, OK after %0d cycles: CAL %b RST %b STROBE %b D %b HALF %b READY %b RNG %b",
+                         $time, OK_CYCLES, CAL, RST, STROBE, D, HALF, READY, RNG);
+            end
+        end
+
+        always @(posedge CAL) begin
+            if (RANGE_TAKEN && RNG !== RANGE) begin
+                $display("error: calibration in range %b with RANGE %b, OK after %0d cycles",
+                         RNG, RANGE, OK_CYCLES);
+                $fatal(1);
             end
         end
 
@@ -70,6 +87,8 @@ module refbuf_ctrl_reset_tb;
             $display("error: READY rose on %0d of %0d ramps", readies, RAMPS);
             $fatal(1);
         end
+        $display("note: RNG %b after OK rose %0d cycles into the ramp, before the detector filled",
+                 supply[0].RNG, supply[0].OK_CYCLES);
         $display("unknowns = %0d", unknowns);
         $finish;
     end

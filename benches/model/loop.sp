@@ -5,7 +5,7 @@ refbuf model, loop gain in unity gain at the top of the input range
 .include @HEADER@
 .include @NETLIST@
 .include logic_cells.spice
-.param cload=6e-12 track=1 vin=0.75
+.param cload=@CLOAD@ track=1 vin=0.75 range=@RANGE@
 .param tian_v=1 tian_i=0
 .include benches/unity_loop.spice
 

@@ -9,7 +9,7 @@ refbuf model, output noise and input network in unity gain
 * The output noise in unity gain is the input-referred noise within the
 * loop's band. Above it the input-referred spectrum of a closed loop rises as
 * the gain falls, which the open-loop trial of the search never sees.
-.param cload=6e-12 track=1 vin=0.75
+.param cload=@CLOAD@ track=1 vin=0.75 range=@RANGE@
 .include benches/unity_noise.spice
 
 * KLU gives wrong noise results, so the sparse solver is used

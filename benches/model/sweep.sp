@@ -11,7 +11,7 @@ refbuf model, DAC superposition against the full code sweep
 .include benches/load.spice
 .param MC_MM_SWITCH=1
 
-.param cload=6e-12 track=1 vin=0.3
+.param cload=6e-12 track=1 vin=0.3 range=0
 .param calmode=0 halfmode=0 pre_code=63 test_code=32 xoff=0
 .param tp=220n
 .include benches/model/die_circuit.spice

@@ -88,6 +88,26 @@ def test_loop_fit_recovers_its_parameters():
         model.fit_loop_gain(frequency, np.full(frequency.shape, 10.0 + 0j))
 
 
+def test_loop_fit_with_a_held_zero():
+    frequency = np.logspace(2, 9, 281)
+    truth = (3000.0, 4000.0, 30e6, 90e6, 0.8)
+    fitted = model.fit_loop_gain(frequency, model.loop_gain(frequency, *truth), zero=30e6)
+    assert fitted == pytest.approx(truth, rel=1e-3)
+    # a zero held 20% off is kept, and the rest absorbs the difference
+    shifted = model.fit_loop_gain(frequency, model.loop_gain(frequency, *truth), zero=36e6)
+    assert shifted[2] == 36e6
+    assert shifted[0] == pytest.approx(3000.0, rel=0.01)
+    with pytest.raises(MeasureError):
+        model.fit_loop_gain(frequency, model.loop_gain(frequency, *truth), zero=-1.0)
+
+
+def test_compensation_zero():
+    # 1.27 pF and 5.58 kOhm with gm5 of 2.61 mS: 1 / (2 pi Cc (Rc - 1/gm5))
+    assert model.compensation_zero(2.61e-3, 5.58e3, 1.27e-12) == pytest.approx(24.2e6, rel=0.01)
+    with pytest.raises(MeasureError):
+        model.compensation_zero(2.61e-3, 300.0, 1.27e-12)
+
+
 def test_input_pole():
     frequency = np.logspace(2, 9, 281)
     assert model.fit_input_pole(frequency, 1 / (1 + 1j * frequency / 57e6)) == pytest.approx(57e6, rel=1e-3)

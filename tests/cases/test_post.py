@@ -179,3 +179,36 @@ def test_wake_cut_needs_a_wake_cut_short(tmp_path):
     write_wake(tmp_path, WAKE_NAMES, columns)
     with pytest.raises(MeasureError, match="two EN rising edges"):
         post.wake_cut(tmp_path, SUPPLY)
+
+
+# ---------------------------------------------------------------------------
+# Two wakes with the range changed between them
+# ---------------------------------------------------------------------------
+def wake_range_columns(first_ready=3.5e-6):
+    # Ready 2.5 us after the first EN and 3 us after the second, with offsets
+    # of 0.4 and 0.7 mV; the tap dips by 20 and 35 mV.
+    time = np.linspace(0, 14e-6, 28001)
+    en = edge(time, 1e-6) - edge(time, 7e-6) + edge(time, 8e-6)
+    ready = edge(time, first_ready) - edge(time, 7.01e-6) + edge(time, 11e-6)
+    vin = 0.3 + decay(time, 1.5e-6, -20e-3, 100e-9) + decay(time, 8.5e-6, -35e-3, 100e-9)
+    vout = np.where(time > 7.5e-6, vin + 0.7e-3, np.where(time > 1e-6, vin + 0.4e-3, 0.0))
+    idd = np.where(time > 1e-6, -200e-6, -1e-6)
+    bits = [np.full(time.shape, SUPPLY * (bit == 5)) for bit in range(6)]
+    return [time, en, ready, vout, vin, idd] + bits
+
+
+def test_wake_range_figures_from_file(tmp_path):
+    write_wake(tmp_path, WAKE_NAMES, wake_range_columns())
+    figures = post.wake_range(tmp_path, SUPPLY)
+    assert figures["first_t_ready_us"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["first_offset_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["t_ready_us"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["vin_kick_mv"] == pytest.approx(35, abs=1e-6)
+    assert post.BENCHES["wake_range"] is post.wake_range
+
+
+def test_wake_range_needs_a_ready_in_each_wake(tmp_path):
+    write_wake(tmp_path, WAKE_NAMES, wake_range_columns(first_ready=7.5e-6))
+    with pytest.raises(MeasureError, match="first wake"):
+        post.wake_range(tmp_path, SUPPLY)

@@ -60,6 +60,10 @@ generators. `make layout` writes build/gds/refbuf_ota.gds and
 build/gds/refbuf_bias.gds. The input pair is common-centroid with dummies.
 The mirror and the M5 units share one array of the core's 8/1 unit, with the
 mirror common-centroid across it, and the tail and M6 units share one row.
+The sixteen range-1 M5 units sit in the same array, eight on each side
+between M3 and M5, and the sixteen range-1 M6 units in the same row, eight
+on each side of the M6 units, so every group keeps its centroid at the
+array's centre. Their six gate switches stand in the switch rows.
 Rc and RB are the same res_high_po generator at 1.41 um, in one orientation.
 The tail's filter resistor is res_high_po at 0.35 um in ten straight 10 um
 segments, beside the load row with its PMOS gate capacitor and bypass
