@@ -164,7 +164,7 @@ The table gives the figures of the operating point in range 1 at the drawn
 Rc (23 um) from `signoff sim signoff/refbuf_devices.toml operating
 --corner C --at range=1 --at cload=8e-12,12e-12 --at vin=0.3,0.75` on the
 schematic, run on the working tree of the range-1 change, commit
-RANGE1_COMMIT. gm5 is the sum over all 32 units, and gm1·Rc is gm1 times
+f62a3c0. gm5 is the sum over all 32 units, and gm1·Rc is gm1 times
 Rc from the same print. Only the output pole depends on the load.
 
 .. list-table::
@@ -252,7 +252,7 @@ The unity-gain frequency and phase margin at the same points come from the
 loop bench of the sign-off configuration, `signoff sim signoff/refbuf.toml
 loop --corner C --schematic --at range=1 --at cload=8e-12,12e-12 --at
 vin=0.3,0.75`, on the schematic and the same working tree (commit
-RANGE1_COMMIT).
+f62a3c0).
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ lies at 2.8 to 4 times the crossover frequency.
 ---------------------------
 
 The sweep below was run outside the sign-off on a scratch copy of the
-schematic of the working tree of the range-1 change (commit RANGE1_COMMIT),
+schematic of the working tree of the range-1 change (commit f62a3c0),
 in which Rc's length was a deck parameter (1.41 um wide, lengths 8 to
 33 um). A scratch configuration held the sign-off corners with the loop and
 operating benches, and `signoff sim` ran both with `--corner

@@ -858,8 +858,10 @@ refbuf_ota and refbuf_bias are drawn by klayout.db scripts from single
 devices made by Magic's sky130 generators. The input pair is common-centroid
 with dummies. The mirror and the M5 units share one array of the core's 8/1
 unit, with the mirror common-centroid across it, and the tail and M6 units
-share one row. Rc and RB are the same res_high_po generator at 1.41 um, in
-one orientation. The tail's 100 kOhm filter is res_high_po at 0.35 um in ten
+share one row. The range-1 units stand in the same array and row, eight on
+each side, so every group keeps its centroid at the centre, and their six
+gate switches stand in the switch rows. Rc and RB are the same res_high_po
+generator at 1.41 um, in one orientation. The tail's 100 kOhm filter is res_high_po at 0.35 um in ten
 straight segments beside the load row, with its PMOS gate capacitor and the
 bypass switch. refbuf_cal, refbuf_trim and refbuf_latch are not drawn yet.
 

@@ -283,9 +283,9 @@ def _supply(config, figure):
     return float(config.corners[corner]["vdd"])
 
 
-def plot_loop(run, out, config):
-    side, limit = row_bound(config, "pm")
-    worst = worst_figure(read_values(Path(run) / "spec" / "values.csv"), "pm", side)
+def plot_loop(run, out, config, row="pm", name="loop_gain.png"):
+    side, limit = row_bound(config, row)
+    worst = worst_figure(read_values(Path(run) / "spec" / "values.csv"), row, side)
     folder = run_folder(run, "loop", worst.where)
     frequency, gain = read_loop(folder)
     a0_db, ugb_hz, pm_deg = measure.loop_figures(frequency, gain)
@@ -310,7 +310,11 @@ def plot_loop(run, out, config):
                    xy=(0.02, 0.08), xycoords="axes fraction")
     upper.set_title(f"Loop gain in unity gain, {describe(worst.where)} (worst phase margin)\n{source}")
     figure.tight_layout()
-    return _save(figure, Path(out) / "loop_gain.png")
+    return _save(figure, Path(out) / name)
+
+
+def plot_loop_range1(run, out, config):
+    return plot_loop(run, out, config, "pm_range1", "loop_gain_range1.png")
 
 
 def plot_wake(run, out, config):
@@ -480,7 +484,7 @@ def check_layouts(run, out, config):
     return ", ".join(str(Path(out) / name) for name in LAYOUTS)
 
 
-PLOTS = {"loop": plot_loop, "wake": plot_wake, "tap": plot_tap, "trim": plot_trim, "offset": plot_offset,
+PLOTS = {"loop": plot_loop, "loop_range1": plot_loop_range1, "wake": plot_wake, "tap": plot_tap, "trim": plot_trim, "offset": plot_offset,
          "layout": check_layouts}
 
 

@@ -436,3 +436,76 @@ def test_circuit_of_a_deck(tmp_path):
     deck.write_text("title line\n* note\n.control\nop\n.endc\n")
     with pytest.raises(MeasureError):
         bench.mismatch_circuit(deck)
+
+
+# ---------------------------------------------------------------------------
+# Circuit zero and load setting
+# ---------------------------------------------------------------------------
+SCHEMATIC_OTA = """.subckt refbuf_bias VDDA VSSA ON ON_B PB OK
+xrb a b VSSA sky130_fd_pr__res_high_po w=1.41 l=40
+.ends
+.subckt refbuf_ota VDDA VSSA INP INN VO VOUT PB CAL CAL_B RST RST_B ON ON_B TRIMA TRIMB
++                RNG RNG_B
+* Cc
+xcc   ncc   TRIMB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrc   ncc   nrc   VSSA sky130_fd_pr__res_high_po w=1.41 l=23
+xcs   VO    v2    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrpb  PB    pbt   VSSA sky130_fd_pr__res_high_po w=0.35 l=100
+.ends refbuf_ota
+"""
+
+EXTRACTED_OTA = """.subckt refbuf_ota VDDA VSSA INP INN VO VOUT PB CAL CAL_B RST RST_B ON ON_B TRIMA TRIMB RNG RNG_B
+X26 n1 n2 VSSA sky130_fd_pr__res_high_po_0p35 l=10
+X30 ncc nrc VSSA sky130_fd_pr__res_high_po_1p41 l=23
+X63 VO v2 sky130_fd_pr__cap_mim_m3_1 l=14 w=14
+X130 ncc TRIMB sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+C0 ncc VSSA 1.2f
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, resistor", [
+    (SCHEMATIC_OTA, "xres_high_po_copy rc_end 0 0 sky130_fd_pr__res_high_po w=1.41 l=23"),
+    (EXTRACTED_OTA, "xres_high_po_copy rc_end 0 0 sky130_fd_pr__res_high_po_1p41 l=23"),
+])
+def test_compensation_devices_are_copied(tmp_path, text, resistor):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    rc, cc = bench.compensation_copies(path)
+    assert rc == resistor
+    assert cc.startswith("xcap_mim_m3_1_copy 0 cc_top sky130_fd_pr__cap_mim_m3_1")
+    assert "25" in cc and "14" not in cc
+
+
+def test_compensation_copies_need_one_rc(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC_OTA.replace("w=1.41 l=23", "w=0.35 l=23"))
+    with pytest.raises(MeasureError, match="not the one Rc"):
+        bench.compensation_copies(path)
+    path.write_text(SCHEMATIC_OTA.replace("refbuf_ota", "other"))
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        bench.compensation_copies(path)
+
+
+def test_zero_run_is_read(tmp_path):
+    # 10 uA between the two runs over 4 mV of v1 gives 2.5 mS
+    path = tmp_path / "zero.txt"
+    path.write_text("rc 5.58e3\nv1 5e-6 0.602\nv1 -5e-6 0.598\ncc 1.27e-12\n")
+    gm5, rc, cc = bench.read_zero_run(path)
+    assert gm5 == pytest.approx(2.5e-3)
+    assert (rc, cc) == (5.58e3, 1.27e-12)
+    path.write_text("rc 5.58e3\nv1 5e-6 0.602\ncc 1.27e-12\n")
+    with pytest.raises(MeasureError):
+        bench.read_zero_run(path)
+    path.write_text("rc 5.58e3\nv1 5e-6 0.6O2\nv1 -5e-6 0.598\ncc 1.27e-12\n")
+    with pytest.raises(MeasureError):
+        bench.read_zero_run(path)
+
+
+def test_load_setting():
+    assert bench.load_setting({}) == (0, 6e-12)
+    assert bench.load_setting({"SIGNOFF_RANGE": "1"}) == (1, 12e-12)
+    assert bench.load_setting({"SIGNOFF_RANGE": "1", "SIGNOFF_CLOAD": "8e-12"}) == (1, 8e-12)
+    for bad in ({"SIGNOFF_RANGE": "2"}, {"SIGNOFF_CLOAD": "six"}, {"SIGNOFF_CLOAD": "1"}):
+        with pytest.raises(bench.BenchError):
+            bench.load_setting(bad)

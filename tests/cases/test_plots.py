@@ -325,6 +325,26 @@ def test_loop_plot_from_a_known_loop(tmp_path):
     assert plots.main(["loop", "--run", str(run), "--out", str(tmp_path)]) == 1
 
 
+def test_range1_loop_plot_reads_its_own_row(tmp_path):
+    frequency = np.logspace(0, 9, 901)
+    s = 2j * np.pi * frequency
+    gain = 1e6 / (1 + s / (2 * np.pi * 10.0)) / (1 + s / (2 * np.pi * 10e6))
+    run = tmp_path / "run"
+    folder = run / "spec" / "loop" / "ff_hot_cload_1.2e-11_range_1_vin_0.3"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(CELLS)
+    write_tian(folder / "tian.txt", frequency, gain)
+    pm = 90 - np.degrees(np.arctan(np.sqrt((np.sqrt(5) - 1) / 2)))
+    write_values(run / "spec" / "values.csv", [
+        "pm,ff_hot cload=6e-12 vin=0.3,50.0,deg,schematic",
+        f"pm_range1,ff_hot cload=1.2e-11 range=1 vin=0.3,{pm:.6g},deg,schematic",
+        "pm_range1,tt cload=1.2e-11 range=1 vin=0.3,80.0,deg,schematic",
+    ])
+    assert plots.main(["loop_range1", "--run", str(run), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "loop_gain_range1.png").stat().st_size < 100_000
+    assert not (tmp_path / "loop_gain.png").exists()
+
+
 def write_wake(path, ready_at):
     time = np.linspace(0, 7e-6, 7001)
     high = 1.62
