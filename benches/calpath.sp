@@ -106,9 +106,12 @@ xcmpb  cmp 0 0 vddd vddd cmp_l sky130_fd_sc_hd__buf_2
 
 * STROBE of the test trial rises at 421 ns (521 ns in range 1) and the latch
 * has resolved about 4 ns later, so each run stops at 440 ns (540 ns) and
-* reads CMP 1 ns before. The SR
-* latch holds the first trial's decision until the StrongARM resolves, so
-* both StrongARM outputs are read with CMP and the measurement checks them.
+* reads CMP 1 ns before. The SR latch holds the first trial's decision until
+* the StrongARM resolves, so both StrongARM outputs are read with CMP and the
+* measurement checks them.
+
+* KLU takes about a third off the run against Sparse, with the same figures
+.option klu
 
 .control
 shell rm -f calpath.txt

@@ -62,14 +62,19 @@ ctrim5 trim5 0 10f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* KLU takes about a third off the run against Sparse, with the same figures
+.option klu
+
+* READY comes at most 4.2 us after EN (range 1, ss_cold) and the offset is
+* sampled 1 us later, so the run ends at 6.5 us.
 .control
 set wr_vecnames
 set wr_singlescale
 save en ready vout vin vdda#branch trim0 trim1 trim2 trim3 trim4 trim5
 if max_step > 0
-  tran 10n 7u 0 $&max_step
+  tran 10n 6.5u 0 $&max_step
 else
-  tran 10n 7u
+  tran 10n 6.5u
 end
 wrdata wake.txt v(en) v(ready) v(vout) v(vin) i(vdda) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc

@@ -51,6 +51,9 @@ ctrim5 trim5 0 10f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* KLU takes about a third off the run against Sparse, with the same figures
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -8,7 +8,7 @@ refbuf two wakes with RANGE changed between them, whole circuit
 .param vin=0.3 first_range=0
 .param cload_low=6e-12 cload_high=12e-12
 .param second_range={1-first_range}
-.param t_change=7.5u
+.param t_change=6.6u
 .include ../cells/refbuf_top.spice
 .include load.spice
 
@@ -21,8 +21,9 @@ vddd vddd 0 {vddd}
 * ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
-* EN high at 1 us and 8 us, RANGE and the loads changed in the sleep between
-ven_src  en_src  0 pwl(0 0 1u 0 1.001u {vddd} 7u {vddd} 7.001u 0 8u 0 8.001u {vddd})
+* EN high at 1 us and 6.8 us, RANGE and the loads changed in the sleep
+* between. Each READY comes at most 4.2 us after its EN.
+ven_src  en_src  0 pwl(0 0 1u 0 1.001u {vddd} 6.4u {vddd} 6.401u 0 6.8u 0 6.801u {vddd})
 vclk_src clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 xen_buf  en_src  0 0 vddd vddd en  sky130_fd_sc_hd__buf_2
 xclk_buf clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
@@ -58,11 +59,14 @@ ctrim5 trim5 0 10f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* KLU takes about a third off the run against Sparse, with the same figures
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale
 save en ready vout vin vdda#branch trim0 trim1 trim2 trim3 trim4 trim5
-tran 10n 14u
+tran 10n 12.3u
 wrdata wake.txt v(en) v(ready) v(vout) v(vin) i(vdda) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 

@@ -198,9 +198,11 @@ xm6xp v2    g6x   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16   l=0.5  ad=4.64  
 xg5n  TRIMB RNG   g5x   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 xg5p  TRIMB RNG_B g5x   VDDA sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
 xg5o  g5x   RNG_B VSSA  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* extra M6 gates to PB, which carries no signal, so minimum size
+* extra M6 gates to PB, which carries no signal, so minimum size. The PMOS
+* is standard Vt, because off in range 0 it holds VDDA against PB, and an
+* LVT device there leaked enough at ff_hot to cut I_B by 5%.
 xg6n  PB    RNG   g6x   VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xg6p  PB    RNG_B g6x   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg6p  PB    RNG_B g6x   VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg6o  g6x   RNG   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends refbuf_ota

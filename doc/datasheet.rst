@@ -141,23 +141,24 @@ cycles after EN and OK are both high and then runs the phases of Table 2.
      - 1
      - 0.1
      - CAL, HALF, RST high, code 100000
-   * - Search, most significant bit first
-     - 18
-     - 1.8
+   * - Search, most significant bit first, range 0 (range 1)
+     - 18 (23)
+     - 1.8 (2.3)
      - RST, STROBE, D[5:0]
    * - Recovery, loop closed and VOUT reconnected
      - 8
      - 0.8
      - CAL, HALF low
-   * - Total from OK to READY
-     - 34
-     - 3.4
+   * - Total from OK to READY, range 0 (range 1)
+     - 34 (39)
+     - 3.4 (3.9)
      - READY high
 
-Each bit takes three cycles. In the first, the trial code is applied while
-RST closes the output stage on itself (v1 to v2) and ties VO and the
-latch's reference capacitor to v2. RST rises with CAL at entry, so the
-first trial is reset for two cycles. In the second cycle, the first stage
+Each bit takes three cycles in range 0 and four in range 1. In the first,
+the trial code is applied while RST closes the output stage on itself (v1
+to v2) and ties VO and the latch's reference capacitor to v2. Range 1 holds
+RST for a second cycle. RST rises with CAL at entry, so the first trial is
+reset for two cycles in both ranges. In the second cycle, the first stage
 integrates the residual offset and v2 moves. STROBE is asserted for the
 third, and the latch compares VO with the reference capacitor, which holds
 v2's reset level. The bit is kept or cleared from CMP at the next edge. The half-step cell is steered one way while HALF is high and the

@@ -1014,13 +1014,18 @@ the model bench):
    the best being 23.5% slow and 22.0% fast.
 
 Every fit matches the loop gain within about 2% up to the crossover, so
-the loop is not what the model misses. At ff_hot the transistors overshoot
-by 11.5 mV and then leave a tail of about 0.7 mV that decays over some
-40 ns, right at the 0.75 mV band. The closed-loop transfer that the noise
-bench measures from VIN to VOUT falls 33e-3 below one at 8 MHz, against
-11e-3 from the loop gain, so a path outside the loop, most likely the
-common-mode step through the tail and its bias filter, shapes the end of
-the step. The model builds its closed loop from the loop gain alone.
+the loop is not what the model misses. The closed-loop transfer from VIN to
+VOUT on the noise bench does depart from the one built from the loop gain,
+by 2% in magnitude at 8 MHz at ff_hot in range 1, but a filter that put
+that difference on the model's output made the range-0 step at tt slower,
+from 8.4% to 20.7% over the transistors, so the small-signal closed loop
+does not explain it either. The difference lies in how the step leaves the
+slew. At tt the transistors come out of it closer to the final value and
+then settle with a time constant of about 9 ns against the model's 11 ns,
+and at ff_hot they overshoot by 11.5 mV and leave a tail of about 0.7 mV
+that decays over some 40 ns, right at the 0.75 mV band. The model's slew
+limit is a tanh of the first stage's input with the rate of the probe
+step, and the mechanism in the transistors was not found.
 
 The model keeps the free fit, because holding the zero breaks range 0, and
 its log prints the circuit's zero beside the compensation note's value and
@@ -1040,3 +1045,27 @@ the search, and the flow closes with 0.0885 ns of hold slack (block run of
 `make flow`). Neither the clock uncertainty nor the repair margin was
 changed. RANGE is declared a false path in the constraints, like EN and
 OK, because it passes the range latch only while EN is low.
+
+13.6 First sign-off run with range 1
+------------------------------------
+
+The first clean-clone run of `.ci/run` with range 1 (commit f62a3c0,
+pinned to two cores) failed after 102.2 minutes and 193.7 CPU-minutes.
+settle_agree read 18.5% at ff_hot against 15%: the range-1 pass gate on PB,
+off in range 0, was an LVT PMOS, whose leakage from VDDA into PB lowered
+I_B and slowed the transistor step (13.3). The PMOS is now standard Vt at
+the same size, and the model bench at ff_hot on the extracted amplifier
+gave 10.2% (block run). The 100 us supply ramp at tt ran past the startup
+bench's time-out of 10 minutes, which two cores shared with other runs
+cannot hold, and the time-out is now 30 minutes. The run was also over the
+budget, so:
+
+- The wake, range-change, cut-wake and calibration-path decks and the
+  model's step and latch decks now use KLU. A wake run at tt took 22.1
+  CPU-seconds against 33.3 with Sparse and gave the same figures to five
+  digits, and calpath gave the same decide figures at tt. The trim sweep
+  stalled in gmin stepping with KLU, so the DC decks keep Sparse.
+- The wake runs end 1.3 us after the latest READY (6.5 us) rather than at
+  7 us, and the range-change run at 12.3 us rather than 14 us.
+- offset_wake_range1 runs two mismatch samples a corner and input level
+  rather than four.

@@ -60,7 +60,7 @@ SPECS = [
     ("stp",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
     ("sip",    "pfet_01v8_lvt",    dict(w=2, l=0.35, nf=1, **PROW_RING)),
     ("g5p",    "pfet_01v8_lvt",    dict(w=4, l=0.35, nf=1, **PROW_RING)),
-    ("g6p",    "pfet_01v8_lvt",    dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
+    ("g6p",    "pfet_01v8",        dict(w=0.42, l=0.35, nf=1, **PROW_RING)),
     ("g6o",    "pfet_01v8",        dict(w=0.42, l=0.15, nf=1, **PROW_RING)),
     ("rc",     "res_high_po_1p41", dict(l=23, nx=1, guard=1, viagl=100)),
     ("rpb",    "res_high_po_0p35", dict(l=10, nx=10, guard=1, viagb=100)),

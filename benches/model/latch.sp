@@ -33,6 +33,9 @@ vinp inp_src 0 pwl(0 {vin-span} 50n {vin-span} 2.05u {vin+span} 2.2u {vin+span})
 * ---------------------------------------------------------------------------
 @LATCHES@
 
+* KLU takes about a third off the run against Sparse, with the same figures
+.option klu
+
 .control
 shell rm -f latch_low.txt latch_high.txt
 set wr_vecnames

@@ -62,6 +62,9 @@ xlatch vdda 0 vo vo d_lo cmp rst rst_b refbuf_latch
 * The band is 0.75 mV at 0.75 V, the default reltol's own size
 .option reltol=1e-5
 
+* KLU takes about a third off the run against Sparse, with the same figures
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale

@@ -284,16 +284,19 @@ to 17.4 mV in the CI run named in section 3. The DAC unit fault
 
 The sequencer (rtl/refbuf_ctrl.sv) is checked in Icarus by the command bench
 `logic`. The self-checking testbench (rtl/refbuf_ctrl_tb.sv) drives it with a
-behavioural comparator of known offset and step and makes 8834 checks:
+behavioural comparator of known offset and step and makes 13381 checks:
 the kept code against round(offset/step) over both range ends, half-step
 points and 40 fixed-seed offsets, the power-up hold, EN dropped at every
 cycle of a calibration after a short and a full sleep, READY never before
 the search and the recovery have ended, the code held through sleep, and the
 search starting from a code that has stood at 100000 for the settling phase,
-and RST raised with CAL at every calibration entry.
+RST raised with CAL at every calibration entry, each reset one cycle long in
+range 0 and two in range 1, and RNG against RANGE: RANGE moved in sleep with
+the clock running and stopped, in the bias start, in the search and in
+READY, and at power-up with EN high.
 The reset test (rtl/refbuf_ctrl_reset_tb.sv) holds EN high from time zero,
 raises OK late as on a supply ramp and counts unknown outputs once OK is
-high. The planted fault fault_logic (READY one cycle early) fails the
+high, RNG included once the power-up detector has filled. The planted fault fault_logic (READY one cycle early) fails the
 testbench. TRIM0..TRIM5 keep the code of the last calibration through sleep,
 and the code returns to 100000 at the first clock edge after EN rises
 (refbuf datasheet, section 4).
@@ -301,7 +304,8 @@ and the code returns to 100000 at the first clock edge after EN rises
 The command bench `flow` (flow/run.sh) takes refbuf_ctrl through the stock
 OpenROAD flow on sky130hd with CORNERS = slow fast (ss 100 C 1.60 V and
 ff -40 C 1.95 V) and a 5% derate set in flow/constraint.sdc. EN and OK are
-asynchronous inputs behind the synchroniser and are not timed. The routed
+asynchronous inputs behind the synchroniser and are not timed, and so is
+RANGE, which passes the range latch only while EN is low. The routed
 block has no routing DRC or antenna violation, a worst setup slack of
 45.81 ns (slow) and a worst hold slack of 0.099 ns (fast), and the flow took
 89 s in the CI run named in section 3.
