@@ -16,7 +16,8 @@ through a 10 kOhm source, into the sampling network of a SAR ADC (4 to
 6 pF behind the sampling switch). It sleeps between conversions. On every
 rising edge of EN it restarts its bias, nulls its own offset with a 6-bit
 successive-approximation trim and settles, then raises READY. Enable to
-ready is 3.65 us at the slowest corner against a 5 us limit.
+ready is 3.75 us at the slowest corner against a 5 us limit, and 4.15 us in
+the second load range (8 to 12 pF), which the RANGE pin selects.
 
 The amplifier is a two-stage Miller design. Its nulling resistor Rc is a
 res_high_po resistor, and the second stage is biased by a constant-gm beta
@@ -192,7 +193,7 @@ pins keep the trial code at which the search stopped until the next wake.
 READY low marks that code as incomplete.
 
 Enable to ready was 3.45 us at ff_hot, 3.55 us at tt and 3.75 us at
-ss_cold (Table 7). Figure 2 shows a wake at ss_cold.
+ss_cold (Table 7). Figure 3 shows a wake at ss_cold.
 
 4.3 Reference tap during a wake
 -------------------------------
@@ -206,7 +207,7 @@ about 0.3 us. What remains at VIN are the switch edges of the entry and the
 exit of calibration, each a pulse of a few nanoseconds. VIN keeps the
 block's own capacitance, and nothing is added at the pin to hide them.
 Table 8 gives the largest deviation from EN to READY (vin_kick), and
-Figure 3 shows VIN during a wake. A wake cut short by EN in the third trial
+Figure 4 shows VIN during a wake. A wake cut short by EN in the third trial
 and the wake after it stay within 15.4 mV at every corner. At sleep entry
 the bias releases M6 before the filtered tail, and VIN moves by 11.9 mV at
 ss_cold, 23.2 mV at tt and 34.5 mV at ff_hot for a few nanoseconds after EN
@@ -236,7 +237,7 @@ before VDDA was in range, and the bias and DAC-reference currents were at
 least 98.97% of their operating values at every search and every READY
 (Table 7). A shorter testbench wakes the bias, the trim DAC and
 the amplifier three times, from sleep and after 1 us and 0.2 us of sleep,
-and the DAC-reference current 0.8 us after each EN edge was at least 99.91%
+and the DAC-reference current 0.8 us after each EN edge was at least 99.97%
 of its operating value (row dacref_wake).
 
 4.6 Load ranges
@@ -328,7 +329,7 @@ the circuits of commit a5be085 and met every row that their benches feed
 
 Each figure below is the worst over every corner and condition that its row
 names, and states where it was met and from which netlist. The figures come
-from the CI run of commit 972434e, which ran `signoff run` on every
+from the CI run of commit 4cd266e, which ran `signoff run` on every
 configuration in signoff/ at the corners of Table 5. Table 6 defines the
 sources.
 
@@ -385,105 +386,105 @@ occurred. Mismatch rows use fixed seeds.
    * - pm
      - Phase margin, 4 and 6 pF, sampling switch closed, VIN 0.3 and 0.75 V
      - at least 55 deg
-     - 71.32 deg
+     - 70.52 deg
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - pm_unloaded
      - Phase margin, sampling switch open, VIN 0.3 and 0.75 V
      - at least 45 deg
-     - 91.96 deg
+     - 90.81 deg
      - ff_hot, sampling switch open, VIN 0.75 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - ugb
      - Unity-gain bandwidth, 6 pF, VIN 0.3 and 0.75 V
      - at least 8 MHz
-     - 9.859 MHz
+     - 9.821 MHz
      - ss_cold, 6 pF, VIN 0.75 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - wake_time
      - Enable to ready, 4 and 6 pF, VIN 0.3 and 0.75 V, whole circuit
      - at most 5 us
      - 3.752 us
      - ss_cold, 6 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - wake_settled
      - Output error when READY rises, against the value 1 us later
      - at most 0.1 %
      - 5.7e-06 %
      - ss_cold, 4 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - function_typ
      - Offset after the transistor wake at tt, 4 mismatch samples at each
        VIN
      - at most 1.5 mV
-     - 0.258 mV
-     - tt, VIN 0.3 V, sample 3
+     - 0.274 mV
+     - tt, VIN 0.75 V, sample 4
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - offset_wake
      - Offset after the transistor wake, 4 mismatch samples at each corner
        and VIN
      - at most 1.5 mV
-     - 0.271 mV
-     - ff_hot, VIN 0.75 V, sample 4
+     - 0.274 mV
+     - tt, VIN 0.75 V, sample 4
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - offset_model
      - Offset after calibration, 99.7% of 1000 model dies, VIN 0.3 and
        0.75 V (figure model.offset_p997_mv)
      - at most 1.5 mV
-     - 0.403 mV
+     - 0.394 mV
      - ff_hot
      - model
-     - CI 972434e
+     - CI 4cd266e
    * - offset_pretrim
      - Offset before trim, one sigma of 30 mismatch samples, tt (stretch)
      - no limit
-     - 1.916 mV
+     - 2.008 mV
      - tt
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - settle_agree
      - 0.1% settling time of a 0.3 to 0.75 V step into 6 pF, model against
        transistors (figure model.settle_err_pct)
      - at most 15 %
-     - 6.219 %
-     - ss_cold
+     - 10.21 %
+     - ff_hot
      - model
-     - CI 972434e
+     - CI 4cd266e
    * - trim_range
      - Trim range from code 32, smaller side, VIN 0.3 and 0.75 V
      - at least 9 mV
      - 10.45 mV
      - ss_cold, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - trim_lsb
      - Trim step, full span over 63, VIN 0.3 and 0.75 V
      - at most 0.45 mV
      - 0.389 mV
      - ss_cold, VIN 0.75 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - iactive
      - Active supply current of VDDA, tt, 6 pF
      - at most 500 uA
      - 223.9 uA
      - tt, 6 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - ipd
      - Power-down current of VDDA, ff_hot
      - at most 3 uA
-     - 0.548 uA
+     - 0.549 uA
      - ff_hot
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - startup
      - Bias and DAC-reference current after 1 us and 100 us supply ramps
        and after each wake, against their operating values
@@ -491,49 +492,49 @@ occurred. Mismatch rows use fixed seeds.
      - 98.97 %
      - ff_hot, 100 us ramp
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - noise
      - Input-referred noise at 100 kHz, .noise in unity gain (stretch)
      - at most 30 nV/rtHz
      - 26.59 nV/rtHz
      - ff_hot
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - logic_bench
      - Self-checking sequencer testbench, failures
      - at most 0
      - 0
      - no corner
      - RTL
-     - CI 972434e
+     - CI 4cd266e
    * - logic_reset
      - Reset test in Icarus, unknown outputs
      - at most 0
      - 0
      - no corner
      - RTL
-     - CI 972434e
+     - CI 4cd266e
    * - flow_violations
      - Routed sequencer, DRC and routing violations
      - at most 0
      - 0
      - no corner
      - routed
-     - CI 972434e
+     - CI 4cd266e
    * - flow_setup
      - Worst setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 45.81 ns
+     - 45.89 ns
      - slow
      - routed
-     - CI 972434e
+     - CI 4cd266e
    * - flow_hold
      - Worst hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.0993 ns
+     - 0.0885 ns
      - fast
      - routed
-     - CI 972434e
+     - CI 4cd266e
 
 The noise figure is an estimate. ngspice's devices are silent in transient,
 so the noise of the buffer is taken from a .noise analysis of the amplifier
@@ -562,47 +563,47 @@ specification's rows depend on.
      - Smallest residual decided correctly, calibration path, VIN 0.3 and
        0.75 V
      - at most 0.15 mV
-     - 0.125 mV
+     - 0.109 mV
      - ff_hot, VIN 0.75 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - decide_spread
      - As decide, 3-sigma figure over 10 mismatch samples at tt
      - at most 0.15 mV
-     - **0.233 mV, not met**
+     - **0.191 mV, not met**
      - tt, VIN 0.75 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - vin_kick
      - Largest deviation of VIN from its settled level, EN rising to READY,
-       4 and 6 pF, VIN 0.3 and 0.75 V, 10 kOhm source (Figure 3)
+       4 and 6 pF, VIN 0.3 and 0.75 V, 10 kOhm source (Figure 4)
      - at most 50 mV
-     - 15.63 mV
-     - ss_cold, 4 pF, VIN 0.3 V
+     - 15.27 mV
+     - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - vin_kick_stretch
      - The same, aim (stretch)
      - at most 20 mV
-     - 15.63 mV
-     - ss_cold, 4 pF, VIN 0.3 V
+     - 15.27 mV
+     - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - loop_gain
      - DC loop gain in unity gain, VIN 0.3 and 0.75 V
      - at least 60 dB
      - 64.64 dB
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - offset_forced
      - Offset after a wake with about 8 mV of forced pre-trim offset, either
        sign, VIN 0.3 and 0.75 V
      - at most 1.5 mV
-     - 0.296 mV
-     - ff_hot, +1.07 uA, VIN 0.75 V
+     - 0.228 mV
+     - tt, +1.07 uA, VIN 0.3 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - ready_early
      - READY rising before VDDA is in range, 1 us and 100 us ramps with EN
        high, VIN 0.3 V
@@ -610,76 +611,221 @@ specification's rows depend on.
      - 0
      - every corner and ramp
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - ready_early_high
      - The same, VIN 0.75 V
      - at most 0
      - 0
      - every corner and ramp
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - startup_offset
      - Offset after each READY of the supply-ramp run, VIN 0.3 V
      - at most 1.5 mV
      - 0.106 mV
      - ss_cold, 1 us ramp
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - startup_offset_high
      - The same, VIN 0.75 V
      - at most 1.5 mV
      - 0.0689 mV
      - ss_cold, 1 us ramp, VIN 0.75 V
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - dacref_wake
      - DAC-reference current 0.8 us after EN rises, three wakes (from sleep,
        after 1 us and after 0.2 us of sleep), against its operating value
      - at least 95 %
-     - 99.91 %
+     - 99.97 %
      - ss_cold
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - offset_pretrim_cold
      - Offset before trim, one sigma of 30 samples, ss_cold (stretch)
      - no limit
-     - 1.904 mV
+     - 1.997 mV
      - ss_cold
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - offset_pretrim_hot
      - Offset before trim, one sigma of 30 samples, ff_hot (stretch)
      - no limit
-     - 1.886 mV
+     - 1.988 mV
      - ff_hot
      - extracted
-     - CI 972434e
+     - CI 4cd266e
    * - trim_step_error
      - Worst single trim step against the mean step, 30 samples at tt
        (stretch)
      - at most 0.25 mV
-     - 0.133 mV
+     - 0.136 mV
      - tt, sample 7
      - extracted
-     - CI 972434e
+     - CI 4cd266e
 
-6.4 Unmet and stretch rows
+6.4 Range-1 rows
+----------------
+
+The rows in Table 9 are the project's own and hold range 1, 8 to 12 pF
+behind the sampling switch of twice the width, to the levels of range 0.
+Each is run with RANGE high, and the range-change rows run two wakes with
+RANGE changed in the sleep between them, in both directions.
+
+.. list-table:: Table 9. Range-1 rows
+   :header-rows: 1
+   :widths: 14 28 11 10 19 10 8
+
+   * - Row
+     - Parameter and conditions
+     - Limit
+     - Worst
+     - At
+     - Source
+     - Run
+   * - pm_range1
+     - Phase margin, 8 and 12 pF, sampling switch closed, VIN 0.3 and 0.75 V
+     - at least 55 deg
+     - 66.6 deg
+     - ff_hot cload=1.2e-11 range=1 vin=0.75
+     - extracted
+     - CI 4cd266e
+   * - pm_unloaded_range1
+     - Phase margin, sampling switch open
+     - at least 45 deg
+     - 91.6 deg
+     - ff_hot range=1 track=0 vin=0.75
+     - extracted
+     - CI 4cd266e
+   * - ugb_range1
+     - Unity-gain bandwidth, 12 pF
+     - at least 8 MHz
+     - 8.833 MHz
+     - ss_cold cload=1.2e-11 range=1 vin=0.75
+     - extracted
+     - CI 4cd266e
+   * - loop_gain_range1
+     - DC loop gain, unity gain, 12 pF
+     - at least 60 dB
+     - 64.65 dB
+     - ff_hot cload=1.2e-11 range=1 vin=0.3
+     - extracted
+     - CI 4cd266e
+   * - wake_time_range1
+     - Enable to ready, 8 and 12 pF
+     - at most 5 us
+     - 4.152 us
+     - ss_cold cload=8e-12 range=1 vin=0.3
+     - extracted
+     - CI 4cd266e
+   * - wake_settled_range1
+     - Output error when READY rises, 8 and 12 pF
+     - at most 0.1 %
+     - 2e-05 %
+     - ss_cold cload=8e-12 range=1 vin=0.3
+     - extracted
+     - CI 4cd266e
+   * - offset_wake_range1
+     - Offset after the transistor wake, 12 pF, 2 mismatch samples
+     - at most 1.5 mV
+     - 0.2733 mV
+     - ss_cold cload=1.2e-11 range=1 vin=0.3 sample 1
+     - extracted
+     - CI 4cd266e
+   * - decide_range1
+     - Smallest residual decided correctly, calibration path, 12 pF
+     - at most 0.15 mV
+     - 0.1219 mV
+     - ff_hot cload=1.2e-11 range=1 vin=0.75
+     - extracted
+     - CI 4cd266e
+   * - iactive_range1
+     - Active supply current, 12 pF, tt
+     - at most 500 uA
+     - 385.2 uA
+     - tt cload=1.2e-11 range=1 vin=0.3
+     - extracted
+     - CI 4cd266e
+   * - ipd_range1
+     - Power-down current of the analog supply, RANGE high, ff_hot
+     - at most 3 uA
+     - 0.5487 uA
+     - ff_hot range=1
+     - extracted
+     - CI 4cd266e
+   * - vin_kick_range1
+     - Largest deviation of the reference tap from EN to READY
+     - at most 50 mV
+     - 16.32 mV
+     - ff_hot cload=8e-12 range=1 vin=0.75
+     - extracted
+     - CI 4cd266e
+   * - vin_kick_range1_stretch
+     - As vin_kick_range1, aim (stretch)
+     - at most 20 mV
+     - 16.32 mV
+     - ff_hot cload=8e-12 range=1 vin=0.75
+     - extracted
+     - CI 4cd266e
+   * - settle_agree_range1
+     - Settling time into 12 pF, model against transistors
+     - at most 15 %
+     - 32.84 %
+     - ff_hot cload=1.2e-11 range=1
+     - model
+     - CI 4cd266e
+   * - range_change_time
+     - Enable to ready of the wake after RANGE changed in sleep, 0 to 1 and 1 to 0, ss_cold and ff_hot
+     - at most 5 us
+     - 4.152 us
+     - ss_cold first_range=0
+     - extracted
+     - CI 4cd266e
+   * - range_change_settled
+     - Output error when READY rises, wake after a change of RANGE
+     - at most 0.1 %
+     - 1.99e-05 %
+     - ss_cold first_range=0
+     - extracted
+     - CI 4cd266e
+   * - range_change_offset
+     - Offset after the wake that follows a change of RANGE
+     - at most 1.5 mV
+     - 0.1056 mV
+     - ss_cold first_range=0
+     - extracted
+     - CI 4cd266e
+   * - range_change_kick
+     - Largest deviation of the reference tap over both wakes of a change of RANGE
+     - at most 50 mV
+     - 15.31 mV
+     - ff_hot first_range=0
+     - extracted
+     - CI 4cd266e
+
+6.5 Unmet and stretch rows
 --------------------------
 
-decide_spread is not met. Its 3-sigma figure is 0.233 mV at VIN 0.75 V and
-0.115 mV at VIN 0.3 V against 0.15 mV, after three recorded attempts (refbuf
+decide_spread is not met. Its 3-sigma figure is 0.191 mV at VIN 0.75 V and
+0.169 mV at VIN 0.3 V against 0.15 mV, after three recorded attempts (refbuf
 design failures, sections 8.3 and 12.2). It stands on the list of open items
 with this figure. The same decision without mismatch (decide) is met at
 every corner, and the transistor wake, whose offset includes each die's own
-decision, stays within 0.30 mV at every corner with and without forced
+decision, stays within 0.28 mV at every corner with and without forced
 pre-trim offset.
 
+settle_agree_range1 is not met either. The model's settling time into
+12 pF differs from that of the transistors by 32.84 % at worst (ff_hot)
+against 15 %, and by 17.50 to 32.84 % over the three corners, after three
+recorded attempts (refbuf design failures, section 13.4). It stands on the
+list of open items with this figure.
+
 The stretch rows are printed and gate nothing. The tap disturbance
-(vin_kick_stretch, 15.63 mV at worst) is within its 20 mV aim. The
-pre-trim sigma (1.89 to 1.92 mV) is within the 2 mV of the offset budget on
+(vin_kick_stretch, 15.27 mV at worst) is within its 20 mV aim. The
+pre-trim sigma (1.99 to 2.01 mV) is close to the 2 mV of the offset budget on
 these samples, and Table 10 holds it against the trim range at each corner.
 The noise (26.59 nV/rtHz at worst) and the single-step error of the DAC
-(0.133 mV at worst) are within their stretch limits.
+(0.136 mV at worst) are within their stretch limits.
 
 .. list-table:: Table 10. Pre-trim spread against the trim range
    :header-rows: 1
@@ -689,30 +835,30 @@ The noise (26.59 nV/rtHz at worst) and the single-step error of the DAC
      - Smaller trim range (mV)
      - Range over sigma
    * - tt
-     - 1.916
+     - 2.008
      - 11.010
-     - 5.75
+     - 5.48
    * - ss_cold
-     - 1.904
+     - 1.997
      - 10.454
-     - 5.49
+     - 5.23
    * - ff_hot
-     - 1.886
+     - 1.988
      - 11.381
-     - 6.03
+     - 5.73
 
 A sigma from 30 samples carries about 13% of sampling error. These are
 other dies than those of the run of commit fdc1247 (2.49 to 2.55 mV),
 because the devices added to the amplifier and the calibration switches
 move every later mismatch draw of the netlist.
 
-6.5 Drawn blocks
+6.6 Drawn blocks
 ----------------
 
 refbuf_ota and refbuf_bias each have a configuration of kind analog, which
 runs DRC, LVS and capacitance extraction and simulates the extracted block.
-Table 11 gives their rows and checks from the same CI run. Density and
-antenna rules were not run.
+Table 11 gives their rows and checks from the CI run of commit 4cd266e.
+Density and antenna rules were not run.
 
 .. list-table:: Table 11. Drawn blocks
    :header-rows: 1
@@ -728,7 +874,7 @@ antenna rules were not run.
      - Open-loop DC gain of refbuf_ota with refbuf_bias, CAL low, VIN 0.3
        and 0.75 V
      - at least 60 dB
-     - 64.81 dB
+     - 64.80 dB
      - ff_hot, VIN 0.3 V
      - extracted, alone
    * - bias_start
@@ -745,7 +891,7 @@ antenna rules were not run.
      -
      - drawn layout
    * - LVS
-     - refbuf_ota (70 devices, 15 ports), refbuf_bias (27 devices, 6 ports)
+     - refbuf_ota (108 devices, 17 ports), refbuf_bias (27 devices, 6 ports)
      - match
      - match
      -
@@ -753,23 +899,23 @@ antenna rules were not run.
    * - Area
      - refbuf_ota, refbuf_bias
      - no limit
-     - 5977.8 um2, 6053.0 um2
+     - 8179.1 um2, 6053.0 um2
      -
      - drawn layout
    * - Wiring
      - Extracted wiring capacitance, refbuf_ota, refbuf_bias
      - no limit
-     - 577.7 fF, 417.8 fF
+     - 781.5 fF, 417.8 fF
      -
      - extracted
 
-6.6 Device figures
+6.7 Device figures
 ------------------
 
 The figures in Table 12 probe devices by their schematic names, which
 extraction renumbers, so they come from the configuration refbuf_devices,
-where every block is schematic, in the same CI run. All but ugb_hand are
-stretch rows.
+where every block is schematic, in the CI run of commit 4cd266e. All but
+ugb_hand are stretch rows.
 
 .. list-table:: Table 12. Device figures, schematic
    :header-rows: 1
@@ -783,7 +929,7 @@ stretch rows.
    * - ugb_hand
      - Unity-gain frequency over gm1/(2 pi Cc), tt, VIN 0.3 V
      - 0.9 to 1.1
-     - 1.018
+     - 1.014
      - tt only
    * - core_current
      - Beta-multiplier core current I_B
@@ -816,40 +962,46 @@ stretch rows.
 
 The figures below are drawn by `make plots` from the folder that `signoff
 run signoff/refbuf.toml` leaves. Each plot reads the run of its row's worst
-figure. Figures 1 to 4 are drawn only if the plot's own reading of the run's
-files gives the figure in that run's table. All five were drawn from the CI
-run of commit 972434e.
+figure. Figures 1 to 5 are drawn only if the plot's own reading of the run's
+files gives the figure in that run's table. All six were drawn from the CI
+run of commit 4cd266e.
 
 .. figure:: loop_gain.png
 
    Figure 1. Loop gain and phase in unity gain at ff_hot, 6 pF, VIN 0.3 V,
-   the corner of the lowest phase margin (71.3 degrees). Source: extracted.
+   the corner of the lowest phase margin (70.5 degrees). Source: extracted.
+
+.. figure:: loop_gain_range1.png
+
+   Figure 2. Loop gain and phase in unity gain in range 1 at ff_hot, 12 pF,
+   VIN 0.75 V, the lowest phase margin of range 1 (66.6 degrees). Source:
+   extracted.
 
 .. figure:: wake.png
 
-   Figure 2. Wake from sleep at ss_cold, 6 pF, VIN 0.3 V, the corner of the
+   Figure 3. Wake from sleep at ss_cold, 6 pF, VIN 0.3 V, the corner of the
    longest enable to ready, without mismatch. The lower plot shows VOUT - VIN
    from 1 us before READY against the offset limit. Source: extracted, with
    the sequencer in Icarus.
 
 .. figure:: tap.png
 
-   Figure 3. VIN against its settled level during a wake at ss_cold, 4 pF,
-   VIN 0.3 V, the run of the largest deviation (15.63 mV, at the calibration
-   entry 0.95 us after EN), without mismatch. The dashed lines are the
+   Figure 4. VIN against its settled level during a wake at ff_hot, 6 pF,
+   VIN 0.3 V, the run of the largest deviation (15.27 mV, at the calibration
+   exit 2.65 us after EN), without mismatch. The dashed lines are the
    vin_kick limit and its stretch aim. Source: extracted, with the sequencer
    in Icarus.
 
 .. figure:: trim_transfer.png
 
-   Figure 4. Closed-loop offset against trim code at VIN 0.3 V at the three
+   Figure 5. Closed-loop offset against trim code at VIN 0.3 V at the three
    corners, without mismatch. ss_cold has the smallest range from code 32.
    Source: extracted.
 
 .. figure:: offset_model.png
 
-   Figure 5. Offset after calibration of the model's 1000 dies at each
-   input, at ff_hot, the corner of the largest 99.7% figure (0.403 mV).
+   Figure 6. Offset after calibration of the model's 1000 dies at each
+   input, at ff_hot, the corner of the largest 99.7% figure (0.394 mV).
    Source: model.
 
 8. Layout
@@ -868,9 +1020,9 @@ bypass switch. refbuf_cal, refbuf_trim and refbuf_latch are not drawn yet.
 
 .. figure:: layout_refbuf_ota.png
 
-   Figure 6. refbuf_ota as drawn (from `make layout`, picture from `make
+   Figure 7. refbuf_ota as drawn (from `make layout`, picture from `make
    snapshots`). Source: drawn layout.
 
 .. figure:: layout_refbuf_bias.png
 
-   Figure 7. refbuf_bias as drawn. Source: drawn layout.
+   Figure 8. refbuf_bias as drawn. Source: drawn layout.

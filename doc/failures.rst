@@ -1027,6 +1027,15 @@ that decays over some 40 ns, right at the 0.75 mV band. The model's slew
 limit is a tanh of the first stage's input with the rate of the probe
 step, and the mechanism in the transistors was not found.
 
+On the extracted amplifier the range-1 transistor step is slower still,
+113, 177 and 89 ns at tt, ss_cold and ff_hot against 67, 118 and 71 ns on
+the schematic, and the model, at 80, 146 and 60 ns, falls 17.5 to 32.8%
+short (CI run of commit 4cd266e). The step saved with PB at tt showed PB
+lifted by 6 mV through the Cgd of the 32 M6 units and the wiring beside
+v2, and VOUT following PB's recovery with a tail of about 1 mV that decays
+over some 50 ns (block run of the model's step deck on the extracted
+netlist of commit f62a3c0). The model has no such path.
+
 The model keeps the free fit, because holding the zero breaks range 0, and
 its log prints the circuit's zero beside the compensation note's value and
 the settling time with the zero held. settle_agree_range1 is printed as

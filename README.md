@@ -5,7 +5,9 @@ It buffers a bridge-excitation tap of 0.3 to 0.75 V (10 kOhm source) into the
 SAR sampling network (4 to 6 pF behind the sampling switch) with 8 MHz of
 unity-gain bandwidth. It sleeps between conversions. On every enable it
 restarts its bias, nulls its offset with a 6-bit successive-approximation
-trim and settles before the SAR samples, within 5 us.
+trim and settles before the SAR samples, within 5 us. A RANGE pin selects a
+second load range, 8 to 12 pF behind a sampling switch of twice the width,
+for a SAR with one more bit at the same conversion rate.
 
 The amplifier is a two-stage Miller design whose nulling resistor Rc is a
 res_high_po resistor. A constant-gm beta multiplier with an RB of the same
@@ -29,7 +31,8 @@ gives the pins, the modes and every figure with its source.
  EN ── kit buffer ── ON ──► refbuf_bias: beta multiplier, start-up, OK ── PB ──► M6, DAC reference
                                         PB ── 100 kOhm, 1 pF (bypassed while CAL=1) ──► tail
  refbuf_latch: StrongARM, pfet_01v8_lvt input ◄── VO, Cr (to VO while RST=1) ── CMP
- refbuf_ctrl: EN, OK, CLK, CMP ──► CAL, RST, STROBE, HALF, READY, D[5:0] ──► TRIM5..TRIM0
+ refbuf_ctrl: EN, OK, CLK, CMP, RANGE ──► CAL, RST, STROBE, HALF, READY, D[5:0], RNG ──► TRIM5..TRIM0
+ RNG AND ON ──► g5x to v1 (16 more M5), g6x to PB (16 more M6); off rails in range 0 and in sleep
  CAL ── break-before-make NOR pair ──► FB, CS;  RST AND the CAL line ──► sw_rst, VO and Cr switches
 ```
 
@@ -42,7 +45,9 @@ the residual and v2 moves. STROBE then fires the latch on how far VO has
 moved from Cr, which holds v2's reset level, so the latch sees the direction
 in which v2 moves after the reset and not the level at which the reset left
 it (refbuf design failures, sections 6, 8 and 12). RST rises with CAL, so
-the first trial gets two cycles of reset.
+the first trial gets two cycles of reset. In range 1 every reset lasts two
+cycles, because the doubled output stage needs the second to leave the
+previous trial's rail (refbuf design failures, section 13.1).
 
 Nothing of the sampling network reaches INN or the tap. The reference tap
 VIN moves by at most 50 mV from EN to READY, the project row vin_kick, and
@@ -80,7 +85,7 @@ what `signoff run` found for each in the CI run named in section 3.
 
 | Configuration | Cells | Area | Row on the block alone | Worst figure | Verdict |
 |---|---|---|---|---|---|
-| signoff/refbuf_ota.toml | refbuf_ota, refbuf_bias | 5977.8 um2 | open-loop DC gain, at least 60 dB | 64.81 dB, ff_hot, VIN 0.3 V | SIGNOFF PASS |
+| signoff/refbuf_ota.toml | refbuf_ota, refbuf_bias | 8179.1 um2 | open-loop DC gain, at least 60 dB | 64.80 dB, ff_hot, VIN 0.3 V | SIGNOFF PASS |
 | signoff/refbuf_bias.toml | refbuf_bias | 6053 um2 | core current 1 us after ON, 95 to 105% of its operating point | 99.86%, tt | SIGNOFF PASS |
 
 Both pass zero DRC errors in KLayout's deck and Magic's full rules, an LVS
@@ -91,13 +96,13 @@ together), which LVS catches.
 ## 3. Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit
-972434e on 2026-12-26, which ran `signoff run` on each configuration in
+4cd266e on 2026-12-26, which ran `signoff run` on each configuration in
 signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
-refbuf, with decide_spread as its only failing item, which is on
-signoff/pending, and SIGNOFF PASS for refbuf_bias, refbuf_devices and
-refbuf_ota. It took 23.7 minutes on 8 cores and 118.0 CPU-minutes
-(section 8). Every planted fault (five in refbuf, one in refbuf_bias)
-failed its row. In signoff/refbuf.toml,
+refbuf, with decide_spread and settle_agree_range1 as its only failing
+items, both on signoff/pending, and SIGNOFF PASS for refbuf_bias,
+refbuf_devices and refbuf_ota. It took 42.6 minutes on six cores beside a
+pinned run and 186.3 CPU-minutes (section 8). Every planted fault (five in
+refbuf, one in refbuf_bias) failed its row. In signoff/refbuf.toml,
 refbuf_ota and refbuf_bias are simulated from their extracted layouts and
 refbuf_cal, refbuf_trim, refbuf_latch and the kit's logic cells from their
 schematics; signoff's table labels every row of this configuration "on the
@@ -110,41 +115,58 @@ devices are silent in transient, so it is an estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 71.319 | deg | ff_hot cload=6e-12 vin=0.3 | 71.319 | 96.355 | met |
-| Phase margin, sampling switch open | at least 45 | 91.962 | deg | ff_hot track=0 vin=0.75 | 91.962 | 104 | met |
-| Unity-gain bandwidth, 6 pF | at least 8 | 9.8587 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8587 | 19.709 | met |
-| Enable to ready | at most 5 | 3.7521 | us | ss_cold cload=6e-12 vin=0.3 | 3.4517 | 3.7521 | met |
-| Output error when ready rises | at most 0.1 | 5.7162e-06 | % | ss_cold cload=4e-12 vin=0.3 | 3.8991e-07 | 5.7162e-06 | met |
-| Offset after the transistor wake, typical | at most 1.5 | 0.25775 | mV | tt vin=0.3 sample 3 | 0.013665 | 0.25775 | met |
-| Offset after the transistor wake | at most 1.5 | 0.27144 | mV | ff_hot vin=0.75 sample 4 | 0.013665 | 0.27144 | met |
-| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.40291 | mV | ff_hot | 0.36892 | 0.40291 | met |
-| Offset before trim, one sigma | no limit | 1.9156 | mV | tt, sigma of 30 samples | 1.9156 | 1.9156 | measured (stretch) |
-| Settling time, model against transistors | at most 15 | 6.2188 | % | ss_cold | 1.4936 | 6.2188 | met |
+| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 70.517 | deg | ff_hot cload=6e-12 vin=0.3 | 70.517 | 95.626 | met |
+| Phase margin, sampling switch open | at least 45 | 90.806 | deg | ff_hot track=0 vin=0.75 | 90.806 | 103.03 | met |
+| Unity-gain bandwidth, 6 pF | at least 8 | 9.8214 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8214 | 19.534 | met |
+| Enable to ready | at most 5 | 3.752 | us | ss_cold cload=6e-12 vin=0.3 | 3.4517 | 3.752 | met |
+| Output error when ready rises | at most 0.1 | 5.718e-06 | % | ss_cold cload=4e-12 vin=0.3 | 4.24e-07 | 5.718e-06 | met |
+| Offset after the transistor wake, typical | at most 1.5 | 0.27389 | mV | tt vin=0.75 sample 4 | 0.0047919 | 0.27389 | met |
+| Offset after the transistor wake | at most 1.5 | 0.27389 | mV | tt vin=0.75 sample 4 | 0.0047919 | 0.27389 | met |
+| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.39415 | mV | ff_hot | 0.3714 | 0.39415 | met |
+| Offset before trim, one sigma | no limit | 2.0078 | mV | tt, sigma of 30 samples | 2.0078 | 2.0078 | measured (stretch) |
+| Settling time, model against transistors | at most 15 | 10.207 | % | ff_hot | 5.9045 | 10.207 | met |
 | Trim range from mid-code, smaller side | at least 9 | 10.454 | mV | ss_cold vin=0.3 | 10.454 | 12.003 | met |
 | Trim step, full span over 63 | at most 0.45 | 0.38898 | mV | ss_cold vin=0.75 | 0.33759 | 0.38898 | met |
 | Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
-| Power-down current of the analog supply | at most 3 | 0.54843 | uA | ff_hot | 0.54843 | 0.54843 | met |
-| Bias current after supply ramps and wakes | at least 95 | 98.972 | % | ff_hot tramp=0.0001 | 98.972 | 100 | met |
-| Input noise at 100 kHz | at most 30 | 26.589 | nV/rtHz | ff_hot | 22.048 | 26.589 | met (stretch) |
+| Power-down current of the analog supply | at most 3 | 0.54866 | uA | ff_hot | 0.54866 | 0.54866 | met |
+| Bias current after supply ramps and wakes | at least 95 | 98.969 | % | ff_hot tramp=0.0001 | 98.969 | 100 | met |
+| Input noise at 100 kHz | at most 30 | 26.589 | nV/rtHz | ff_hot | 22.049 | 26.589 | met (stretch) |
 | Self-checking sequencer bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed sequencer, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 45.812 | ns | tt | 45.812 | 45.812 | met |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0993 | ns | tt | 0.0993 | 0.0993 | met |
-| Smallest residual decided correctly, calibration path | at most 0.15 | 0.12498 | mV | ff_hot vin=0.75 | 0.040659 | 0.12498 | met |
-| DC loop gain, unity gain | at least 60 | 64.645 | dB | ff_hot cload=6e-12 vin=0.3 | 64.645 | 72.521 | met |
-| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.29551 | mV | ff_hot iforce=1.07e-06 vin=0.75 | 0.0091884 | 0.29551 | met |
-| Largest deviation of the reference tap from EN to READY | at most 50 | 15.634 | mV | ss_cold cload=4e-12 vin=0.3 | 5.7144 | 15.634 | met |
-| Largest deviation of the reference tap from EN to READY, aim | at most 20 | 15.634 | mV | ss_cold cload=4e-12 vin=0.3 | 5.7144 | 15.634 | met (stretch) |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 45.892 | ns | tt | 45.892 | 45.892 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0885 | ns | tt | 0.0885 | 0.0885 | met |
+| Smallest residual decided correctly, calibration path | at most 0.15 | 0.10936 | mV | ff_hot vin=0.75 | 0.050032 | 0.10936 | met |
+| DC loop gain, unity gain | at least 60 | 64.639 | dB | ff_hot cload=6e-12 vin=0.3 | 64.639 | 72.52 | met |
+| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2281 | mV | tt iforce=1.07e-06 vin=0.3 | 0.0091842 | 0.2281 | met |
+| Largest deviation of the reference tap from EN to READY | at most 50 | 15.271 | mV | ff_hot cload=6e-12 vin=0.3 | 5.7816 | 15.271 | met |
+| Largest deviation of the reference tap from EN to READY, aim | at most 20 | 15.271 | mV | ff_hot cload=6e-12 vin=0.3 | 5.7816 | 15.271 | met (stretch) |
 | READY rising before VDDA is in range, supply ramp with EN high, VIN 0.3 V | at most 0 | 0 |  | tt tramp=1e-06 | 0 | 0 | met |
 | READY rising before VDDA is in range, supply ramp with EN high, VIN 0.75 V | at most 0 | 0 |  | tt tramp=1e-06 vin=0.75 | 0 | 0 | met |
-| Offset after each READY of the supply-ramp run, VIN 0.3 V | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 | 0.040298 | 0.10565 | met |
-| Offset after each READY of the supply-ramp run, VIN 0.75 V | at most 1.5 | 0.068928 | mV | ss_cold tramp=1e-06 vin=0.75 | 0.0030616 | 0.068928 | met |
-| DAC reference current at the first trial of three wakes | at least 95 | 99.907 | % | ss_cold | 99.907 | 100.01 | met |
-| Offset before trim, one sigma, slow and cold | no limit | 1.9042 | mV | ss_cold, sigma of 30 samples | 1.9042 | 1.9042 | measured (stretch) |
-| Offset before trim, one sigma, fast and hot | no limit | 1.8863 | mV | ff_hot, sigma of 30 samples | 1.8863 | 1.8863 | measured (stretch) |
-| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.13344 | mV | tt sample 7 | 0.019767 | 0.13344 | met (stretch) |
-| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.23345 | mV | tt vin=0.75, 3sigma of 10 samples | -0.013458 | 0.23345 | missed, open after three attempts |
+| Offset after each READY of the supply-ramp run, VIN 0.3 V | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 | 0.029542 | 0.10565 | met |
+| Offset after each READY of the supply-ramp run, VIN 0.75 V | at most 1.5 | 0.068924 | mV | ss_cold tramp=1e-06 vin=0.75 | 0.0030912 | 0.068924 | met |
+| DAC reference current at the first trial of three wakes | at least 95 | 99.968 | % | ss_cold | 99.968 | 99.994 | met |
+| Offset before trim, one sigma, slow and cold | no limit | 1.9975 | mV | ss_cold, sigma of 30 samples | 1.9975 | 1.9975 | measured (stretch) |
+| Offset before trim, one sigma, fast and hot | no limit | 1.9875 | mV | ff_hot, sigma of 30 samples | 1.9875 | 1.9875 | measured (stretch) |
+| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.13574 | mV | tt sample 7 | 0.023213 | 0.13574 | met (stretch) |
+| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.1912 | mV | tt vin=0.75, 3sigma of 10 samples | -0.070936 | 0.1912 | missed, open after three attempts |
+| Phase margin, range 1, 8 and 12 pF, sampling switch closed | at least 55 | 66.597 | deg | ff_hot cload=1.2e-11 range=1 vin=0.75 | 66.597 | 92.476 | met |
+| Phase margin, range 1, sampling switch open | at least 45 | 91.597 | deg | ff_hot range=1 track=0 vin=0.75 | 91.597 | 102.77 | met |
+| Unity-gain bandwidth, range 1, 12 pF | at least 8 | 8.8326 | MHz | ss_cold cload=1.2e-11 range=1 vin=0.75 | 8.8326 | 17.468 | met |
+| DC loop gain, unity gain, range 1 | at least 60 | 64.652 | dB | ff_hot cload=1.2e-11 range=1 vin=0.3 | 64.652 | 72.52 | met |
+| Enable to ready, range 1 | at most 5 | 4.1521 | us | ss_cold cload=8e-12 range=1 vin=0.3 | 3.9517 | 4.1521 | met |
+| Output error when ready rises, range 1 | at most 0.1 | 1.9963e-05 | % | ss_cold cload=8e-12 range=1 vin=0.3 | 1.2877e-06 | 1.9963e-05 | met |
+| Largest deviation of the reference tap from EN to READY, range 1 | at most 50 | 16.316 | mV | ff_hot cload=8e-12 range=1 vin=0.75 | 5.7136 | 16.316 | met |
+| Largest deviation of the reference tap from EN to READY, range 1, aim | at most 20 | 16.316 | mV | ff_hot cload=8e-12 range=1 vin=0.75 | 5.7136 | 16.316 | met (stretch) |
+| Active supply current, range 1 | at most 500 | 385.17 | uA | tt cload=1.2e-11 range=1 vin=0.3 | 371.5 | 385.17 | met |
+| Offset after the transistor wake, range 1, 12 pF | at most 1.5 | 0.27326 | mV | ss_cold cload=1.2e-11 range=1 vin=0.3 sample 1 | 0.018492 | 0.27326 | met |
+| Smallest residual decided correctly, calibration path, range 1 | at most 0.15 | 0.12186 | mV | ff_hot cload=1.2e-11 range=1 vin=0.75 | 0.053156 | 0.12186 | met |
+| Power-down current of the analog supply, RNG last at 1 | at most 3 | 0.54868 | uA | ff_hot range=1 | 0.54868 | 0.54868 | met |
+| Settling time into 12 pF, model against transistors, range 1 | at most 15 | 32.841 | % | ff_hot cload=1.2e-11 range=1 | 17.495 | 32.841 | missed, open after three attempts |
+| Enable to ready of the wake after a change of RANGE in sleep | at most 5 | 4.1521 | us | ss_cold first_range=0 | 3.4517 | 4.1521 | met |
+| Output error when ready rises, wake after a change of RANGE | at most 0.1 | 1.9901e-05 | % | ss_cold first_range=0 | 1.1959e-06 | 1.9901e-05 | met |
+| Offset after the wake that follows a change of RANGE | at most 1.5 | 0.10565 | mV | ss_cold first_range=0 | 0.029542 | 0.10565 | met |
+| Largest deviation of the reference tap over both wakes of a change of RANGE | at most 50 | 15.311 | mV | ff_hot first_range=0 | 12.978 | 15.311 | met |
 
 The rows below come from signoff/refbuf_devices.toml in the same CI run. They
 probe devices by their schematic names, which extraction renumbers, so every
@@ -152,7 +174,7 @@ cell there is the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.0175 |  | tt vin=0.3 | 1.0175 | 1.0175 | met, schematic |
+| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.014 |  | tt vin=0.3 | 1.014 | 1.014 | met, schematic |
 | Beta-multiplier core current I_B | no limit | 9.8574 | uA | tt | 6.4755 | 15.309 | measured, schematic (stretch) |
 | gm times RB of the beta-multiplier core | no limit | 1.0551 |  | tt | 0.9734 | 1.1028 | measured, schematic (stretch) |
 | gm5 times Rc, the tracking of the nulling resistor | no limit | 14.578 |  | tt vin=0.3 | 13.412 | 14.578 | measured, schematic (stretch) |
@@ -160,30 +182,34 @@ cell there is the schematic.
 | Mirror share of the input noise at 100 kHz | no limit | 18.247 | nV/rtHz | tt | 16.406 | 20.289 | measured, schematic (stretch) |
 
 The decision spread (decide_spread) is missed: its 3-sigma figure is
-0.233 mV at VIN 0.75 V and 0.115 mV at VIN 0.3 V against 0.15 mV, after
-three recorded attempts (refbuf design failures, section 8.3). The run of
-commit fdc1247 gave 0.211 and 0.199 mV on other dies. The figure moves more
+0.191 mV at VIN 0.75 V and 0.169 mV at VIN 0.3 V against 0.15 mV, after
+three recorded attempts (refbuf design failures, section 8.3). The runs of
+commits 972434e and fdc1247 gave 0.233 and 0.115 mV and 0.211 and
+0.199 mV, each on other dies, because every added device moves the later
+mismatch draws. The figure moves more
 between draws of ten samples than between the two designs: three further
 draws (`signoff sim ... calpath --samples 10 --seed 1, 2, 3`, block runs on
 this machine, extracted amplifier) gave 0.240, 0.172 and 0.274 mV for this
 design and 0.177 mV (seed 1) and 0.262 mV (seed 3) for the design of commit
 10daa44, whose seed 2 gave 0.249 mV in an earlier block run (refbuf design
 failures, section 12.2). The decision without mismatch (decide) is met at
-every corner (0.125 mV worst, against 0.134 mV before). The transistor wake,
+every corner (0.109 mV worst, against 0.125 mV in the run of 972434e). The transistor wake,
 whose offset includes each die's real decision, stays within 0.30 mV at
 every corner, with and without about 8 mV of forced pre-trim offset.
 
-The reference tap moves by at most 15.63 mV from EN to READY (vin_kick, at
-ss_cold, 4 pF, VIN 0.3 V, at the calibration entry), against the 50 mV limit
-and inside the 20 mV aim, over every corner, both loads and both ends of
-VIN. What remains are the switch edges at the entry and exit of calibration,
+The reference tap moves by at most 15.27 mV from EN to READY (vin_kick, at
+ff_hot, 6 pF, VIN 0.3 V, 2.65 us after EN, at the calibration exit), against
+the 50 mV limit and inside the 20 mV aim, over every corner, both loads and
+both ends of VIN. In range 1 it moves by at most 16.32 mV (ff_hot, 8 pF,
+VIN 0.75 V). What remains are the switch edges at the entry and exit of calibration,
 pulses of a few nanoseconds, and the turn-on of the input pair at the start
 of the wake. The charge of each run's largest event is printed beside it
-(vin_kick_fc): 0.8 to 7.6 fC where that event is a switch edge, and up to
-23.1 fC where it is the start of the wake (ff_hot, VIN 0.75 V, 12.6 mV,
-0.15 us after EN), which the tail filter spreads over about 0.1 us. The
-forced-offset runs, which print the same figure without a row on it, reach
-19.99 mV (ss_cold, VIN 0.3 V, -1.07 uA). Before this
+(vin_kick_fc), from -7.9 to 34.9 fC over the wake runs of this CI run; the
+start of the wake carries the largest, which the tail filter spreads over
+about 0.1 us. The figures of the tap from here to the end of this section
+are those of the run of commit 972434e, before the second load range. The
+forced-offset runs, which print the same figure without a row on it,
+reached 19.99 mV (ss_cold, VIN 0.3 V, -1.07 uA). Before this
 design a wake at tt moved the tap by up to +323 mV (extracted core, commit
 10daa44). `make tap_events` ran a wake at ss_cold cut short by EN in the
 amplifying cycle of the third trial, a second wake and a sleep entry on
@@ -199,6 +225,17 @@ outside the vin_kick window, which ends at READY, and within its 50 mV
 limit, but above the 20 mV aim; M6 behind the same filter as the tail,
 bypassed during calibration, is the change that would slow it, and it has
 not been built or run.
+
+Range 1 meets every row of the second load range on the extracted
+amplifier except the model's settling (settle_agree_range1): 66.6 degrees
+of phase margin at worst (ff_hot, 12 pF, VIN 0.75 V), 8.83 MHz of
+unity-gain bandwidth at 12 pF (ss_cold, VIN 0.75 V), READY 4.15 us after EN
+at worst (ss_cold), 385 uA at tt, and a decision of 0.122 mV at worst
+(ff_hot, VIN 0.75 V). A change of RANGE between two wakes, both ways at
+ss_cold and ff_hot, recalibrates within the same figures. The model settles
+17.5 to 32.8% away from the transistors into 12 pF, against 15%, after
+three recorded attempts (refbuf design failures, section 13.4), and the row
+stands on signoff/pending with that figure.
 
 ## 4. Pre-trim spread and trim range
 
@@ -245,9 +282,34 @@ CI run named in section 3.
 
 | Corner | offset_p997_mv | settle_err_pct | Model pre-trim sigma, VIN 0.3 / 0.75 V | Mismatch rows' sigma, VIN 0.3 V | CPU |
 |---|---|---|---|---|---|
-| tt | 0.381 | 3.82 | 1.9156 / 1.9879 mV | 1.9156 mV | 202.6 s |
-| ss_cold | 0.369 | 6.22 | 1.9042 / 2.0062 mV | 1.9042 mV | 219.5 s |
-| ff_hot | 0.403 | 1.49 | 1.8863 / 1.9339 mV | 1.8863 mV | 194.4 s |
+| tt | 0.384 | 5.90 | 2.0078 / 2.0566 mV | 2.0078 mV | 296.8 s |
+| ss_cold | 0.371 | 6.29 | 1.9975 / 2.0670 mV | 1.9975 mV | 323.5 s |
+| ff_hot | 0.394 | 10.21 | 1.9875 / 2.0158 mV | 1.9875 mV | 278.6 s |
+
+In range 1 the bench runs its loop, noise and step decks into 12 pF and
+prints settle_err_pct alone, because the offset rows are range 0's. It
+reads its range-1 poles from its own range-1 loop run. At every corner and
+in both ranges it also prints the Rc zero from the circuit, 1/(2 pi Cc (Rc
+- 1/gm5)) with gm5 from a current pushed into VOUT in closed loop and Rc
+and Cc from copies of the netlist's own devices, beside the compensation
+note's value, and the settling time with that zero held in the loop fit.
+The table gives them from the same run.
+
+| Corner, range | Zero from the circuit | Compensation note | Transistors | Model | Model with the zero held |
+|---|---|---|---|---|---|
+| tt, 0 | 24.3 MHz | 24.2 MHz | 78.76 ns | 83.42 ns | 93.31 ns |
+| ss_cold, 0 | 19.8 MHz | 19.1 MHz | 132.86 ns | 141.22 ns | 158.21 ns |
+| ff_hot, 0 | 30.1 MHz | 31.9 MHz | 54.14 ns | 48.61 ns | 65.14 ns |
+| tt, 1 | 23.4 MHz | 23.3 MHz | 113.01 ns | 80.08 ns | 90.25 ns |
+| ss_cold, 1 | 19.0 MHz | 18.4 MHz | 176.56 ns | 145.67 ns | 160.51 ns |
+| ff_hot, 1 | 29.0 MHz | 30.8 MHz | 89.38 ns | 60.03 ns | 69.68 ns |
+
+The circuit's zero lies within 6% of the note's, which is taken at VIN
+0.3 V, while the bench runs at 0.75 V. The model keeps its free fit, whose
+zero lands far above the band, because the held zero takes range 0 at tt
+and ss_cold outside 15%. Neither fit follows range 1, where the extracted
+transistors settle 26 to 70% slower than the schematic's (refbuf design
+failures, section 13.4).
 
 At VIN 0.3 V the model's pre-trim sigma equals the mismatch rows' figure
 (offset_pretrim, offset_pretrim_cold and offset_pretrim_hot) at every
@@ -307,8 +369,8 @@ ff -40 C 1.95 V) and a 5% derate set in flow/constraint.sdc. EN and OK are
 asynchronous inputs behind the synchroniser and are not timed, and so is
 RANGE, which passes the range latch only while EN is low. The routed
 block has no routing DRC or antenna violation, a worst setup slack of
-45.81 ns (slow) and a worst hold slack of 0.099 ns (fast), and the flow took
-89 s in the CI run named in section 3.
+45.89 ns (slow) and a worst hold slack of 0.0885 ns (fast), and the flow
+took 99 s in the CI run named in section 3.
 
 ## 7. Running
 
@@ -343,18 +405,73 @@ clone, because it reads a sign-off run and makes none.
 ## 8. Sign-off cost
 
 CI has 120 minutes for one run of `.ci/run` and may get a machine of only
-2 cores. The sign-off is therefore held to 120 CPU-minutes of user and
-system time, 30 minutes on 8 cores and 100 minutes pinned to two cores
-(`taskset -c 0,1`), each on a clean clone with CI=true and an empty HOME.
-The second load range and the drawn periphery will add their runs to this
-table, within 180 CPU-minutes and the same two times.
+2 cores. The sign-off was held to 120 CPU-minutes of user and system time,
+30 minutes on 8 cores and 100 minutes pinned to two cores (`taskset -c
+0,1`), each on a clean clone with CI=true and an empty HOME. With the second
+load range and the drawn periphery the budget is 180 CPU-minutes and the
+same two times. The sign-off with the second load range is over that
+budget, and the overrun stands on signoff/pending.
 
 | Run of `.ci/run` | Commit | CPU-minutes (user + system) | Time |
 |---|---|---|---|
-| 8 cores | 972434e | 118.0 | 23.7 minutes |
-| pinned to two cores, beside another sign-off run | 972434e | 125.6 | 67.6 minutes |
+| six cores (2 to 7), beside a pinned run of the same commit | 4cd266e | 186.3 | 42.6 minutes |
+| pinned to two cores, first cut of range 1, failed | f62a3c0 | 193.7 | 102.2 minutes |
+| 8 cores, before the second load range | 972434e | 118.0 | 23.7 minutes |
+| pinned to two cores, beside another sign-off run, before the second load range | 972434e | 125.6 | 67.6 minutes |
 | 8 cores, before the quiet tap | fdc1247 | 108.4 | 22.9 minutes |
 | pinned to two cores, before the quiet tap | fdc1247 | 106.7 | 57.9 minutes |
+
+The run of commit 4cd266e ended SIGNOFF OPEN for refbuf, with
+decide_spread and settle_agree_range1 as its only failing items, and
+SIGNOFF PASS for the other three configurations, with every planted fault
+caught. It ran on six cores while a second clean clone of the same commit
+ran pinned to cores 0 and 1, so it had no 8-core figure of its own. The
+main configuration's rows took 29.1 minutes and its planted faults 12.6.
+The first run of range 1 (commit f62a3c0, pinned to two cores) failed on
+a leaky pass gate and a supply-ramp run past its time-out, and was over
+budget (refbuf design failures, section 13.6). KLU in the transient decks,
+shorter wake runs and two samples for the range-1 offset row came from it,
+and the long rows now start first.
+
+The range-1 rows add 19.2 CPU-minutes of runs (table below), but every run
+of the existing rows also costs more, because the amplifier now holds 108
+devices against 70 and the netlist of its layout is larger: a 100 us
+supply ramp took 7.7 CPU-minutes at tt on its own against 6.1 in the
+profile of commit 972434e, and 7.6 for commit 551dcd9, before range 1, on
+the same day (block runs on this machine), so part of the increase is the
+machine's own speed on the day. The supply-ramp runs are now 72.6 of the
+186.3 CPU-minutes.
+
+The table gives each group of runs of the main configuration's rows in the
+run of commit 4cd266e. Each figure is the wall time of a run, read from the
+times of its files, with one ngspice process a core, so it stands in for
+its CPU time. The planted faults took 12.6 minutes of wall time on top.
+
+| Runs | Rows | Runs | Minutes a run, longest | Minutes a run, typical | Minutes in all |
+|---|---|---|---|---|---|
+| startup, 100 us ramp | startup, ready_early, ready_early_high, startup_offset, startup_offset_high | 6 | 10.37 | 8.91 | 54.6 |
+| startup, 1 us ramp | the same | 6 | 3.68 | 2.98 | 18.0 |
+| calpath | decide | 6 | 0.97 | 0.88 | 5.3 |
+| calpath, mismatch | decide_spread | 20 | 1.60 | 1.03 | 22.1 |
+| calpath, range 1 | decide_range1 | 6 | 1.08 | 1.00 | 6.1 |
+| model | offset_model, settle_agree | 3 | 5.27 | 4.82 | 14.5 |
+| model, range 1 | settle_agree_range1 | 3 | 0.33 | 0.25 | 0.8 |
+| wake | wake_time, wake_settled, iactive, vin_kick, vin_kick_stretch | 12 | 0.58 | 0.48 | 5.8 |
+| wake, mismatch | function_typ, offset_wake | 24 | 0.60 | 0.45 | 11.2 |
+| wake, forced offset | offset_forced | 12 | 0.42 | 0.33 | 4.0 |
+| wake, range 1 | wake_time_range1, wake_settled_range1, vin_kick_range1, iactive_range1 | 12 | 0.47 | 0.37 | 4.4 |
+| wake, range 1, mismatch | offset_wake_range1 | 12 | 0.55 | 0.43 | 5.0 |
+| wake_range | range_change_time, range_change_settled, range_change_offset, range_change_kick | 4 | 0.62 | 0.57 | 2.3 |
+| trim | trim_range, trim_lsb | 6 | 0.45 | 0.38 | 2.2 |
+| trim, mismatch | trim_step_error | 30 | 0.42 | 0.32 | 9.6 |
+| mismatch | offset_pretrim, offset_pretrim_cold, offset_pretrim_hot | 90 | 0.03 | 0.02 | 1.7 |
+| loop | pm, pm_unloaded, ugb, loop_gain | 18 | 0.07 | 0.03 | 0.7 |
+| loop, range 1 | pm_range1, pm_unloaded_range1, ugb_range1, loop_gain_range1 | 18 | 0.05 | 0.03 | 0.5 |
+| dacref, noise, powerdown | dacref_wake, noise, ipd, ipd_range1 | 8 | 0.18 | 0.08 | 0.6 |
+| flow | flow_violations, flow_setup, flow_hold | 1 | 1.65 | 1.65 | 1.6 |
+
+The table below is the profile of commit 972434e, before the second load
+range.
 
 Both runs of commit 972434e ended SIGNOFF OPEN for refbuf, with
 decide_spread as the only failing item, and SIGNOFF PASS for refbuf_bias,
