@@ -414,7 +414,9 @@ budget, and the overrun stands on signoff/pending.
 
 | Run of `.ci/run` | Commit | CPU-minutes (user + system) | Time |
 |---|---|---|---|
+| six cores (2 to 7), beside the pinned run of 4cd266e, final commit | b506986 | 213.5 | 47.2 minutes |
 | six cores (2 to 7), beside a pinned run of the same commit | 4cd266e | 186.3 | 42.6 minutes |
+| pinned to two cores, not finished within the session | 4cd266e | not recorded | rows alone 88.4 minutes |
 | pinned to two cores, first cut of range 1, failed | f62a3c0 | 193.7 | 102.2 minutes |
 | 8 cores, before the second load range | 972434e | 118.0 | 23.7 minutes |
 | pinned to two cores, beside another sign-off run, before the second load range | 972434e | 125.6 | 67.6 minutes |
@@ -426,6 +428,12 @@ decide_spread and settle_agree_range1 as its only failing items, and
 SIGNOFF PASS for the other three configurations, with every planted fault
 caught. It ran on six cores while a second clean clone of the same commit
 ran pinned to cores 0 and 1, so it had no 8-core figure of its own. The
+pinned run ended its rows after 88.4 minutes, OPEN with the same two
+items, and was still in its planted faults when the session ended, so it
+is over the 100-minute budget. The final commit b506986, which changed
+only documents and signoff/pending, ran the same way on six cores and was
+green with the same verdicts in 47.2 minutes and 213.5 CPU-minutes, the
+extra CPU time against 4cd266e being the same work beside the pinned run. The
 main configuration's rows took 29.1 minutes and its planted faults 12.6.
 The first run of range 1 (commit f62a3c0, pinned to two cores) failed on
 a leaky pass gate and a supply-ramp run past its time-out, and was over
