@@ -44,20 +44,28 @@ xpd2  ng     ON_B   VSSA   VSSA sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * ---------------------------------------------------------------------------
 * Supply and bias good
 * ---------------------------------------------------------------------------
-* OK rises where 0.41 VDDA exceeds the core VGS, at 1.31 to 1.52 V over the
+* OK rises where 0.41 VDDA exceeds the core VGS, at 1.22 to 1.45 V over the
 * corners. The sense runs at the core density, so the threshold tracks ng.
 xdsw  dtop   ON_B   VDDA   VDDA sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 * divider, 1.7 uA at 1.8 V, drawn in 41.7 um segments, 17 above the tap
 xdr1  dtop   tap    VSSA sky130_fd_pr__res_high_po w=0.35 l=708.9
 xdr2  tap    VSSA   VSSA sky130_fd_pr__res_high_po w=0.35 l=500.4
-* sense, half a core unit against I_B/4
-xok1  okd    tap    oks    VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
-* limits the pull-down to twice a PMOS copy, so OK also needs the mirror running
-xok2  oks    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xok5  okm    PB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xok6  okm    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-* I_B/4 pull-up
-xok3  okd    PB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* sense, a core unit's width in two halves against I_B/2
+xok1a okd    tap    oks    VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok1b okd    tap    oks    VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* Pull-down limit, three times the pull-up, so OK also needs the mirror
+* running. At three, xok2 sits deep in triode, so the copies' mismatch moves
+* oks, and with it the trip, only a little.
+xok2a oks    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok2b oks    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok2c oks    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok5a okm    PB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok5b okm    PB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok6a okm    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
+xok6b okm    okm    VSSA   VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
+* I_B/2 pull-up, two units for matching
+xok3a okd    PB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xok3b okd    PB     VDDA   VDDA sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58
 * holds okd high while the mirror is still off
 xok4  okd    VSSA   VDDA   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * okd follows a fast supply ramp, so OK stays low on the way up

@@ -118,8 +118,12 @@ measured.
 ------------------------
 
 A rising edge of EN starts the bias at once through ON. The bias block
-raises OK once its core current is established and VDDA is above 1.31 to
-1.52 V (ff_hot to ss_cold, block run). The sequencer leaves reset two clock
+raises OK once its core current is established and VDDA is above 1.22 to
+1.45 V (ff_hot to ss_cold, extracted block without mismatch, block run),
+with a spread of 14 to 15 mV (one sigma) over mismatch (section 4.5). In a
+wake of the bias block alone (extracted, block run), OK rises 0.07 to
+0.22 us after ON, when the core current has reached 99 to 116% of its
+final value. The sequencer leaves reset two clock
 cycles after EN and OK are both high and then runs the phases of Table 2.
 
 .. list-table:: Table 2. Wake sequence at 10 MHz
@@ -225,8 +229,13 @@ runs until the next rising edge of EN. The supply current of VDDA is
 4.5 Power-up with EN high
 -------------------------
 
-If EN is high while the supplies ramp, OK stays low until VDDA passes 1.31
-to 1.52 V, below the operating range. When EN is high and OK low for 16 or more clock cycles, the sequencer marks
+If EN is high while the supplies ramp, OK stays low until VDDA passes 1.22
+to 1.45 V, below the operating range. Over 50 mismatch samples at each
+corner of a 100 us ramp, the level has a sigma of 14.0 to 15.3 mV and its
+mean plus three sigma is 1.488 V at worst (ss_cold), against 1.62 V (row
+ok_level). OK rises with the core at 87.1% or more of its current at
+1.62 V, past the knee of its start-up (row ok_current). Both rows are in
+Table 11. When EN is high and OK low for 16 or more clock cycles, the sequencer marks
 a power-up and, after its settling phase, waits a further 300 cycles (30 us)
 before calibration, so that a slow ramp has ended before the code is
 searched. CLK must therefore run during the ramp. A wake never arms the
@@ -884,6 +893,20 @@ Density and antenna rules were not run.
      - 99.86 %
      - tt
      - extracted, alone
+   * - ok_level
+     - VDDA at which OK rises on a 100 us ramp with EN high, mean plus
+       three sigma of 50 mismatch samples
+     - at most 1.62 V
+     - 1.488 V
+     - ss_cold
+     - extracted, alone
+   * - ok_current
+     - Core current where OK rises on that ramp, against its value at
+       1.62 V, every sample
+     - at least 85 %
+     - 87.15 %
+     - ff_hot, sample 45
+     - extracted, alone
    * - DRC
      - KLayout deck and Magic full rules, both blocks
      - 0 errors
@@ -891,7 +914,7 @@ Density and antenna rules were not run.
      -
      - drawn layout
    * - LVS
-     - refbuf_ota (108 devices, 17 ports), refbuf_bias (27 devices, 6 ports)
+     - refbuf_ota (108 devices, 17 ports), refbuf_bias (30 devices, 6 ports)
      - match
      - match
      -
@@ -899,13 +922,13 @@ Density and antenna rules were not run.
    * - Area
      - refbuf_ota, refbuf_bias
      - no limit
-     - 8179.1 um2, 6053.0 um2
+     - 8179.1 um2, 6291.0 um2
      -
      - drawn layout
    * - Wiring
      - Extracted wiring capacitance, refbuf_ota, refbuf_bias
      - no limit
-     - 781.5 fF, 417.8 fF
+     - 781.5 fF, 452.7 fF
      -
      - extracted
 

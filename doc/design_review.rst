@@ -241,6 +241,13 @@ severity, the fix and the test or run that covers it.
        1.62 V, ff -40 C 1.62 V and tt with passives high and low
        (`make crossings`).
      - refbuf crossings, a record of that run.
+   * - D6
+     - At ss_cold OK rose at 1.524 V mean, 36 mV sigma, so some dies never
+       calibrated at 1.62 V.
+     - serious
+     - Pull-down limit three times the pull-up, sense units doubled
+       (refbuf design failures, 14.1).
+     - Rows ok_level and ok_current of refbuf_bias.
 
 4. Findings on the model
 ========================

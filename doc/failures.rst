@@ -1078,3 +1078,66 @@ budget, so:
   7 us, and the range-change run at 12.3 us rather than 14 us.
 - offset_wake_range1 runs two mismatch samples a corner and input level
   rather than four.
+
+14. Supply and bias good
+========================
+
+14.1 OK level on mismatch dies
+------------------------------
+
+On some dies at ss_cold OK never rose at 1.62 V, so the sequencer stayed in
+reset and the offset was never nulled. The bench ok_ramp (refbuf_bias alone,
+extracted, VDDA and VDDD ramped to 1.98 V in 100 us with EN high) gave a
+level of 1.518 V without mismatch at ss_cold, and 1.524 V mean, 36.0 mV
+sigma and 1.632 V of mean plus three sigma over 50 mismatch samples, with
+one die at 1.647 V (the new row ok_level, missed). Over 100 samples the
+figure was 1.623 V (mean 1.523 V, sigma 33 mV). The first 30 samples gave
+1.605 V and passed, so the row takes 50. On the schematic at the kit's sf
+corner and -40 C, 1.62 V, one die of 100 never raised OK on the whole ramp.
+
+OK rises where 0.41 VDDA exceeds the VGS of the sense device plus the drop
+across the pull-down limit xok2 (oks). The limit was twice the I_B/4
+pull-up, so xok2 carried half of its own saturation current and oks moved
+strongly with the ratio of the two. The small PMOS copies and the NMOS
+diode that set that ratio (xok3 and xok5 at 4/0.5, xok6 at 2/1) then
+carried most of the spread.
+
+The attempts, on the schematic at ss_cold over 100 samples unless stated:
+
+1. The divider tap one segment up (0.448 VDDA) lowered the level to
+   1.38 V at ss_cold and 1.19 V at ff_hot without mismatch, and the spread
+   only by the same 8%.
+2. Every sense device four times larger at L = 1 um (xok3 and xok5 8/1,
+   xok1 8/2, four limit units) let OK rise at 0.90 V at tt with the core at
+   7.5% of its current. The L = 1 um copies carry far less than their share
+   of the L = 0.5 um diode's current at low VDDA, so OK no longer waited for
+   the core.
+3. The limit at four and at eight times the pull-up gave a sigma of 13.5
+   and 15.2 mV and a mean of 1.43 and 1.42 V. At sf and -40 C the ratio of
+   four let okd fall to within 153 mV of the output inverter's threshold at
+   a VDDA of 1.08 V, where the core carried 8% of its current, and OK rose
+   with the core at 82% of its current at 1.62 V.
+
+The pull-up is now I_B/2 in two units, the sense two units at the same
+density, the limit copy two units and the limit three units, so the limit
+is three times the pull-up and xok2 works deep in triode. The sense draws
+I_B more than before, 10 uA at tt. On the extracted block over 50 samples
+the level is 1.330 V mean and 14.4 mV sigma at tt, 1.446 V and 14.0 mV at
+ss_cold and 1.218 V and 15.3 mV at ff_hot, and ok_level reads 1.488 V at
+worst (ss_cold). The core current where OK rises is at least 87.1% of its
+value at 1.62 V (ff_hot), and the row ok_current holds it at 85%, the end
+of the core's start-up knee at the sign-off corners. In a wake OK rises
+0.07 to 0.22 us after ON, with the core at 99 to 116% of its final current
+(bias deck on the extracted block, block runs at the three corners). At
+the crossings of refbuf crossings (extracted, without mismatch, block runs
+of ok_ramp) the level is 1.27 to 1.38 V, with the core at 90.1 to 91.7% of
+its current at 1.62 V.
+
+At the kit's fs and sf corners at -40 C and 1.62 V (extracted, 50 samples,
+block runs outside CI), the level is 1.524 V and 1.351 V at mean plus three
+sigma. At sf, where the PMOS threshold is high and the NMOS threshold low,
+the core's knee lies higher and the trip lower, and OK rises with the core
+at 76.6 to 88.6% of its current at 1.62 V, 34 of 50 dies below the 85% of
+ok_current. The trip follows the NMOS threshold and the knee mostly the
+PMOS one, so a skew of the two narrows the window between them. Neither
+corner is a sign-off corner.

@@ -63,9 +63,13 @@ NMOS = [
     ("su4",  "nfet_01v8",     0.42, 0.15, 1, "su",    "ON_B", "VSSA"),
     ("pd2",  "nfet_01v8",     1,    0.15, 1, "ng",    "ON_B", "VSSA"),
     # supply and bias good
-    ("ok1",  "nfet_01v8_lvt", 4,    1,    1, "okd",   "tap",  "oks"),
-    ("ok2",  "nfet_01v8_lvt", 4,    1,    1, "oks",   "okm",  "VSSA"),
-    ("ok6",  "nfet_01v8_lvt", 2,    1,    1, "okm",   "okm",  "VSSA"),
+    ("ok1a", "nfet_01v8_lvt", 4,    1,    1, "okd",   "tap",  "oks"),
+    ("ok1b", "nfet_01v8_lvt", 4,    1,    1, "okd",   "tap",  "oks"),
+    ("ok2a", "nfet_01v8_lvt", 4,    1,    1, "oks",   "okm",  "VSSA"),
+    ("ok2b", "nfet_01v8_lvt", 4,    1,    1, "oks",   "okm",  "VSSA"),
+    ("ok2c", "nfet_01v8_lvt", 4,    1,    1, "oks",   "okm",  "VSSA"),
+    ("ok6a", "nfet_01v8_lvt", 2,    1,    1, "okm",   "okm",  "VSSA"),
+    ("ok6b", "nfet_01v8_lvt", 2,    1,    1, "okm",   "okm",  "VSSA"),
     ("okn",  "nfet_01v8",     0.5,  0.15, 1, "OK",    "okd",  "VSSA"),
 ]
 
@@ -80,8 +84,10 @@ PMOS = [
     ("pd1",  "pfet_01v8",     1,    0.15, 1, "PB",    "ON",   "VDDA"),
     ("dsw",  "pfet_01v8",     2,    0.15, 1, "dtop",  "ON_B", "VDDA"),
     # supply and bias good
-    ("ok5",  "pfet_01v8",     4,    0.5,  1, "okm",   "PB",   "VDDA"),
-    ("ok3",  "pfet_01v8",     4,    0.5,  1, "okd",   "PB",   "VDDA"),
+    ("ok5a", "pfet_01v8",     4,    0.5,  1, "okm",   "PB",   "VDDA"),
+    ("ok5b", "pfet_01v8",     4,    0.5,  1, "okm",   "PB",   "VDDA"),
+    ("ok3a", "pfet_01v8",     4,    0.5,  1, "okd",   "PB",   "VDDA"),
+    ("ok3b", "pfet_01v8",     4,    0.5,  1, "okd",   "PB",   "VDDA"),
     ("ok4",  "pfet_01v8_lvt", 0.42, 20,   1, "okd",   "VSSA", "VDDA"),
     ("okp",  "pfet_01v8",     1,    0.15, 1, "OK",    "okd",  "VDDA"),
 ]
