@@ -237,8 +237,8 @@ ok_level). OK rises with the core at 87.1% or more of its current at
 1.62 V, past the knee of its start-up (row ok_current). Both rows are in
 Table 11. When EN is high and OK low for 16 or more clock cycles, the sequencer marks
 a power-up and, after its settling phase, waits a further 300 cycles (30 us)
-before calibration, so that a slow ramp has ended before the code is
-searched. CLK must therefore run during the ramp. A wake never arms the
+before calibration, so that on a ramp of up to 100 us the code is
+searched near the ramp's end. CLK must therefore run during the ramp. A wake never arms the
 hold, because OK rises within a few cycles of EN, and the mark is cleared
 only while EN is low. The startup testbench ramps VDDA and VDDD in 1 us and
 100 us with EN high and then wakes the buffer three times. READY never rose
@@ -304,7 +304,8 @@ The figures in section 6 were simulated at the corners of Table 5 that
 each row names. The corners that cross these (ss at 125 C, ff at -40 C and 1.62 V, and tt
 with the resistors and capacitors high and low) were run once outside CI on
 the circuits of commit a5be085 and met every row that their benches feed
-(refbuf crossings, section 2).
+(refbuf crossings, section 2). The noise bench was not among those
+benches, and section 6.5 gives its figure at ss, 1.62 V and 125 C.
 
 .. list-table:: Table 5. Sign-off corners
    :header-rows: 1
@@ -503,7 +504,9 @@ occurred. Mismatch rows use fixed seeds.
      - extracted
      - CI 4cd266e
    * - noise
-     - Input-referred noise at 100 kHz, .noise in unity gain (stretch)
+     - Input-referred noise at 100 kHz, .noise in unity gain (stretch),
+       worst over the corners of Table 5. At ss, 1.62 V and 125 C it is
+       above the aim (section 6.5).
      - at most 30 nV/rtHz
      - 26.59 nV/rtHz
      - ff_hot
@@ -833,8 +836,13 @@ The stretch rows are printed and gate nothing. The tap disturbance
 (vin_kick_stretch, 15.27 mV at worst) is within its 20 mV aim. The
 pre-trim sigma (1.99 to 2.01 mV) is close to the 2 mV of the offset budget on
 these samples, and Table 10 holds it against the trim range at each corner.
-The noise (26.59 nV/rtHz at worst) and the single-step error of the DAC
-(0.136 mV at worst) are within their stretch limits.
+The noise (26.59 nV/rtHz, the worst over the corners of Table 5) and the
+single-step error of the DAC (0.136 mV at worst) are within their stretch
+limits. The noise estimate does not hold its aim over the whole of Table 4.
+At ss, 1.62 V and 125 C with the resistors and capacitors high it is
+30.14 nV/rtHz at VIN 0.3 V and 31.97 nV/rtHz at VIN 0.75 V, above
+30 nV/rtHz (`signoff sim signoff/extra/crossings.toml noise --corner
+ss_hot`, extracted amplifier, block run on commit 47b0dd3).
 
 .. list-table:: Table 10. Pre-trim spread against the trim range
    :header-rows: 1

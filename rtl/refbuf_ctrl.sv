@@ -21,8 +21,8 @@ module refbuf_ctrl (
     // -----------------------------------------------------------------------
     // Timing
     // -----------------------------------------------------------------------
-    // OK can rise at two thirds of the final supply, so the power-up hold
-    // is long enough for a 100 us ramp to finish before calibration.
+    // OK can rise below two thirds of the final supply. The power-up hold
+    // puts the search near the end of a 100 us ramp, not after it.
     localparam int SETTLE_CYCLES  = 5;
     localparam int RECOVER_CYCLES = 8;
     localparam int HOLD_CYCLES    = 300;

@@ -130,7 +130,7 @@ devices are silent in transient, so it is an estimate.
 | Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
 | Power-down current of the analog supply | at most 3 | 0.54866 | uA | ff_hot | 0.54866 | 0.54866 | met |
 | Bias current after supply ramps and wakes | at least 95 | 98.969 | % | ff_hot tramp=0.0001 | 98.969 | 100 | met |
-| Input noise at 100 kHz | at most 30 | 26.589 | nV/rtHz | ff_hot | 22.049 | 26.589 | met (stretch) |
+| Input noise at 100 kHz, worst over tt, ss_cold and ff_hot | at most 30 | 26.589 | nV/rtHz | ff_hot | 22.049 | 26.589 | met (stretch) at these corners, above 30 at ss, 1.62 V and 125 C |
 | Self-checking sequencer bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed sequencer, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
