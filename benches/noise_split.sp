@@ -62,14 +62,17 @@ let rest = rest + onoise.m.xcal.xcan.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.x
 let rest = rest + onoise.m.xcal.xcap.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xbias.xn1.msky130_fd_pr__nfet_01v8_lvt^2
 let rest = rest + onoise.m.xbias.xn2a.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xn2b.msky130_fd_pr__nfet_01v8_lvt^2
 let rest = rest + onoise.m.xbias.xn2c.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xn2d.msky130_fd_pr__nfet_01v8_lvt^2
-let rest = rest + onoise.m.xbias.xsu2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xok1.msky130_fd_pr__nfet_01v8_lvt^2
-let rest = rest + onoise.m.xbias.xok2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xok6.msky130_fd_pr__nfet_01v8_lvt^2
+let rest = rest + onoise.m.xbias.xsu2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xok1a.msky130_fd_pr__nfet_01v8_lvt^2
+let rest = rest + onoise.m.xbias.xok1b.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xok2a.msky130_fd_pr__nfet_01v8_lvt^2
+let rest = rest + onoise.m.xbias.xok2b.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xok2c.msky130_fd_pr__nfet_01v8_lvt^2
+let rest = rest + onoise.m.xbias.xok6a.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xbias.xok6b.msky130_fd_pr__nfet_01v8_lvt^2
 let rest = rest + onoise.m.xbias.xnen.msky130_fd_pr__nfet_01v8^2 + onoise.m.xbias.xsu3.msky130_fd_pr__nfet_01v8^2
 let rest = rest + onoise.m.xbias.xsu4.msky130_fd_pr__nfet_01v8^2 + onoise.m.xbias.xpd2.msky130_fd_pr__nfet_01v8^2
 let rest = rest + onoise.m.xbias.xokn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xbias.xp1.msky130_fd_pr__pfet_01v8^2
 let rest = rest + onoise.m.xbias.xp2.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xsu1.msky130_fd_pr__pfet_01v8^2
 let rest = rest + onoise.m.xbias.xpd1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xdsw.msky130_fd_pr__pfet_01v8^2
-let rest = rest + onoise.m.xbias.xok5.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xok3.msky130_fd_pr__pfet_01v8^2
+let rest = rest + onoise.m.xbias.xok5a.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xok5b.msky130_fd_pr__pfet_01v8^2
+let rest = rest + onoise.m.xbias.xok3a.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xok3b.msky130_fd_pr__pfet_01v8^2
 let rest = rest + onoise.m.xbias.xokp.msky130_fd_pr__pfet_01v8^2 + onoise.m.xbias.xok4.msky130_fd_pr__pfet_01v8_lvt^2
 let rest = rest + onoise.m.xload.xmn.msky130_fd_pr__nfet_01v8^2 + onoise.m.xload.xmp.msky130_fd_pr__pfet_01v8_lvt^2
 

@@ -1141,3 +1141,12 @@ at 76.6 to 88.6% of its current at 1.62 V, 34 of 50 dies below the 85% of
 ok_current. The trip follows the NMOS threshold and the knee mostly the
 PMOS one, so a skew of the two narrows the window between them. Neither
 corner is a sign-off corner.
+
+14.2 Unit names in the noise split
+----------------------------------
+
+The CI run of commit 4b6c966 printed noise_mirror as not measured. The
+noise split sums the noise of every bias device by instance name and still
+named the single xok1, xok2, xok3, xok5 and xok6. It now names their units,
+and gives 18.25 nV/rtHz at tt again (`signoff run
+signoff/refbuf_devices.toml`). The row is a stretch row, so that run passed.
