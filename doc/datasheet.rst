@@ -16,7 +16,7 @@ through a 10 kOhm source, into the sampling network of a SAR ADC (4 to
 6 pF behind the sampling switch). It sleeps between conversions. On every
 rising edge of EN it restarts its bias, nulls its own offset with a 6-bit
 successive-approximation trim and settles, then raises READY. Enable to
-ready is 3.75 us at the slowest corner against a 5 us limit, and 4.15 us in
+ready is 3.55 us at the slowest corner against a 5 us limit, and 4.05 us in
 the second load range (8 to 12 pF), which the RANGE pin selects.
 
 The amplifier is a two-stage Miller design. Its nulling resistor Rc is a
@@ -196,8 +196,8 @@ calibration, CAL, RST, STROBE, HALF and READY are cleared at once, and the
 pins keep the trial code at which the search stopped until the next wake.
 READY low marks that code as incomplete.
 
-Enable to ready was 3.45 us at ff_hot, 3.55 us at tt and 3.75 us at
-ss_cold (Table 7). Figure 3 shows a wake at ss_cold.
+Enable to ready was 3.45 us at ff_hot and at tt and 3.55 us at ss_cold
+(Table 7). Figure 3 shows a wake at ss_cold.
 
 4.3 Reference tap during a wake
 -------------------------------
@@ -224,7 +224,7 @@ commit 972434e, extracted).
 While READY is high the amplifier is closed in unity gain through sw_fb and
 drives VOUT through sw_out, with the kept code on the DAC. No calibration
 runs until the next rising edge of EN. The supply current of VDDA is
-224 uA at tt.
+230 uA at tt.
 
 4.5 Power-up with EN high
 -------------------------
@@ -243,10 +243,10 @@ hold, because OK rises within a few cycles of EN, and the mark is cleared
 only while EN is low. The startup testbench ramps VDDA and VDDD in 1 us and
 100 us with EN high and then wakes the buffer three times. READY never rose
 before VDDA was in range, and the bias and DAC-reference currents were at
-least 98.97% of their operating values at every search and every READY
+least 97.25% of their operating values at every search and every READY
 (Table 7). A shorter testbench wakes the bias, the trim DAC and
 the amplifier three times, from sleep and after 1 us and 0.2 us of sleep,
-and the DAC-reference current 0.8 us after each EN edge was at least 99.97%
+and the DAC-reference current 0.8 us after each EN edge was at least 99.88%
 of its operating value (row dacref_wake).
 
 4.6 Load ranges
@@ -339,7 +339,7 @@ benches, and section 6.5 gives its figure at ss, 1.62 V and 125 C.
 
 Each figure below is the worst over every corner and condition that its row
 names, and states where it was met and from which netlist. The figures come
-from the CI run of commit 4cd266e, which ran `signoff run` on every
+from the CI run of commit 4b6c966, which ran `signoff run` on every
 configuration in signoff/ at the corners of Table 5. Table 6 defines the
 sources.
 
@@ -396,113 +396,113 @@ occurred. Mismatch rows use fixed seeds.
    * - pm
      - Phase margin, 4 and 6 pF, sampling switch closed, VIN 0.3 and 0.75 V
      - at least 55 deg
-     - 70.52 deg
+     - 70.54 deg
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - pm_unloaded
      - Phase margin, sampling switch open, VIN 0.3 and 0.75 V
      - at least 45 deg
-     - 90.81 deg
+     - 90.84 deg
      - ff_hot, sampling switch open, VIN 0.75 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - ugb
      - Unity-gain bandwidth, 6 pF, VIN 0.3 and 0.75 V
      - at least 8 MHz
      - 9.821 MHz
      - ss_cold, 6 pF, VIN 0.75 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - wake_time
      - Enable to ready, 4 and 6 pF, VIN 0.3 and 0.75 V, whole circuit
      - at most 5 us
-     - 3.752 us
-     - ss_cold, 6 pF, VIN 0.3 V
+     - 3.552 us
+     - ss_cold, 4 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - wake_settled
      - Output error when READY rises, against the value 1 us later
      - at most 0.1 %
-     - 5.7e-06 %
+     - 5.8e-06 %
      - ss_cold, 4 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - function_typ
      - Offset after the transistor wake at tt, 4 mismatch samples at each
        VIN
      - at most 1.5 mV
-     - 0.274 mV
-     - tt, VIN 0.75 V, sample 4
+     - 0.217 mV
+     - tt, VIN 0.75 V, sample 2
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_wake
      - Offset after the transistor wake, 4 mismatch samples at each corner
        and VIN
      - at most 1.5 mV
-     - 0.274 mV
-     - tt, VIN 0.75 V, sample 4
+     - 0.217 mV
+     - tt, VIN 0.75 V, sample 2
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_model
      - Offset after calibration, 99.7% of 1000 model dies, VIN 0.3 and
        0.75 V (figure model.offset_p997_mv)
      - at most 1.5 mV
-     - 0.394 mV
+     - 0.415 mV
      - ff_hot
      - model
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_pretrim
      - Offset before trim, one sigma of 30 mismatch samples, tt (stretch)
      - no limit
-     - 2.008 mV
+     - 2.117 mV
      - tt
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - settle_agree
      - 0.1% settling time of a 0.3 to 0.75 V step into 6 pF, model against
        transistors (figure model.settle_err_pct)
      - at most 15 %
-     - 10.21 %
+     - 10.11 %
      - ff_hot
      - model
-     - CI 4cd266e
+     - CI 4b6c966
    * - trim_range
      - Trim range from code 32, smaller side, VIN 0.3 and 0.75 V
      - at least 9 mV
      - 10.45 mV
      - ss_cold, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - trim_lsb
      - Trim step, full span over 63, VIN 0.3 and 0.75 V
      - at most 0.45 mV
      - 0.389 mV
      - ss_cold, VIN 0.75 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - iactive
      - Active supply current of VDDA, tt, 6 pF
      - at most 500 uA
-     - 223.9 uA
+     - 230.1 uA
      - tt, 6 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - ipd
      - Power-down current of VDDA, ff_hot
      - at most 3 uA
-     - 0.549 uA
+     - 0.550 uA
      - ff_hot
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - startup
      - Bias and DAC-reference current after 1 us and 100 us supply ramps
        and after each wake, against their operating values
      - at least 95 %
-     - 98.97 %
+     - 97.25 %
      - ff_hot, 100 us ramp
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - noise
      - Input-referred noise at 100 kHz, .noise in unity gain (stretch),
        worst over the corners of Table 5. At ss, 1.62 V and 125 C it is
@@ -511,42 +511,42 @@ occurred. Mismatch rows use fixed seeds.
      - 26.59 nV/rtHz
      - ff_hot
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - logic_bench
      - Self-checking sequencer testbench, failures
      - at most 0
      - 0
      - no corner
      - RTL
-     - CI 4cd266e
+     - CI 4b6c966
    * - logic_reset
      - Reset test in Icarus, unknown outputs
      - at most 0
      - 0
      - no corner
      - RTL
-     - CI 4cd266e
+     - CI 4b6c966
    * - flow_violations
      - Routed sequencer, DRC and routing violations
      - at most 0
      - 0
      - no corner
      - routed
-     - CI 4cd266e
+     - CI 4b6c966
    * - flow_setup
      - Worst setup slack, slow and fast, 5% derate
      - at least 0 ns
      - 45.89 ns
      - slow
      - routed
-     - CI 4cd266e
+     - CI 4b6c966
    * - flow_hold
      - Worst hold slack, slow and fast, 5% derate
      - at least 0 ns
      - 0.0885 ns
      - fast
      - routed
-     - CI 4cd266e
+     - CI 4b6c966
 
 The noise figure is an estimate. ngspice's devices are silent in transient,
 so the noise of the buffer is taken from a .noise analysis of the amplifier
@@ -578,14 +578,14 @@ specification's rows depend on.
      - 0.109 mV
      - ff_hot, VIN 0.75 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - decide_spread
      - As decide, 3-sigma figure over 10 mismatch samples at tt
      - at most 0.15 mV
-     - **0.191 mV, not met**
+     - **0.235 mV, not met**
      - tt, VIN 0.75 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - vin_kick
      - Largest deviation of VIN from its settled level, EN rising to READY,
        4 and 6 pF, VIN 0.3 and 0.75 V, 10 kOhm source (Figure 4)
@@ -593,21 +593,21 @@ specification's rows depend on.
      - 15.27 mV
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - vin_kick_stretch
      - The same, aim (stretch)
      - at most 20 mV
      - 15.27 mV
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - loop_gain
      - DC loop gain in unity gain, VIN 0.3 and 0.75 V
      - at least 60 dB
      - 64.64 dB
      - ff_hot, 6 pF, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_forced
      - Offset after a wake with about 8 mV of forced pre-trim offset, either
        sign, VIN 0.3 and 0.75 V
@@ -615,7 +615,7 @@ specification's rows depend on.
      - 0.228 mV
      - tt, +1.07 uA, VIN 0.3 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - ready_early
      - READY rising before VDDA is in range, 1 us and 100 us ramps with EN
        high, VIN 0.3 V
@@ -623,58 +623,58 @@ specification's rows depend on.
      - 0
      - every corner and ramp
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - ready_early_high
      - The same, VIN 0.75 V
      - at most 0
      - 0
      - every corner and ramp
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - startup_offset
      - Offset after each READY of the supply-ramp run, VIN 0.3 V
      - at most 1.5 mV
      - 0.106 mV
      - ss_cold, 1 us ramp
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - startup_offset_high
      - The same, VIN 0.75 V
      - at most 1.5 mV
      - 0.0689 mV
      - ss_cold, 1 us ramp, VIN 0.75 V
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - dacref_wake
      - DAC-reference current 0.8 us after EN rises, three wakes (from sleep,
        after 1 us and after 0.2 us of sleep), against its operating value
      - at least 95 %
-     - 99.97 %
+     - 99.88 %
      - ss_cold
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_pretrim_cold
      - Offset before trim, one sigma of 30 samples, ss_cold (stretch)
      - no limit
-     - 1.997 mV
+     - 2.113 mV
      - ss_cold
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_pretrim_hot
      - Offset before trim, one sigma of 30 samples, ff_hot (stretch)
      - no limit
-     - 1.988 mV
+     - 2.087 mV
      - ff_hot
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - trim_step_error
      - Worst single trim step against the mean step, 30 samples at tt
        (stretch)
      - at most 0.25 mV
-     - 0.136 mV
-     - tt, sample 7
+     - 0.157 mV
+     - tt, sample 5
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
 
 6.4 Range-1 rows
 ----------------
@@ -701,143 +701,144 @@ RANGE changed in the sleep between them, in both directions.
      - 66.6 deg
      - ff_hot cload=1.2e-11 range=1 vin=0.75
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - pm_unloaded_range1
      - Phase margin, sampling switch open
      - at least 45 deg
      - 91.6 deg
      - ff_hot range=1 track=0 vin=0.75
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - ugb_range1
      - Unity-gain bandwidth, 12 pF
      - at least 8 MHz
-     - 8.833 MHz
+     - 8.834 MHz
      - ss_cold cload=1.2e-11 range=1 vin=0.75
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - loop_gain_range1
      - DC loop gain, unity gain, 12 pF
      - at least 60 dB
      - 64.65 dB
      - ff_hot cload=1.2e-11 range=1 vin=0.3
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - wake_time_range1
      - Enable to ready, 8 and 12 pF
      - at most 5 us
-     - 4.152 us
+     - 4.052 us
      - ss_cold cload=8e-12 range=1 vin=0.3
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - wake_settled_range1
      - Output error when READY rises, 8 and 12 pF
      - at most 0.1 %
      - 2e-05 %
      - ss_cold cload=8e-12 range=1 vin=0.3
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - offset_wake_range1
      - Offset after the transistor wake, 12 pF, 2 mismatch samples
      - at most 1.5 mV
-     - 0.2733 mV
-     - ss_cold cload=1.2e-11 range=1 vin=0.3 sample 1
+     - 0.2073 mV
+     - tt cload=1.2e-11 range=1 vin=0.75 sample 2
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - decide_range1
      - Smallest residual decided correctly, calibration path, 12 pF
      - at most 0.15 mV
      - 0.1219 mV
      - ff_hot cload=1.2e-11 range=1 vin=0.75
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - iactive_range1
      - Active supply current, 12 pF, tt
      - at most 500 uA
-     - 385.2 uA
+     - 391.4 uA
      - tt cload=1.2e-11 range=1 vin=0.3
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - ipd_range1
      - Power-down current of the analog supply, RANGE high, ff_hot
      - at most 3 uA
-     - 0.5487 uA
+     - 0.5502 uA
      - ff_hot range=1
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - vin_kick_range1
      - Largest deviation of the reference tap from EN to READY
      - at most 50 mV
-     - 16.32 mV
+     - 16.34 mV
      - ff_hot cload=8e-12 range=1 vin=0.75
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - vin_kick_range1_stretch
      - As vin_kick_range1, aim (stretch)
      - at most 20 mV
-     - 16.32 mV
+     - 16.34 mV
      - ff_hot cload=8e-12 range=1 vin=0.75
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - settle_agree_range1
      - Settling time into 12 pF, model against transistors
      - at most 15 %
-     - 32.84 %
+     - 33.02 %
      - ff_hot cload=1.2e-11 range=1
      - model
-     - CI 4cd266e
+     - CI 4b6c966
    * - range_change_time
      - Enable to ready of the wake after RANGE changed in sleep, 0 to 1 and 1 to 0, ss_cold and ff_hot
      - at most 5 us
-     - 4.152 us
+     - 4.052 us
      - ss_cold first_range=0
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - range_change_settled
      - Output error when READY rises, wake after a change of RANGE
      - at most 0.1 %
-     - 1.99e-05 %
+     - 2.01e-05 %
      - ss_cold first_range=0
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - range_change_offset
      - Offset after the wake that follows a change of RANGE
      - at most 1.5 mV
      - 0.1056 mV
      - ss_cold first_range=0
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
    * - range_change_kick
      - Largest deviation of the reference tap over both wakes of a change of RANGE
      - at most 50 mV
      - 15.31 mV
      - ff_hot first_range=0
      - extracted
-     - CI 4cd266e
+     - CI 4b6c966
 
 6.5 Unmet and stretch rows
 --------------------------
 
-decide_spread is not met. Its 3-sigma figure is 0.191 mV at VIN 0.75 V and
-0.169 mV at VIN 0.3 V against 0.15 mV, after three recorded attempts (refbuf
+decide_spread is not met. Its 3-sigma figure is 0.235 mV at VIN 0.75 V and
+0.171 mV at VIN 0.3 V against 0.15 mV, after three recorded attempts (refbuf
 design failures, sections 8.3 and 12.2). It stands on the list of open items
 with this figure. The same decision without mismatch (decide) is met at
 every corner, and the transistor wake, whose offset includes each die's own
-decision, stays within 0.28 mV at every corner with and without forced
+decision, stays within 0.23 mV at every corner with and without forced
 pre-trim offset.
 
 settle_agree_range1 is not met either. The model's settling time into
-12 pF differs from that of the transistors by 32.84 % at worst (ff_hot)
-against 15 %, and by 17.50 to 32.84 % over the three corners, after three
+12 pF differs from that of the transistors by 33.02 % at worst (ff_hot)
+against 15 %, and by 17.64 to 33.02 % over the three corners, after three
 recorded attempts (refbuf design failures, section 13.4). It stands on the
 list of open items with this figure.
 
 The stretch rows are printed and gate nothing. The tap disturbance
 (vin_kick_stretch, 15.27 mV at worst) is within its 20 mV aim. The
-pre-trim sigma (1.99 to 2.01 mV) is close to the 2 mV of the offset budget on
-these samples, and Table 10 holds it against the trim range at each corner.
+pre-trim sigma (2.09 to 2.12 mV) is 4 to 6% above the 2 mV of the offset
+budget on these samples, and Table 10 holds it against the trim range at
+each corner.
 The noise (26.59 nV/rtHz, the worst over the corners of Table 5) and the
-single-step error of the DAC (0.136 mV at worst) are within their stretch
+single-step error of the DAC (0.157 mV at worst) are within their stretch
 limits. The noise estimate does not hold its aim over the whole of Table 4.
 At ss, 1.62 V and 125 C with the resistors and capacitors high it is
 30.14 nV/rtHz at VIN 0.3 V and 31.97 nV/rtHz at VIN 0.75 V, above
@@ -852,29 +853,30 @@ ss_hot`, extracted amplifier, block run on commit 47b0dd3).
      - Smaller trim range (mV)
      - Range over sigma
    * - tt
-     - 2.008
+     - 2.117
      - 11.010
-     - 5.48
+     - 5.20
    * - ss_cold
-     - 1.997
+     - 2.113
      - 10.454
-     - 5.23
+     - 4.95
    * - ff_hot
-     - 1.988
+     - 2.087
      - 11.381
-     - 5.73
+     - 5.45
 
 A sigma from 30 samples carries about 13% of sampling error. These are
-other dies than those of the run of commit fdc1247 (2.49 to 2.55 mV),
-because the devices added to the amplifier and the calibration switches
-move every later mismatch draw of the netlist.
+other dies than those of the runs of commits fdc1247 (2.49 to 2.55 mV) and
+4cd266e (1.99 to 2.01 mV), because every device added to the netlist ahead
+of the amplifier, most recently in the OK sense of refbuf_bias, moves the
+later mismatch draws.
 
 6.6 Drawn blocks
 ----------------
 
 refbuf_ota and refbuf_bias each have a configuration of kind analog, which
 runs DRC, LVS and capacitance extraction and simulates the extracted block.
-Table 11 gives their rows and checks from the CI run of commit 4cd266e.
+Table 11 gives their rows and checks from the CI run of commit 4b6c966.
 Density and antenna rules were not run.
 
 .. list-table:: Table 11. Drawn blocks
@@ -898,7 +900,7 @@ Density and antenna rules were not run.
      - Core current of refbuf_bias 1 us after ON, against its operating
        point, amplifier load on PB
      - 95 to 105 %
-     - 99.86 %
+     - 99.81 %
      - tt
      - extracted, alone
    * - ok_level
@@ -945,7 +947,7 @@ Density and antenna rules were not run.
 
 The figures in Table 12 probe devices by their schematic names, which
 extraction renumbers, so they come from the configuration refbuf_devices,
-where every block is schematic, in the CI run of commit 4cd266e. All but
+where every block is schematic, in the CI run of commit 4b6c966. All but
 ugb_hand are stretch rows.
 
 .. list-table:: Table 12. Device figures, schematic
@@ -995,7 +997,7 @@ The figures below are drawn by `make plots` from the folder that `signoff
 run signoff/refbuf.toml` leaves. Each plot reads the run of its row's worst
 figure. Figures 1 to 5 are drawn only if the plot's own reading of the run's
 files gives the figure in that run's table. All six were drawn from the CI
-run of commit 4cd266e.
+run of commit 4b6c966.
 
 .. figure:: loop_gain.png
 
@@ -1010,7 +1012,7 @@ run of commit 4cd266e.
 
 .. figure:: wake.png
 
-   Figure 3. Wake from sleep at ss_cold, 6 pF, VIN 0.3 V, the corner of the
+   Figure 3. Wake from sleep at ss_cold, 4 pF, VIN 0.3 V, the corner of the
    longest enable to ready, without mismatch. The lower plot shows VOUT - VIN
    from 1 us before READY against the offset limit. Source: extracted, with
    the sequencer in Icarus.
@@ -1032,7 +1034,7 @@ run of commit 4cd266e.
 .. figure:: offset_model.png
 
    Figure 6. Offset after calibration of the model's 1000 dies at each
-   input, at ff_hot, the corner of the largest 99.7% figure (0.394 mV).
+   input, at ff_hot, the corner of the largest 99.7% figure (0.415 mV).
    Source: model.
 
 8. Layout

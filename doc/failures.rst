@@ -1131,7 +1131,10 @@ of the core's start-up knee at the sign-off corners. In a wake OK rises
 (bias deck on the extracted block, block runs at the three corners). At
 the crossings of refbuf crossings (extracted, without mismatch, block runs
 of ok_ramp) the level is 1.27 to 1.38 V, with the core at 90.1 to 91.7% of
-its current at 1.62 V.
+its current at 1.62 V. A whole-circuit wake at ss_cold (6 pF, VIN 0.3 V,
+refbuf_ota and refbuf_bias extracted) over 40 mismatch samples reached
+READY on every die, 3.552 us after EN, with offsets of 0.005 to 0.273 mV
+and kept codes of 13 to 46 (block run on commit d21fa3c).
 
 At the kit's fs and sf corners at -40 C and 1.62 V (extracted, 50 samples,
 block runs outside CI), the level is 1.524 V and 1.351 V at mean plus three

@@ -86,7 +86,9 @@ what `signoff run` found for each in the CI run named in section 3.
 | Configuration | Cells | Area | Row on the block alone | Worst figure | Verdict |
 |---|---|---|---|---|---|
 | signoff/refbuf_ota.toml | refbuf_ota, refbuf_bias | 8179.1 um2 | open-loop DC gain, at least 60 dB | 64.80 dB, ff_hot, VIN 0.3 V | SIGNOFF PASS |
-| signoff/refbuf_bias.toml | refbuf_bias | 6053 um2 | core current 1 us after ON, 95 to 105% of its operating point | 99.86%, tt | SIGNOFF PASS |
+| signoff/refbuf_bias.toml | refbuf_bias | 6291 um2 | core current 1 us after ON, 95 to 105% of its operating point | 99.81%, tt | SIGNOFF PASS |
+| | | | VDDA at which OK rises on a 100 us ramp, mean plus three sigma of 50 mismatch samples, at most 1.62 V | 1.488 V, ss_cold | |
+| | | | core current where OK rises on that ramp, at least 85% of its value at 1.62 V, every sample | 87.15%, ff_hot | |
 
 Both pass zero DRC errors in KLayout's deck and Magic's full rules, an LVS
 match and extraction (capacitance only). Density and antenna rules were not
@@ -96,13 +98,13 @@ together), which LVS catches.
 ## 3. Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit
-4cd266e on 2026-12-26, which ran `signoff run` on each configuration in
+4b6c966 on 2026-12-27, which ran `signoff run` on each configuration in
 signoff/ at the corners tt, ss_cold and ff_hot. It ended SIGNOFF OPEN for
 refbuf, with decide_spread and settle_agree_range1 as its only failing
 items, both on signoff/pending, and SIGNOFF PASS for refbuf_bias,
-refbuf_devices and refbuf_ota. It took 42.6 minutes on six cores beside a
-pinned run and 186.3 CPU-minutes (section 8). Every planted fault (five in
-refbuf, one in refbuf_bias) failed its row. In signoff/refbuf.toml,
+refbuf_devices and refbuf_ota. It took 64.6 minutes on 8 cores and
+374.8 CPU-minutes (section 8). Every planted fault (five in refbuf, one in
+refbuf_bias) failed its row. In signoff/refbuf.toml,
 refbuf_ota and refbuf_bias are simulated from their extracted layouts and
 refbuf_cal, refbuf_trim, refbuf_latch and the kit's logic cells from their
 schematics; signoff's table labels every row of this configuration "on the
@@ -115,66 +117,69 @@ devices are silent in transient, so it is an estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 70.517 | deg | ff_hot cload=6e-12 vin=0.3 | 70.517 | 95.626 | met |
-| Phase margin, sampling switch open | at least 45 | 90.806 | deg | ff_hot track=0 vin=0.75 | 90.806 | 103.03 | met |
-| Unity-gain bandwidth, 6 pF | at least 8 | 9.8214 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8214 | 19.534 | met |
-| Enable to ready | at most 5 | 3.752 | us | ss_cold cload=6e-12 vin=0.3 | 3.4517 | 3.752 | met |
-| Output error when ready rises | at most 0.1 | 5.718e-06 | % | ss_cold cload=4e-12 vin=0.3 | 4.24e-07 | 5.718e-06 | met |
-| Offset after the transistor wake, typical | at most 1.5 | 0.27389 | mV | tt vin=0.75 sample 4 | 0.0047919 | 0.27389 | met |
-| Offset after the transistor wake | at most 1.5 | 0.27389 | mV | tt vin=0.75 sample 4 | 0.0047919 | 0.27389 | met |
-| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.39415 | mV | ff_hot | 0.3714 | 0.39415 | met |
-| Offset before trim, one sigma | no limit | 2.0078 | mV | tt, sigma of 30 samples | 2.0078 | 2.0078 | measured (stretch) |
-| Settling time, model against transistors | at most 15 | 10.207 | % | ff_hot | 5.9045 | 10.207 | met |
+| Phase margin, 4 and 6 pF, sampling switch closed | at least 55 | 70.539 | deg | ff_hot cload=6e-12 vin=0.3 | 70.539 | 95.644 | met |
+| Phase margin, sampling switch open | at least 45 | 90.844 | deg | ff_hot track=0 vin=0.75 | 90.844 | 103.06 | met |
+| Unity-gain bandwidth, 6 pF | at least 8 | 9.8208 | MHz | ss_cold cload=6e-12 vin=0.75 | 9.8208 | 19.539 | met |
+| Enable to ready | at most 5 | 3.5521 | us | ss_cold cload=4e-12 vin=0.3 | 3.4517 | 3.5521 | met |
+| Output error when ready rises | at most 0.1 | 5.7715e-06 | % | ss_cold cload=4e-12 vin=0.3 | 4.2667e-07 | 5.7715e-06 | met |
+| Offset after the transistor wake, typical | at most 1.5 | 0.21722 | mV | tt vin=0.75 sample 2 | 0.0098516 | 0.21722 | met |
+| Offset after the transistor wake | at most 1.5 | 0.21722 | mV | tt vin=0.75 sample 2 | 0.0098516 | 0.21722 | met |
+| Offset after calibration, 99.7% of 1000 model draws | at most 1.5 | 0.41547 | mV | ff_hot | 0.35788 | 0.41547 | met |
+| Offset before trim, one sigma | no limit | 2.1172 | mV | tt, sigma of 30 samples | 2.1172 | 2.1172 | measured (stretch) |
+| Settling time, model against transistors | at most 15 | 10.108 | % | ff_hot | 5.9409 | 10.108 | met |
 | Trim range from mid-code, smaller side | at least 9 | 10.454 | mV | ss_cold vin=0.3 | 10.454 | 12.003 | met |
 | Trim step, full span over 63 | at most 0.45 | 0.38898 | mV | ss_cold vin=0.75 | 0.33759 | 0.38898 | met |
-| Active supply current | at most 500 | 223.9 | uA | tt cload=6e-12 vin=0.3 | 216.63 | 223.9 | met |
-| Power-down current of the analog supply | at most 3 | 0.54866 | uA | ff_hot | 0.54866 | 0.54866 | met |
-| Bias current after supply ramps and wakes | at least 95 | 98.969 | % | ff_hot tramp=0.0001 | 98.969 | 100 | met |
+| Active supply current | at most 500 | 230.14 | uA | tt cload=6e-12 vin=0.3 | 222.87 | 230.14 | met |
+| Power-down current of the analog supply | at most 3 | 0.55022 | uA | ff_hot | 0.55022 | 0.55022 | met |
+| Bias current after supply ramps and wakes | at least 95 | 97.247 | % | ff_hot tramp=0.0001 | 97.247 | 100 | met |
 | Input noise at 100 kHz, worst over tt, ss_cold and ff_hot | at most 30 | 26.589 | nV/rtHz | ff_hot | 22.049 | 26.589 | met (stretch) at these corners, above 30 at ss, 1.62 V and 125 C |
 | Self-checking sequencer bench, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed sequencer, DRC and routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 45.892 | ns | tt | 45.892 | 45.892 | met |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.0885 | ns | tt | 0.0885 | 0.0885 | met |
-| Smallest residual decided correctly, calibration path | at most 0.15 | 0.10936 | mV | ff_hot vin=0.75 | 0.050032 | 0.10936 | met |
-| DC loop gain, unity gain | at least 60 | 64.639 | dB | ff_hot cload=6e-12 vin=0.3 | 64.639 | 72.52 | met |
-| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2281 | mV | tt iforce=1.07e-06 vin=0.3 | 0.0091842 | 0.2281 | met |
-| Largest deviation of the reference tap from EN to READY | at most 50 | 15.271 | mV | ff_hot cload=6e-12 vin=0.3 | 5.7816 | 15.271 | met |
-| Largest deviation of the reference tap from EN to READY, aim | at most 20 | 15.271 | mV | ff_hot cload=6e-12 vin=0.3 | 5.7816 | 15.271 | met (stretch) |
 | READY rising before VDDA is in range, supply ramp with EN high, VIN 0.3 V | at most 0 | 0 |  | tt tramp=1e-06 | 0 | 0 | met |
 | READY rising before VDDA is in range, supply ramp with EN high, VIN 0.75 V | at most 0 | 0 |  | tt tramp=1e-06 vin=0.75 | 0 | 0 | met |
 | Offset after each READY of the supply-ramp run, VIN 0.3 V | at most 1.5 | 0.10565 | mV | ss_cold tramp=1e-06 | 0.029542 | 0.10565 | met |
 | Offset after each READY of the supply-ramp run, VIN 0.75 V | at most 1.5 | 0.068924 | mV | ss_cold tramp=1e-06 vin=0.75 | 0.0030912 | 0.068924 | met |
-| DAC reference current at the first trial of three wakes | at least 95 | 99.968 | % | ss_cold | 99.968 | 99.994 | met |
-| Offset before trim, one sigma, slow and cold | no limit | 1.9975 | mV | ss_cold, sigma of 30 samples | 1.9975 | 1.9975 | measured (stretch) |
-| Offset before trim, one sigma, fast and hot | no limit | 1.9875 | mV | ff_hot, sigma of 30 samples | 1.9875 | 1.9875 | measured (stretch) |
-| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.13574 | mV | tt sample 7 | 0.023213 | 0.13574 | met (stretch) |
-| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.1912 | mV | tt vin=0.75, 3sigma of 10 samples | -0.070936 | 0.1912 | missed, open after three attempts |
-| Phase margin, range 1, 8 and 12 pF, sampling switch closed | at least 55 | 66.597 | deg | ff_hot cload=1.2e-11 range=1 vin=0.75 | 66.597 | 92.476 | met |
-| Phase margin, range 1, sampling switch open | at least 45 | 91.597 | deg | ff_hot range=1 track=0 vin=0.75 | 91.597 | 102.77 | met |
-| Unity-gain bandwidth, range 1, 12 pF | at least 8 | 8.8326 | MHz | ss_cold cload=1.2e-11 range=1 vin=0.75 | 8.8326 | 17.468 | met |
+| Smallest residual decided correctly, calibration path, 10 mismatch samples | at most 0.15 | 0.23507 | mV | tt vin=0.75, 3sigma of 10 samples | -0.041321 | 0.23507 | missed, open after three attempts |
+| Smallest residual decided correctly, calibration path | at most 0.15 | 0.10936 | mV | ff_hot vin=0.75 | 0.053156 | 0.10936 | met |
+| DC loop gain, unity gain | at least 60 | 64.639 | dB | ff_hot cload=6e-12 vin=0.3 | 64.639 | 72.52 | met |
+| Offset after a wake with about 8 mV of forced pre-trim offset, either sign | at most 1.5 | 0.2281 | mV | tt iforce=1.07e-06 vin=0.3 | 0.0091842 | 0.2281 | met |
+| Largest deviation of the reference tap from EN to READY | at most 50 | 15.271 | mV | ff_hot cload=6e-12 vin=0.3 | 5.7806 | 15.271 | met |
+| Largest deviation of the reference tap from EN to READY, aim | at most 20 | 15.271 | mV | ff_hot cload=6e-12 vin=0.3 | 5.7806 | 15.271 | met (stretch) |
+| DAC reference current at the first trial of three wakes | at least 95 | 99.885 | % | ss_cold | 99.885 | 99.995 | met |
+| Offset before trim, one sigma, slow and cold | no limit | 2.1133 | mV | ss_cold, sigma of 30 samples | 2.1133 | 2.1133 | measured (stretch) |
+| Offset before trim, one sigma, fast and hot | no limit | 2.0874 | mV | ff_hot, sigma of 30 samples | 2.0874 | 2.0874 | measured (stretch) |
+| Worst single trim step against the mean step, 30 samples | at most 0.25 | 0.1571 | mV | tt sample 5 | 0.023064 | 0.1571 | met (stretch) |
+| Phase margin, range 1, 8 and 12 pF, sampling switch closed | at least 55 | 66.604 | deg | ff_hot cload=1.2e-11 range=1 vin=0.75 | 66.604 | 92.499 | met |
+| Phase margin, range 1, sampling switch open | at least 45 | 91.624 | deg | ff_hot range=1 track=0 vin=0.75 | 91.624 | 102.8 | met |
+| Unity-gain bandwidth, range 1, 12 pF | at least 8 | 8.8339 | MHz | ss_cold cload=1.2e-11 range=1 vin=0.75 | 8.8339 | 17.476 | met |
 | DC loop gain, unity gain, range 1 | at least 60 | 64.652 | dB | ff_hot cload=1.2e-11 range=1 vin=0.3 | 64.652 | 72.52 | met |
-| Enable to ready, range 1 | at most 5 | 4.1521 | us | ss_cold cload=8e-12 range=1 vin=0.3 | 3.9517 | 4.1521 | met |
-| Output error when ready rises, range 1 | at most 0.1 | 1.9963e-05 | % | ss_cold cload=8e-12 range=1 vin=0.3 | 1.2877e-06 | 1.9963e-05 | met |
-| Largest deviation of the reference tap from EN to READY, range 1 | at most 50 | 16.316 | mV | ff_hot cload=8e-12 range=1 vin=0.75 | 5.7136 | 16.316 | met |
-| Largest deviation of the reference tap from EN to READY, range 1, aim | at most 20 | 16.316 | mV | ff_hot cload=8e-12 range=1 vin=0.75 | 5.7136 | 16.316 | met (stretch) |
-| Active supply current, range 1 | at most 500 | 385.17 | uA | tt cload=1.2e-11 range=1 vin=0.3 | 371.5 | 385.17 | met |
-| Offset after the transistor wake, range 1, 12 pF | at most 1.5 | 0.27326 | mV | ss_cold cload=1.2e-11 range=1 vin=0.3 sample 1 | 0.018492 | 0.27326 | met |
+| Enable to ready, range 1 | at most 5 | 4.0521 | us | ss_cold cload=8e-12 range=1 vin=0.3 | 3.9517 | 4.0521 | met |
+| Output error when ready rises, range 1 | at most 0.1 | 2.0153e-05 | % | ss_cold cload=8e-12 range=1 vin=0.3 | 1.2965e-06 | 2.0153e-05 | met |
+| Largest deviation of the reference tap from EN to READY, range 1 | at most 50 | 16.345 | mV | ff_hot cload=8e-12 range=1 vin=0.75 | 5.7112 | 16.345 | met |
+| Largest deviation of the reference tap from EN to READY, range 1, aim | at most 20 | 16.345 | mV | ff_hot cload=8e-12 range=1 vin=0.75 | 5.7112 | 16.345 | met (stretch) |
+| Active supply current, range 1 | at most 500 | 391.4 | uA | tt cload=1.2e-11 range=1 vin=0.3 | 377.74 | 391.4 | met |
+| Offset after the transistor wake, range 1, 12 pF | at most 1.5 | 0.20725 | mV | tt cload=1.2e-11 range=1 vin=0.75 sample 2 | 0.012824 | 0.20725 | met |
 | Smallest residual decided correctly, calibration path, range 1 | at most 0.15 | 0.12186 | mV | ff_hot cload=1.2e-11 range=1 vin=0.75 | 0.053156 | 0.12186 | met |
-| Power-down current of the analog supply, RNG last at 1 | at most 3 | 0.54868 | uA | ff_hot range=1 | 0.54868 | 0.54868 | met |
-| Settling time into 12 pF, model against transistors, range 1 | at most 15 | 32.841 | % | ff_hot cload=1.2e-11 range=1 | 17.495 | 32.841 | missed, open after three attempts |
-| Enable to ready of the wake after a change of RANGE in sleep | at most 5 | 4.1521 | us | ss_cold first_range=0 | 3.4517 | 4.1521 | met |
-| Output error when ready rises, wake after a change of RANGE | at most 0.1 | 1.9901e-05 | % | ss_cold first_range=0 | 1.1959e-06 | 1.9901e-05 | met |
+| Power-down current of the analog supply, RNG last at 1 | at most 3 | 0.55025 | uA | ff_hot range=1 | 0.55025 | 0.55025 | met |
+| Settling time into 12 pF, model against transistors, range 1 | at most 15 | 33.02 | % | ff_hot cload=1.2e-11 range=1 | 17.64 | 33.02 | missed, open after three attempts |
+| Enable to ready of the wake after a change of RANGE in sleep | at most 5 | 4.0521 | us | ss_cold first_range=0 | 3.4517 | 4.0521 | met |
+| Output error when ready rises, wake after a change of RANGE | at most 0.1 | 2.0115e-05 | % | ss_cold first_range=0 | 1.2031e-06 | 2.0115e-05 | met |
 | Offset after the wake that follows a change of RANGE | at most 1.5 | 0.10565 | mV | ss_cold first_range=0 | 0.029542 | 0.10565 | met |
-| Largest deviation of the reference tap over both wakes of a change of RANGE | at most 50 | 15.311 | mV | ff_hot first_range=0 | 12.978 | 15.311 | met |
+| Largest deviation of the reference tap over both wakes of a change of RANGE | at most 50 | 15.311 | mV | ff_hot first_range=0 | 12.949 | 15.311 | met |
 
-The rows below come from signoff/refbuf_devices.toml in the same CI run. They
-probe devices by their schematic names, which extraction renumbers, so every
-cell there is the schematic.
+The rows below come from signoff/refbuf_devices.toml. They probe devices by
+their schematic names, which extraction renumbers, so every cell there is
+the schematic. In the run named above the noise split named the bias
+devices of the design before and printed no figure (refbuf design failures,
+section 14.2), so the table gives `signoff run signoff/refbuf_devices.toml`
+on commit d21fa3c, which mends that deck.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.014 |  | tt vin=0.3 | 1.014 | 1.014 | met, schematic |
+| Unity-gain frequency over gm1/(2 pi Cc) from the operating point | at least 0.9, at most 1.1 | 1.0142 |  | tt vin=0.3 | 1.0142 | 1.0142 | met, schematic |
 | Beta-multiplier core current I_B | no limit | 9.8574 | uA | tt | 6.4755 | 15.309 | measured, schematic (stretch) |
 | gm times RB of the beta-multiplier core | no limit | 1.0551 |  | tt | 0.9734 | 1.1028 | measured, schematic (stretch) |
 | gm5 times Rc, the tracking of the nulling resistor | no limit | 14.578 |  | tt vin=0.3 | 13.412 | 14.578 | measured, schematic (stretch) |
@@ -182,11 +187,11 @@ cell there is the schematic.
 | Mirror share of the input noise at 100 kHz | no limit | 18.247 | nV/rtHz | tt | 16.406 | 20.289 | measured, schematic (stretch) |
 
 The decision spread (decide_spread) is missed: its 3-sigma figure is
-0.191 mV at VIN 0.75 V and 0.169 mV at VIN 0.3 V against 0.15 mV, after
+0.235 mV at VIN 0.75 V and 0.171 mV at VIN 0.3 V against 0.15 mV, after
 three recorded attempts (refbuf design failures, section 8.3). The runs of
-commits 972434e and fdc1247 gave 0.233 and 0.115 mV and 0.211 and
-0.199 mV, each on other dies, because every added device moves the later
-mismatch draws. The figure moves more
+commits 4cd266e, 972434e and fdc1247 gave 0.191 and 0.169 mV, 0.233 and
+0.115 mV and 0.211 and 0.199 mV, each on other dies, because every added
+device moves the later mismatch draws. The figure moves more
 between draws of ten samples than between the two designs: three further
 draws (`signoff sim ... calpath --samples 10 --seed 1, 2, 3`, block runs on
 this machine, extracted amplifier) gave 0.240, 0.172 and 0.274 mV for this
@@ -194,17 +199,17 @@ design and 0.177 mV (seed 1) and 0.262 mV (seed 3) for the design of commit
 10daa44, whose seed 2 gave 0.249 mV in an earlier block run (refbuf design
 failures, section 12.2). The decision without mismatch (decide) is met at
 every corner (0.109 mV worst, against 0.125 mV in the run of 972434e). The transistor wake,
-whose offset includes each die's real decision, stays within 0.30 mV at
+whose offset includes each die's real decision, stays within 0.23 mV at
 every corner, with and without about 8 mV of forced pre-trim offset.
 
 The reference tap moves by at most 15.27 mV from EN to READY (vin_kick, at
 ff_hot, 6 pF, VIN 0.3 V, 2.65 us after EN, at the calibration exit), against
 the 50 mV limit and inside the 20 mV aim, over every corner, both loads and
-both ends of VIN. In range 1 it moves by at most 16.32 mV (ff_hot, 8 pF,
+both ends of VIN. In range 1 it moves by at most 16.34 mV (ff_hot, 8 pF,
 VIN 0.75 V). What remains are the switch edges at the entry and exit of calibration,
 pulses of a few nanoseconds, and the turn-on of the input pair at the start
 of the wake. The charge of each run's largest event is printed beside it
-(vin_kick_fc), from -7.9 to 34.9 fC over the wake runs of this CI run; the
+(vin_kick_fc), from -7.9 to 34.8 fC over the wake runs of this CI run; the
 start of the wake carries the largest, which the tail filter spreads over
 about 0.1 us. The figures of the tap from here to the end of this section
 are those of the run of commit 972434e, before the second load range. The
@@ -229,11 +234,11 @@ not been built or run.
 Range 1 meets every row of the second load range on the extracted
 amplifier except the model's settling (settle_agree_range1): 66.6 degrees
 of phase margin at worst (ff_hot, 12 pF, VIN 0.75 V), 8.83 MHz of
-unity-gain bandwidth at 12 pF (ss_cold, VIN 0.75 V), READY 4.15 us after EN
-at worst (ss_cold), 385 uA at tt, and a decision of 0.122 mV at worst
+unity-gain bandwidth at 12 pF (ss_cold, VIN 0.75 V), READY 4.05 us after EN
+at worst (ss_cold), 391 uA at tt, and a decision of 0.122 mV at worst
 (ff_hot, VIN 0.75 V). A change of RANGE between two wakes, both ways at
 ss_cold and ff_hot, recalibrates within the same figures. The model settles
-17.5 to 32.8% away from the transistors into 12 pF, against 15%, after
+17.6 to 33.0% away from the transistors into 12 pF, against 15%, after
 three recorded attempts (refbuf design failures, section 13.4), and the row
 stands on signoff/pending with that figure.
 
@@ -246,17 +251,18 @@ range) and their ratio, from the same CI run, with the extracted amplifier.
 
 | Corner | Pre-trim sigma (mV) | Smaller trim range (mV) | Range over sigma |
 |---|---|---|---|
-| tt | 1.916 | 11.010 | 5.75 |
-| ss_cold | 1.904 | 10.454 | 5.49 |
-| ff_hot | 1.886 | 11.381 | 6.03 |
+| tt | 2.117 | 11.010 | 5.20 |
+| ss_cold | 2.113 | 10.454 | 4.95 |
+| ff_hot | 2.087 | 11.381 | 5.45 |
 
-On these samples the sigma is within the architecture's 2 mV budget; the
-mirror, which set most of it, is four units a side (refbuf design failures,
-section 8.1). A sigma from 30 samples carries about 13% of sampling error.
-The run of commit fdc1247 gave 2.49 to 2.55 mV on other dies. The devices
-added for the quiet tap move every later mismatch draw of the netlist, and
-the amplifier's extracted netlist now lists its devices in another order,
-so the same seeds draw other dies.
+On these samples the sigma is 4 to 6% above the architecture's 2 mV
+budget, within the 13% of sampling error that a sigma from 30 samples
+carries. The mirror, which set most of it, is four units a side (refbuf
+design failures, section 8.1). The runs of commits 4cd266e and fdc1247
+gave 1.99 to 2.01 mV and 2.49 to 2.55 mV on other dies. Every device
+added to the netlist ahead of the amplifier, most recently the units of
+the OK sense in refbuf_bias, moves the later mismatch draws, so the same
+seeds draw other dies.
 
 ## 5. Model
 
@@ -282,9 +288,9 @@ CI run named in section 3.
 
 | Corner | offset_p997_mv | settle_err_pct | Model pre-trim sigma, VIN 0.3 / 0.75 V | Mismatch rows' sigma, VIN 0.3 V | CPU |
 |---|---|---|---|---|---|
-| tt | 0.384 | 5.90 | 2.0078 / 2.0566 mV | 2.0078 mV | 296.8 s |
-| ss_cold | 0.371 | 6.29 | 1.9975 / 2.0670 mV | 1.9975 mV | 323.5 s |
-| ff_hot | 0.394 | 10.21 | 1.9875 / 2.0158 mV | 1.9875 mV | 278.6 s |
+| tt | 0.358 | 5.94 | 2.1172 / 2.1857 mV | 2.1172 mV | 515.9 s |
+| ss_cold | 0.397 | 6.33 | 2.1133 / 2.2101 mV | 2.1133 mV | 545.0 s |
+| ff_hot | 0.415 | 10.11 | 2.0874 / 2.1265 mV | 2.0874 mV | 517.2 s |
 
 In range 1 the bench runs its loop, noise and step decks into 12 pF and
 prints settle_err_pct alone, because the offset rows are range 0's. It
@@ -297,12 +303,12 @@ The table gives them from the same run.
 
 | Corner, range | Zero from the circuit | Compensation note | Transistors | Model | Model with the zero held |
 |---|---|---|---|---|---|
-| tt, 0 | 24.3 MHz | 24.2 MHz | 78.76 ns | 83.42 ns | 93.31 ns |
-| ss_cold, 0 | 19.8 MHz | 19.1 MHz | 132.86 ns | 141.22 ns | 158.21 ns |
-| ff_hot, 0 | 30.1 MHz | 31.9 MHz | 54.14 ns | 48.61 ns | 65.14 ns |
-| tt, 1 | 23.4 MHz | 23.3 MHz | 113.01 ns | 80.08 ns | 90.25 ns |
-| ss_cold, 1 | 19.0 MHz | 18.4 MHz | 176.56 ns | 145.67 ns | 160.51 ns |
-| ff_hot, 1 | 29.0 MHz | 30.8 MHz | 89.38 ns | 60.03 ns | 69.68 ns |
+| tt, 0 | 24.3 MHz | 24.2 MHz | 78.75 ns | 83.43 ns | 93.32 ns |
+| ss_cold, 0 | 19.8 MHz | 19.1 MHz | 132.82 ns | 141.23 ns | 158.21 ns |
+| ff_hot, 0 | 30.1 MHz | 31.9 MHz | 54.12 ns | 48.65 ns | 65.14 ns |
+| tt, 1 | 23.4 MHz | 23.3 MHz | 113.19 ns | 80.12 ns | 90.30 ns |
+| ss_cold, 1 | 19.0 MHz | 18.4 MHz | 176.89 ns | 145.68 ns | 160.52 ns |
+| ff_hot, 1 | 29.0 MHz | 30.8 MHz | 89.54 ns | 59.98 ns | 69.68 ns |
 
 The circuit's zero lies within 6% of the note's, which is taken at VIN
 0.3 V, while the bench runs at 0.75 V. The model keeps its free fit, whose
@@ -337,8 +343,8 @@ current per die is the active current of its sample (225.5 and 222.5 uA
 mean).
 
 One planted fault moves the model's figure in CI. Without sw_rst
-(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to 16.2
-to 17.4 mV in the CI run named in section 3. The DAC unit fault
+(fault_no_sw_rst) every die keeps code 0 and offset_p997_mv rises to 17.1
+to 18.3 mV in the CI run named in section 3. The DAC unit fault
 (fault_dac_unit, l=1.3 instead of 13) fails the trim step instead, at
 5.0 to 28.0 mV against 0.45 mV.
 
@@ -370,7 +376,7 @@ asynchronous inputs behind the synchroniser and are not timed, and so is
 RANGE, which passes the range latch only while EN is low. The routed
 block has no routing DRC or antenna violation, a worst setup slack of
 45.89 ns (slow) and a worst hold slack of 0.0885 ns (fast), and the flow
-took 99 s in the CI run named in section 3.
+took 190 s in the CI run named in section 3.
 
 ## 7. Running
 
@@ -414,6 +420,7 @@ budget, and the overrun stands on signoff/pending.
 
 | Run of `.ci/run` | Commit | CPU-minutes (user + system) | Time |
 |---|---|---|---|
+| 8 cores, alone | 4b6c966 | 374.8 | 64.6 minutes |
 | six cores (2 to 7), beside the pinned run of 4cd266e, final commit | b506986 | 213.5 | 47.2 minutes |
 | six cores (2 to 7), beside a pinned run of the same commit | 4cd266e | 186.3 | 42.6 minutes |
 | pinned to two cores, not finished within the session | 4cd266e | not recorded | rows alone 88.4 minutes |
@@ -422,6 +429,20 @@ budget, and the overrun stands on signoff/pending.
 | pinned to two cores, beside another sign-off run, before the second load range | 972434e | 125.6 | 67.6 minutes |
 | 8 cores, before the quiet tap | fdc1247 | 108.4 | 22.9 minutes |
 | pinned to two cores, before the quiet tap | fdc1247 | 106.7 | 57.9 minutes |
+
+The 8-core run of commit 4b6c966, which holds the repaired OK sense, was
+green: SIGNOFF OPEN for refbuf with decide_spread and settle_agree_range1 as
+its only failing items, SIGNOFF PASS for the other three configurations,
+and every planted fault caught. It took 374.8 CPU-minutes and 64.6
+minutes, about twice the 186.3 CPU-minutes of commit 4cd266e, and nearly
+all of the increase is the speed of this machine on the day. Every group of
+runs in the table below took 1.4 to 2.3 times its time in the run of
+4cd266e, the model bench logged 516 to 545 CPU-seconds against 279 to 324,
+and one wake run at tt (6 pF, VIN 0.3 V), each pinned to an idle core side
+by side, took 44.3 CPU-seconds for the design of commit 6761f5b and 45.6
+for that of 4b6c966, against 22.1 on the day of commit b401220. The OK rows
+add 150 runs of about 1.4 seconds, 2.9 minutes in all, and the larger OK
+sense adds about 3% to each whole-circuit run.
 
 The run of commit 4cd266e ended SIGNOFF OPEN for refbuf, with
 decide_spread and settle_agree_range1 as its only failing items, and
@@ -451,32 +472,35 @@ machine's own speed on the day. The supply-ramp runs are now 72.6 of the
 186.3 CPU-minutes.
 
 The table gives each group of runs of the main configuration's rows in the
-run of commit 4cd266e. Each figure is the wall time of a run, read from the
-times of its files, with one ngspice process a core, so it stands in for
-its CPU time. The planted faults took 12.6 minutes of wall time on top.
+8-core run of commit 4b6c966, with the total of the run of commit 4cd266e
+beside it, and the OK runs of signoff/refbuf_bias.toml. Each figure is the
+wall time of a run, read from the times of its files, with one ngspice
+process a core, so it stands in for its CPU time. The planted faults took
+19.2 minutes of wall time on top (12.6 for 4cd266e).
 
-| Runs | Rows | Runs | Minutes a run, longest | Minutes a run, typical | Minutes in all |
-|---|---|---|---|---|---|
-| startup, 100 us ramp | startup, ready_early, ready_early_high, startup_offset, startup_offset_high | 6 | 10.37 | 8.91 | 54.6 |
-| startup, 1 us ramp | the same | 6 | 3.68 | 2.98 | 18.0 |
-| calpath | decide | 6 | 0.97 | 0.88 | 5.3 |
-| calpath, mismatch | decide_spread | 20 | 1.60 | 1.03 | 22.1 |
-| calpath, range 1 | decide_range1 | 6 | 1.08 | 1.00 | 6.1 |
-| model | offset_model, settle_agree | 3 | 5.27 | 4.82 | 14.5 |
-| model, range 1 | settle_agree_range1 | 3 | 0.33 | 0.25 | 0.8 |
-| wake | wake_time, wake_settled, iactive, vin_kick, vin_kick_stretch | 12 | 0.58 | 0.48 | 5.8 |
-| wake, mismatch | function_typ, offset_wake | 24 | 0.60 | 0.45 | 11.2 |
-| wake, forced offset | offset_forced | 12 | 0.42 | 0.33 | 4.0 |
-| wake, range 1 | wake_time_range1, wake_settled_range1, vin_kick_range1, iactive_range1 | 12 | 0.47 | 0.37 | 4.4 |
-| wake, range 1, mismatch | offset_wake_range1 | 12 | 0.55 | 0.43 | 5.0 |
-| wake_range | range_change_time, range_change_settled, range_change_offset, range_change_kick | 4 | 0.62 | 0.57 | 2.3 |
-| trim | trim_range, trim_lsb | 6 | 0.45 | 0.38 | 2.2 |
-| trim, mismatch | trim_step_error | 30 | 0.42 | 0.32 | 9.6 |
-| mismatch | offset_pretrim, offset_pretrim_cold, offset_pretrim_hot | 90 | 0.03 | 0.02 | 1.7 |
-| loop | pm, pm_unloaded, ugb, loop_gain | 18 | 0.07 | 0.03 | 0.7 |
-| loop, range 1 | pm_range1, pm_unloaded_range1, ugb_range1, loop_gain_range1 | 18 | 0.05 | 0.03 | 0.5 |
-| dacref, noise, powerdown | dacref_wake, noise, ipd, ipd_range1 | 8 | 0.18 | 0.08 | 0.6 |
-| flow | flow_violations, flow_setup, flow_hold | 1 | 1.65 | 1.65 | 1.6 |
+| Runs | Rows | Runs | Minutes a run, longest | Minutes a run, typical | Minutes in all | Minutes in all, 4cd266e |
+|---|---|---|---|---|---|---|
+| startup, 100 us ramp | startup, ready_early, ready_early_high, startup_offset, startup_offset_high | 6 | 21.36 | 20.10 | 117.2 | 54.6 |
+| startup, 1 us ramp | the same | 6 | 6.58 | 6.21 | 37.3 | 18.0 |
+| calpath | decide | 6 | 2.16 | 2.07 | 12.2 | 5.3 |
+| calpath, mismatch | decide_spread | 20 | 3.34 | 2.15 | 45.0 | 22.1 |
+| calpath, range 1 | decide_range1 | 6 | 2.52 | 2.25 | 13.2 | 6.1 |
+| model | offset_model, settle_agree | 3 | 9.13 | 8.67 | 26.4 | 14.5 |
+| model, range 1 | settle_agree_range1 | 3 | 0.43 | 0.42 | 1.2 | 0.8 |
+| wake | wake_time, wake_settled, iactive, vin_kick, vin_kick_stretch | 12 | 0.99 | 0.74 | 8.9 | 5.8 |
+| wake, mismatch | function_typ, offset_wake | 24 | 0.98 | 0.80 | 19.4 | 11.2 |
+| wake, forced offset | offset_forced | 12 | 0.99 | 0.76 | 9.1 | 4.0 |
+| wake, range 1 | wake_time_range1, wake_settled_range1, vin_kick_range1, iactive_range1 | 12 | 0.86 | 0.73 | 8.6 | 4.4 |
+| wake, range 1, mismatch | offset_wake_range1 | 12 | 0.94 | 0.75 | 9.0 | 5.0 |
+| wake_range | range_change_time, range_change_settled, range_change_offset, range_change_kick | 4 | 1.38 | 1.27 | 5.1 | 2.3 |
+| trim | trim_range, trim_lsb | 6 | 1.15 | 0.74 | 4.8 | 2.2 |
+| trim, mismatch | trim_step_error | 30 | 1.00 | 0.64 | 20.1 | 9.6 |
+| mismatch | offset_pretrim, offset_pretrim_cold, offset_pretrim_hot | 90 | 0.05 | 0.03 | 2.7 | 1.7 |
+| loop | pm, pm_unloaded, ugb, loop_gain | 18 | 0.08 | 0.06 | 1.0 | 0.7 |
+| loop, range 1 | pm_range1, pm_unloaded_range1, ugb_range1, loop_gain_range1 | 18 | 0.07 | 0.05 | 1.0 | 0.5 |
+| dacref, noise, powerdown | dacref_wake, noise, ipd, ipd_range1 | 8 | 0.43 | 0.12 | 1.2 | 0.6 |
+| flow | flow_violations, flow_setup, flow_hold | 1 | 3.21 | 3.21 | 3.2 | 1.6 |
+| ok_ramp, signoff/refbuf_bias.toml | ok_level, ok_current | 150 | 0.03 | 0.02 | 2.9 | not run |
 
 The table below is the profile of commit 972434e, before the second load
 range.
